@@ -1,4 +1,5 @@
 # abipulse: the main job, the tests and the generated views.
+#   make setup     the Python packages that the measurements import
 #   make typical   the whole circuit at the typical corner: signoff's pulse
 #                  bench, then its results table
 #   make test      the measurement tests, and every generated file compared
@@ -13,13 +14,16 @@ export TMPDIR := /tmp
 STIMS = pulse:x,x,w,+,+,-,-,0,+,0,- match:x,x,w,+,-,+,-,0,+,0,- \
         lo_off:x,x,0,0,0,0 stress:x,x,w,+,-,0
 
-.PHONY: typical test check-generated ctrl stim
+.PHONY: setup typical test check-generated ctrl stim
 
-typical:
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+typical: setup
 	signoff sim signoff/abipulse.toml pulse --corner tt
 	cat build/signoff/abipulse.sim.pulse/spec/table.md
 
-test: check-generated
+test: setup check-generated
 	$(PYTHON) -m pytest -q tests
 
 check-generated:
