@@ -18,7 +18,7 @@
 * swing, under 1.2 V.
 * selft=0: the kit's self-heating node returned NaN in the operating-point
 * search at 85 C for 3 of 10 mismatch draws (CI run of 2026-12-22: match
-* and lo_off at fast, samples 1, 8, 10; docs/failures.md), and all three
+* and lo_off at fast, samples 1, 8, 10; doc/failures.md), and all three
 * converge without it. The follower's dissipation is steady (6 mA at about
 * 0.8 V, 5 mW, whatever the data), so its temperature rise only shifts its
 * Vbe by a constant few mV; leaving it out moves no pulse figure.

@@ -23,7 +23,7 @@
 * ---- Pairs P and N: four separate npn13G2, Nx = 8 -------------------------
 * Nx = 8, not the plan's 4: at 3 mA on Nx = 4 the emitter and base
 * resistances (about 30 ohm / Nx) took 14 mV of the 51.7 mV offset, so the
-* pairs split 0.81 : 0.19 where tanh(1) gives 0.88 : 0.12 (docs/failures.md).
+* pairs split 0.81 : 0.19 where tanh(1) gives 0.88 : 0.12 (doc/failures.md).
 * Nx = 8 splits 0.84 : 0.16, halves ICMAX stress (6.5 mA crest at fast against
 * 3.5 mA/Nx, DR-12) and lowers Vbe (headroom, architecture 6). npn13G2
 * mismatch is one 10 % area draw per instance whatever Nx (kit notes).
@@ -38,7 +38,7 @@ xqna out_p bn_a tn vss npn13G2 Nx=8 selft=0
 xqnb out_n bn_b tn vss npn13G2 Nx=8 selft=0
 * Neutralisation: the a devices' collector-base capacitance (about 15 fF at
 * Nx = 8) feeds out_p's LO swing back into bp_a and bn_a, which trigen
-* drives through 1 kohm: without it the LO gain halved (docs/failures.md).
+* drives through 1 kohm: without it the LO gain halved (doc/failures.md).
 * out_n swings in antiphase to out_p, so an equal cmim from out_n to each
 * a base cancels it. 3.2 um square: 15.4 fF.
 xcnp out_n bp_a cap_cmim w=3.2u l=3.2u

@@ -33,7 +33,7 @@
 * Timing (steer_xfade bench, schematic): crossfade 0.2-0.3 ns 10-90 % at
 * every corner, settled (98 %) within about 1.2 ns of the prf_clk edge. A
 * crossfade of 0.75 ns does not fit in 1.2 ns behind ctrl's clock-to-output
-* (0.25-0.38 ns) and this shifter; see docs/steer.md for the trade.
+* (0.25-0.38 ns) and this shifter; see doc/steer.md for the trade.
 *
 * Floorplan assumed for the wire loads: the shifters sit beside ctrl (short
 * s_* nets), the drivers beside mixer_core's switches; x and xb run about

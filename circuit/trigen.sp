@@ -36,7 +36,7 @@
 *   vcl hang from vdd (the stress limit of qv1a, see below).
 *   Slope: dr/dt = (R_a / R_e) (I_r / C_x) / (2kT/q) to first order, with
 *   I_r = 4.8 I_p (PTAT) over C_x. Trigen alone (runs recorded in
-*   docs/trigen.md): 2.5 /ns typical, 2.0 /ns slow, 3.0 /ns fast, about
+*   doc/trigen.md): 2.5 /ns typical, 2.0 /ns slow, 3.0 /ns fast, about
 *   as R C alone moves it (+-20 %, architecture 1).
 *
 * Bias: a self-biased delta-Vbe core (q1 : q2 = 1 : 8, separate npn13G2,
@@ -52,7 +52,7 @@
 * I_T = 22.7 I_p = 470 uA (I_T/2 R_a = 235 mV = 4.5 x 51.7 mV),
 * I_o = 53 uA (I_o R_a = 53 mV), I_r = 4.8 I_p = 98 uA, C_x = 0.38 pF of
 * cmim plus about 80 fF: x moves about 0.2-0.25 V/ns, and r goes from -3
-* to -1 in 0.8 ns (docs/failures.md: a ramp of 2.8 ns from rest to top was
+* to -1 in 0.8 ns (doc/failures.md: a ramp of 2.8 ns from rest to top was
 * too slow for the output tanks).
 *
 * selft=0 on every npn13G2 here: they carry at most 0.48 mA (no self-heating
@@ -113,7 +113,7 @@ xm5f c5 pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3e-12 ad=3.8e-12 ps=3.212e-
 * Two diodes: nb (0.5 um, moderate inversion) for the tail, whose drain sits
 * near 0.2 V, and nb2 (2 um long) for the copies whose drains sit near 1 V,
 * where a 0.5 um device's drain-induced barrier lowering added 60 % (first
-* simulation, docs/failures.md).
+* simulation, doc/failures.md).
 xmnd nb nb vss vss sg13_lv_nmos w=4.4u l=0.5u ng=1 as=1.496e-12 ad=1.496e-12 ps=9.48e-06 pd=9.48e-06
 * tail I_T = 22.7 I_p = 470 uA, 100 um / 0.5 um: saturated down to 0.12 V
 xmt t nb vss vss sg13_lv_nmos w=100u l=0.5u ng=20 as=2.05e-11 ad=1.9e-11 ps=0.0001182 pd=0.0001076
@@ -148,7 +148,7 @@ xcx x vss cap_cmim w=16u l=16u
 * gate): the current moves over about 0.25 ns (one LO period), so x's
 * slope, and r's, reverses smoothly at the turn instead of in one latch
 * edge, whose 4 GHz content rang the output tank with a sign that does not
-* follow the data (second review, case 1; docs/failures.md).
+* follow the data (second review, case 1; doc/failures.md).
 xmdon x gon s vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4e-12 ad=1.9e-12 ps=2.136e-05 pd=1.076e-05
 xmdoff vdd goff s vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4e-12 ad=1.9e-12 ps=2.136e-05 pd=1.076e-05
 xrgon run gon vss rppd w=0.5u l=9.35u
@@ -163,7 +163,7 @@ xcgoff goff vss cap_cmim w=4.5u l=4.5u
 * npn diode onto an nmos diode, referred to vss, lost that margin once
 * vref hung from vdd: for one mismatch draw at fast r rested at -3.7, det
 * stayed up and edges were missed; before that a diode onto a resistor
-* leaked the ramp: docs/failures.md.)
+* leaked the ramp: doc/failures.md.)
 xqcc x x ecc vss npn13G2 Nx=1 selft=0
 xqcd vdd vcl ecc vss npn13G2 Nx=1 selft=0
 xmcc ecc nb2 vss vss sg13_lv_nmos w=60u l=2u ng=12 as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05
@@ -174,7 +174,7 @@ xmcc ecc nb2 vss vss sg13_lv_nmos w=60u l=2u ng=12 as=1.29e-11 ad=1.14e-11 ps=7.
 * with vdd. A ground-referenced vref (Vbe + I_p R) left t at 0.16 V at
 * 1.575 V and -20 C, where qv1a then stood 1.41 V from collector to
 * emitter at the top of the ramp, over BVCEO (stress bench, slow;
-* docs/failures.md). R_v 24.3 kohm in two rppd: 6.7 kohm (1 um x 25.5 um)
+* doc/failures.md). R_v 24.3 kohm in two rppd: 6.7 kohm (1 um x 25.5 um)
 * from vdd to vcl, the clamp's level, and 17.6 kohm (1 um x 67.4 um) from
 * vcl to vref (0.36 V at typical, PTAT); the sink is an nb2 copy (6.4 um:
 * 1.0 I_p at its 1 V drain)

@@ -65,7 +65,7 @@ cycle 0.96 / 1.33 / 1.84 mA (slow / typical / fast). The planted fault
 (trigen's start-up source left unconnected) was caught by the startup row.
 One whole-circuit transient (the pulse bench, 11 PRF slots, typical) takes
 76 s on one thread (ngspice alone, the same deck); the CI run took 2076 s
-on 8 cores. docs/pulse_tt.png shows the typical pulse train
+on 8 cores. doc/pulse_tt.png shows the typical pulse train
 (`signoff sim signoff/abipulse.toml pulse --corner tt`, schematic).
 
 
@@ -106,7 +106,7 @@ planted fault) and prints `signoff/pending`.
 | benches/ | plain ngspice decks: pulse, match, lo_off, stress, startup, ptat_loop (rows); trigen_ramp, steer_xfade (block benches) |
 | measure/ | the measurements (Python), with their tests in tests/ |
 | signoff/ | the configuration, the locked limits' copy, the pending list |
-| docs/ | review table, design failures, trigen's runs, the measurements |
+| doc/ | review table, design failures, trigen's runs, the measurements |
 
 ## Open items
 
@@ -117,4 +117,4 @@ setup_slack, hold_slack, route_violations), the drawn and extracted core
 (mixer_core_layout: amp_mismatch, centroid_skew, lo_leak_off and peak_out
 come from the schematic until it is drawn), and three planted faults (a
 second circuit fault that moves a figure of the model, a layout fault, a
-logic fault). docs/review.md lists the review findings still open.
+logic fault). doc/review.md lists the review findings still open.

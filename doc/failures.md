@@ -19,7 +19,7 @@ One section per block: what failed, its cause and its fix.
   Gaussian then correlates at 0.99989, not 1. Cause: the definition
   (architecture section 10, the brief's boxcar). Not changed: it is below
   the test bound (0.999) and far below the row (0.98), and it is the same
-  for + and - pulses; stated in docs/measure.md.
+  for + and - pulses; stated in doc/measure.md.
 
 ## mixer_core
 
@@ -92,7 +92,7 @@ One section per block: what failed, its cause and its fix.
   range (headroom at 1.425 V), so below i/2 = 30 uA it follows kT/q. Not
   changed: the pulse shape still correlates at 0.998-0.999 with a
   Gaussian and bw10 is met at every corner in the pulse runs; the turn
-  time is faster where the top is rounder. Recorded in docs/trigen.md.
+  time is faster where the top is rounder. Recorded in doc/trigen.md.
 - **The ramp's slope moves -26 % at slow and +40 % at fast, not the plan's
   -17 / +23 % (R C alone).** The ramp current is PTAT over C_x, and the
   transconductor's gain in r per volt does not scale as 1/T. Consequence:
@@ -100,7 +100,7 @@ One section per block: what failed, its cause and its fix.
   --corner slow`). Fix for now: C_x 10 % smaller (bw10 507 MHz at slow).
   Better, not done: the ramp current from the flat ib_mix reference, so
   that only R C moves it. (After the rest clamp became a pair against vcl,
-  below, trigen_ramp gives -17 % and +20 %; docs/trigen.md.)
+  below, trigen_ramp gives -17 % and +20 %; doc/trigen.md.)
 - **qv1a stood 1.41 V from collector to emitter at 1.575 V and -20 C.** At
   the top of the ramp qv1a's collector is at top (vdd - 30 mV) and its
   emitter at the tail node, which a ground-referenced vref (Vbe + I R)

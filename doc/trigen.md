@@ -30,11 +30,11 @@ What these say:
   crossfade was added) and cost bandwidth there.
 - The slope moves -17 % at slow and +20 % at fast against typical, about
   what R C alone gives (+-20 %, architecture 1); the first cuts, with a
-  vss-referred rest clamp, moved -28 / +41 % (docs/failures.md). The
+  vss-referred rest clamp, moved -28 / +41 % (doc/failures.md). The
   pulse bench's bw10 is 524 MHz at slow, against a 500 MHz row.
 - The ramp starts 1.0-1.25 ns after the clk_a edge: x first falls from
   the clamp (vcl) to where i leaves I_T, which gives the steering its
-  time (it settles within 1.2 ns of prf_clk, docs/steer.md).
+  time (it settles within 1.2 ns of prf_clk, doc/steer.md).
 - The triangle is back at rest 2.4 ns before the next edge at slow.
 - ib_mix moves -9 % / +12 %: flatter than ib_drv (PTAT, -23 % / +28 %),
   the rest is the rppd corner (wcs +10 % R at slow).
