@@ -9,20 +9,33 @@ pulse: the whole abipulse sends a warm-up + then + + - - 0 + 0 -
 .include stim_pulse.inc
 .include harness.inc
 .include ../circuit/abipulse.sp
+* Mirror outputs, read from labelled nets (the extracted core renumbers its
+* devices): a nominal replica of each output is held at the output's gate,
+* source and drain voltages by sensing sources, which load nothing, and gives
+* V_ds - V_dsat and the current.
+egp_rep gp_rep 0 xdut.xmix.gp 0 1
+esp_rep sp_rep 0 xdut.xmix.xcore.sp 0 1
+edp_rep dp_rep 0 xdut.xmix.xcore.dp 0 1
+xrep_p dp_rep gp_rep sp_rep 0 sg13_lv_nmos w=120u l=0.13u ng=30 as=2.4e-11 ad=2.28e-11 ps=140u pd=131.4u mm_ok=0
+egn_rep gn_rep 0 xdut.xmix.gn 0 1
+esn_rep sn_rep 0 xdut.xmix.xcore.sn 0 1
+edn_rep dn_rep 0 xdut.xmix.xcore.dn 0 1
+xrep_n dn_rep gn_rep sn_rep 0 sg13_lv_nmos w=120u l=0.13u ng=30 as=2.4e-11 ad=2.28e-11 ps=140u pd=131.4u mm_ok=0
+
 .tran 4p {t0+(nslots+0.1)*tper} 0 4p
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(rf_out) v(prf_clk) v(vsup) v(vsupl) i(vvdd) i(vvddl)
-+ @n.xdut.xmix.xcore.xmp.nsg13_lv_nmos[vds] @n.xdut.xmix.xcore.xmp.nsg13_lv_nmos[vdss] @n.xdut.xmix.xcore.xmp.nsg13_lv_nmos[ids]
-+ @n.xdut.xmix.xcore.xmn.nsg13_lv_nmos[vds] @n.xdut.xmix.xcore.xmn.nsg13_lv_nmos[vdss] @n.xdut.xmix.xcore.xmn.nsg13_lv_nmos[ids]
++ @n.xrep_p.nsg13_lv_nmos[vds] @n.xrep_p.nsg13_lv_nmos[vdss] @n.xrep_p.nsg13_lv_nmos[ids]
++ @n.xrep_n.nsg13_lv_nmos[vds] @n.xrep_n.nsg13_lv_nmos[vdss] @n.xrep_n.nsg13_lv_nmos[ids]
 run
 let ptot = -(v(vsup)*i(vvdd) + v(vsupl)*i(vvddl))
-let hr_p = @n.xdut.xmix.xcore.xmp.nsg13_lv_nmos[vds] - @n.xdut.xmix.xcore.xmp.nsg13_lv_nmos[vdss]
-let hr_n = @n.xdut.xmix.xcore.xmn.nsg13_lv_nmos[vds] - @n.xdut.xmix.xcore.xmn.nsg13_lv_nmos[vdss]
-let it_p = @n.xdut.xmix.xcore.xmp.nsg13_lv_nmos[ids]
-let it_n = @n.xdut.xmix.xcore.xmn.nsg13_lv_nmos[ids]
+let hr_p = @n.xrep_p.nsg13_lv_nmos[vds] - @n.xrep_p.nsg13_lv_nmos[vdss]
+let hr_n = @n.xrep_n.nsg13_lv_nmos[vds] - @n.xrep_n.nsg13_lv_nmos[vdss]
+let it_p = @n.xrep_p.nsg13_lv_nmos[ids]
+let it_n = @n.xrep_n.nsg13_lv_nmos[ids]
 wrdata pulse.dat rf_out prf_clk ptot hr_p hr_n it_p it_n
 .endc
 .end
