@@ -1,0 +1,189 @@
+Design review
+=============
+
+The plan was reviewed twice before design work and once more on the first
+cut, each time by reading the requirements and the plan alone. Every fault
+found is a row below, with its severity, the fix (or why there is none) and
+the run or test that shows it closed. A run named as ``signoff sim BENCH
+--corner C`` is ``signoff sim signoff/abipulse.toml BENCH --corner C``;
+"CI" is the whole ``.ci/run`` on a clean clone named in the README's results
+section, which gives the figures quoted here unless a row names another
+run. Schematic, extracted core or model is said for every figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 7 27 20 24
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-1. An off/on hand-over stepped out_p by 6 mA and rang the Q = 10
+       tank, read as a pulse in a 0 slot.
+     - high
+     - Single-direction triangle resting at r = -A, where out_p carries no
+       current; steering handed over as a crossfade; dump base at the
+       tails' rest level.
+     - pulse bench: zero_slot_db, symbol_errors (0 slots after - and
+       before +)
+     - @@DR1@@
+   * - DR-2. The sign, read against the bench's LO phase, flips a + that
+       arrives near 250 degrees.
+     - high
+     - Phase reference from the warm-up pulse, sign by projection on it,
+       peak from the envelope's magnitude.
+     - tests/test_measure_pulse.py, cases sign_phase_90 and sign_phase_250
+     - closed: the tests pass in ``make test``
+   * - DR-3, DR-11. The degenerated MOS mirror cannot hold 0 dBm on its
+       gate within the drain room at slow (gate crest not budgeted).
+     - high
+     - LO tap to about 0.1 V at the gate, a wide lightly degenerated
+       output, bases hung from vdd - 30 mV.
+     - pulse bench: mirror_headroom_mv at every corner (from labelled nets
+       through a replica, so it runs on the extracted core)
+     - @@DR3@@
+   * - DR-4. The centroid's definition decides the skew (68 ps against
+       26 ps for the same pulses).
+     - medium
+     - Energy centroid, fixed in the plan and in measure/.
+     - tests/test_measure_match.py, case late_step
+     - closed: the tests pass
+   * - DR-5, DR-13. The bandwidth budget left out the Q = 10 collector
+       tank (457 MHz at slow).
+     - high
+     - rppd across each load for a loaded Q of 3 or less; C1-L2 a Q = 0.7
+       high-pass at or below 3 GHz.
+     - pulse bench: bw10_mhz at every corner; block bench of the loads and
+       driver at both capacitor corners
+     - @@DR5@@
+   * - DR-6. The mirror left saturation at every LO crest, and I_B was
+       PTAT while i_lo was flat.
+     - high
+     - ib_mix from a temperature-flat voltage over rppd; i_lo <= 0.75 I_B.
+     - pulse bench: mirror_headroom_mv, tail_min_ma; trigen_ramp: ib_mix
+     - @@DR6@@
+   * - DR-7, DR-14. The centroid and amplitude budgets were set at typical
+       and one draw; the rows bind at slow over 30 draws.
+     - medium
+     - Single-direction triangle (epsilon moves no centroid to first
+       order); amplitude budget per device group.
+     - match bench, 10 seeds at three corners (rows amp_mismatch,
+       centroid_skew); error budget by device group
+     - @@DR7@@
+   * - DR-8. The output LC narrows and detunes at slow (cmim and junctions
+       at wcs).
+     - medium
+     - As DR-5; both capacitor corners checked.
+     - pulse bench at slow (peak_mv, bw10_mhz); ``make crossings``
+     - @@DR8@@
+   * - DR-9. Steering edges inject charge, and no measured pulse of the
+       match pattern followed a 0.
+     - medium
+     - Equal switches handing over by crossfade; match compares + and -
+       with like predecessors in + - + - 0 + 0 -.
+     - match bench; pulse bench zero_slot_db
+     - @@DR9@@
+   * - DR-10. vddl at 1.08 V against vdd at 1.575 V half-turns a switch,
+       and the stress bench could report a circuit that does not pulse.
+     - high
+     - Every vddl-to-vdd signal shifted in steer; vce_max_v printed only
+       when every symbol was right.
+     - stress bench at slow (vdd 1.575 V, vddl 1.08 V)
+     - @@DR10@@
+   * - DR-12. ICMAX of the pair and dump devices at fast.
+     - medium
+     - Nx = 8 on every pair and dump device.
+     - stress bench: icnx_max_ma
+     - @@DR12@@
+   * - DR-15. An alternating ramp turned pair offsets into up/down timing
+       skew.
+     - high
+     - The triangle always runs the same way.
+     - match bench with seeds; pulse bench's per-pulse centroids
+     - @@DR15@@
+   * - Also noted: self-heating history between pulses.
+     - low
+     - None yet: every npn13G2 carries selft=0, because the kit's
+       self-heating node stalls at zero current.
+     - none
+     - open (signoff/pending: self_heating)
+   * - Also noted: CI time.
+     - medium
+     - Whole-circuit transients timed; faults aimed at short benches.
+     - the closing note's CI wall time
+     - @@CITIME@@
+   * - Also noted: timing margin at slow.
+     - low
+     - None needed.
+     - trigen_ramp at slow: t_rest_ns
+     - closed: at rest 5.58 ns after the clk_a edge, 2.4 ns before the
+       next (trigen_ramp, slow, schematic)
+   * - Second review, case 1: the triangle's sharp turn rang the tank with
+       a sign that does not follow the data (0.97 % nominal mismatch at one
+       LO phase).
+     - medium
+     - The ramp current crosses over 0.25 ns at the turn; the match bench
+       runs four LO phases and reports the worst.
+     - match bench at tt with nominal devices (project row
+       turn_ring_nominal, 1 %)
+     - @@CASE1@@
+   * - DR-16. Extraction takes peak_out under 80 mV at slow (35 fF more on
+       out_p and 1 fF to each a base gave 81.4 mV).
+     - high
+     - At least 10 % margin at slow before drawing; a-base lines symmetric
+       or shielded; tuning and neutralisation cmim re-trimmed on the
+       extracted core.
+     - pulse bench at slow on the extracted core; core bench:
+       c_res_bpa_ff, c_res_bna_ff
+     - @@DR16@@
+   * - DR-17. A longer source return on one mirror output sets the
+       mismatch, and a capacitance-only extraction cannot see it.
+     - high
+     - MP, MN, the reference and their rppd mirror-symmetric about one
+       star return; each return under 50 mohm, printed by the layout
+       script from its geometry; the LO network as a fourth group of the
+       error budget.
+     - ``make layout`` (printed returns); error budget by device group
+     - @@DR17@@
+   * - DR-18. An ideal-tanh model reads 27 % high, and a model fitted to
+       the compared peak cannot fail.
+     - high
+     - The model's pairs solve 2VT atanh(y) + I R_ee y = Voff 2VT; every
+       parameter from a block simulation of another quantity.
+     - model bench (row model_agreement); the circuit fault that moves
+       the model's peak
+     - open: the model is not built (signoff/pending)
+   * - DR-19. An extracted core can double each whole-circuit transient and
+       CI's time.
+     - medium
+     - One extracted transient timed before the rows moved onto it;
+       faults aimed at short benches.
+     - timed pulse run on the extracted core; CI wall time
+     - @@DR19@@
+   * - DR-20. The Vbe-over-R loop had its second pole at the crossover
+       (about 26 degrees of phase margin).
+     - high
+     - @@DR20FIX@@
+     - ctat_loop bench (locked row ctat_loop, at least 45 degrees) at
+       every corner
+     - @@DR20@@
+   * - DR-21. Mirror probes by device name stop working on the extracted
+       core.
+     - low
+     - mirror_headroom_mv and tail_min_ma from labelled nets, through a
+       nominal replica held at the outputs' terminal voltages.
+     - pulse bench on the extracted core
+     - @@DR21@@
+   * - DR-22. A device extracted as finger instances averages its
+       mismatch draw.
+     - low
+     - Compare the +/- spread over the seeds, schematic against extracted.
+     - core bench, 10 seeds, ``--schematic`` against extracted
+     - @@DR22@@
+   * - Crossings: slow and cold at 1.575 V, fast and hot at 1.425 V, and
+       passives against transistors.
+     - medium
+     - Each block's shortest bench run once at each crossing.
+     - ``make crossings`` (doc/crossings.md)
+     - @@CROSS@@
