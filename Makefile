@@ -6,15 +6,22 @@
 #                  with a fresh copy from its generator
 #   make ctrl      circuit/ctrl.sp from rtl/pulse_ctrl.sv (Yosys onto sg13g2_stdcell)
 #   make stim      benches/stim_*.inc from their patterns
+#   make layout    build/layout/mixer_core.gds from layout/mixer_core.py
+#   make layout-png  doc/mixer_core_layout.png from the same script
 
 PYTHON ?= python3
 export TMPDIR := /tmp
+
+# KLayout's Python (the klayout module) and the kit's KLayout folder
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_ENV = PDK_ROOT=$(PDK_ROOT) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # bench name : slot pattern (x settling, w warm-up +, + - 0 the symbols)
 STIMS = pulse:x,x,w,+,+,-,-,0,+,0,- match:x,x,w,+,-,+,-,0,+,0,- \
         lo_off:x,x,0,0,0,0 stress:x,x,w,+,-,0
 
-.PHONY: setup typical test check-generated ctrl stim
+.PHONY: setup typical test check-generated ctrl stim layout layout-png
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -40,3 +47,9 @@ circuit/ctrl.sp: rtl/pulse_ctrl.sv tools/gen_ctrl.py
 
 stim:
 	for s in $(STIMS); do $(PYTHON) tools/gen_stim.py $${s%%:*} $${s#*:} benches || exit 1; done
+
+layout:
+	$(KLAYOUT_ENV) $(PYTHON_EXE) layout/mixer_core.py build/layout/mixer_core.gds
+
+layout-png:
+	$(KLAYOUT_ENV) $(PYTHON_EXE) layout/mixer_core.py build/layout/mixer_core.gds --png doc/mixer_core_layout.png

@@ -82,24 +82,19 @@ xmp dp gp sp vss sg13_lv_nmos w=120u l=0.13u ng=30 as=2.4e-11 ad=2.28e-11 ps=140
 xmn dn gn sn vss sg13_lv_nmos w=120u l=0.13u ng=30 as=2.4e-11 ad=2.28e-11 ps=140u pd=131.4u
 xmr ref ref sr vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88e-12 ad=2.88e-12 ps=17.44u pd=17.44u
 * R_s: rppd 20 um x 0.65 um = 12 ohm (heads included); reference 2 um x 0.65
-* um = 120 ohm: the same squares at a tenth of the width.
+* um = 120 ohm: the same squares at a tenth of the width. xrsp and xrsn are
+* drawn as two 10 um halves in parallel, one beside each half of MP or MN
+* (LVS merges them).
 xrsp sp vss vss rppd w=20u l=0.65u
 xrsn sn vss vss rppd w=20u l=0.65u
 xrsr sr vss vss rppd w=2u l=0.65u
 
-* ---- Estimated wire loads ----------------------------------------------------
-* estimated wire load: tails and mirror drains run about 40 um of Metal2
-* between the pairs, the switches and the mirror (about 0.2 fF/um).
-cw_tp tp vss 10f
-cw_tn tn vss 10f
-cw_dp dp vss 8f
-cw_dn dn vss 8f
-cw_dmp dmp vss 8f
-* estimated wire load: collector buses to the core's edge, 60 um each
-cw_outp out_p vss 12f
-cw_outn out_n vss 12f
-* estimated wire load: gate lines of the switches, 80 um each
-cw_gpos g_pos vss 15f
-cw_gneg g_neg vss 15f
-cw_goff g_off vss 15f
+* ---- Dummies: one shorted finger at each end of the mirror rows and of the
+* switch row (drawn in layout/mixer_core.py; LVS drops shorted devices)
+xdm1 vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
+xdm2 vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
+xdm3 vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
+xdm4 vss vss vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u
+xds1 vss vss vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.68u pd=10.68u
+xds2 vss vss vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.68u pd=10.68u
 .ends mixer_core

@@ -42,6 +42,22 @@ One section per block: what failed, its cause and its fix.
   signoff/abipulse.toml pulse --corner tt`, schematic: peak_mv 56.3 before,
   92.6 after.
 
+## mixer_core layout
+
+- **Vias off the 5 nm grid.** The first GDS failed DRC with 1,272
+  via2_drw_Offgrid markers. Cause: via arrays were centred in their metal
+  in floating point. Fix: the script snaps every array to the 5 nm grid.
+- **Two via arrays on one landing.** Where a pair's emitter strap and a
+  switch's riser of the same tail share a track, both drew Via3 arrays on
+  their own pitch, and the overlapping cuts failed V3.a (138 markers).
+  Cause: one array per strap. Fix: the shared landings (qpa and xs4 on
+  tp, qna and xs3 on tn, the mirror's row B and xs4 and xs3 on dn and dp)
+  get the switch's array only.
+- **Left-hand switch risers drawn on the right.** LVS found the tails and
+  dp unmatched, with floating source/drain nets at the switches. Cause: the
+  mirrored riser ranges were negated for the left half too. Fix: negate
+  them only for the right half.
+
 ## mixer loads and driver
 
 - **A 75 ohm tank gave too little peak.** The first loads (75 ohm, loaded
