@@ -49,9 +49,9 @@ star bar, so xrsp and xrsn are drawn as two halves each, which LVS merges.
 The rppd are turned so that their 10 um heads run along the star bar, with
 the vss head towards it. The star is the Metal1 bar on the axis. The
 return of MP_a meets the return of MN_a there, mirrored, so the bar is the
-point where the LO currents cancel. From the bar's centre a via stack and
-a TopMetal1 strap carry the remaining DC to the guard ring and the vss
-label. The two halves of sp are joined on Metal4 and those of sn on
+point where the LO currents cancel. The vss label sits on the bar, and
+from the bar's centre a via stack and a TopMetal1 strap tie it to the
+guard ring. The two halves of sp are joined on Metal4 and those of sn on
 Metal5; these links carry only the halves' imbalance. The reference's own
 rppd (xrsr) sits above the bar, between MR and the star.
 
