@@ -6,6 +6,8 @@
 #                  with a fresh copy from its generator
 #   make ctrl      circuit/ctrl.sp from rtl/pulse_ctrl.sv (Yosys onto sg13g2_stdcell)
 #   make stim      benches/stim_*.inc from their patterns
+#   make crossings each block's shortest bench at the four crossings of
+#                  crossings/corners.toml, two runs at a time (outside CI)
 
 PYTHON ?= python3
 export TMPDIR := /tmp
@@ -14,7 +16,7 @@ export TMPDIR := /tmp
 STIMS = pulse:x,x,w,+,+,-,-,0,+,0,- match:x,x,w,+,-,+,-,0,+,0,- \
         lo_off:x,x,0,0,0,0 stress:x,x,w,+,-,0
 
-.PHONY: setup typical test check-generated ctrl stim
+.PHONY: setup typical test check-generated ctrl stim crossings crossing-runs
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -40,3 +42,30 @@ circuit/ctrl.sp: rtl/pulse_ctrl.sv tools/gen_ctrl.py
 
 stim:
 	for s in $(STIMS); do $(PYTHON) tools/gen_stim.py $${s%%:*} $${s#*:} benches || exit 1; done
+
+# ---- crossings ----
+# A run is CASE.CONFIG.BENCH: crossings/CONFIG.toml, BENCH at corner CASE.
+# The stress bench runs only where vdd is 1.575 V.
+CROSS_DIR = build/crossings
+CROSS_VIEW ?= --schematic
+CROSS_CASES = cold_high_supply hot_low_supply slow_fast_rc fast_slow_rc
+CROSS_HIGH = cold_high_supply fast_slow_rc
+CROSS_BENCHES = pulse steer_xfade trigen_ramp startup ptat_loop \
+                $(if $(wildcard benches/ctat_loop.sp),ctat_loop)
+CROSS_RUNS = $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CASES),$(c).abipulse.$(b))) \
+             $(foreach c,$(CROSS_HIGH),$(c).abipulse.stress) \
+             $(foreach c,$(CROSS_CASES),$(c).mixer_core.core)
+
+crossings: setup
+	rm -rf $(CROSS_DIR)
+	$(MAKE) -j2 crossing-runs
+	$(PYTHON) tools/crossings.py $(CROSS_DIR) $(CROSS_RUNS)
+
+crossing-runs: $(addprefix $(CROSS_DIR)/,$(addsuffix .log,$(CROSS_RUNS)))
+
+# Every run finishes and leaves its exit code; tools/crossings.py judges.
+$(CROSS_DIR)/%.log:
+	@mkdir -p $(CROSS_DIR)
+	run=$*; case=$${run%%.*}; rest=$${run#*.}; \
+	signoff sim crossings/$${rest%%.*}.toml $${rest#*.} --corner $$case $(CROSS_VIEW) --samples 0 -j 1 \
+	  --out $(CROSS_DIR)/$$run > $@.part 2>&1; echo $$? > $(CROSS_DIR)/$$run.rc; mv $@.part $@

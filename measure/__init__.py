@@ -7,6 +7,7 @@ print the figures that signoff judges:
     python3 -m measure.match  --pattern x,w,+,-,+,-,0,+,0,- FILE [FILE ...]
     python3 -m measure.lo_off [--start T] FILE
     python3 -m measure.stress --pattern x,w,+,-,0 FILE
+    python3 -m measure.core [--cycles N] POS NEG
 
 Channel 2: the LO is 32 times the PRF and phase-locked to prf_clk.
 """

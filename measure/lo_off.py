@@ -19,13 +19,13 @@ figure:
                 is the last 64 LO cycles of the file."""
 
 
-def lo_amplitude(t, x, start):
-    """Peak amplitude (V) of x at F_LO from a DFT over CYCLES LO periods from start."""
-    stop = start + CYCLES * T_LO
+def lo_amplitude(t, x, start, cycles=CYCLES):
+    """Peak amplitude (V) of x at F_LO from a DFT over `cycles` LO periods from start."""
+    stop = start + cycles * T_LO
     if start < t[0] or stop > t[-1] * (1 + 1e-12):
         raise MeasureError(f"window {start * 1e9:.4g} to {stop * 1e9:.4g} ns is not inside the data "
                            f"({t[0] * 1e9:.4g} to {t[-1] * 1e9:.4g} ns)")
-    n = CYCLES * SAMPLES_PER_LO
+    n = cycles * SAMPLES_PER_LO
     tk = start + DT * np.arange(n)
     xk = resample(t, x, tk)
     return float(np.abs(2.0 / n * np.sum(xk * np.exp(-2j * np.pi * F_LO * tk))))

@@ -95,6 +95,22 @@ def tones(spec):
     return {"time": t, "rf_out": x}
 
 
+def core_record(spec):
+    """{time, out_p, levels} of one core bench run: a DC level, the LO tone,
+    a 2 f_LO tone and a decaying start-up tone off the LO frequency, and the
+    constant level columns."""
+    t = time_grid(spec["stop_ns"] * NS, spec["seed"])
+    w = 2 * np.pi * F_LO
+    x = spec["dc_v"] + spec["amp_mv"] * 1e-3 * np.cos(w * t + np.radians(spec["phase_deg"]))
+    x += spec["second_mv"] * 1e-3 * np.cos(2 * w * t)
+    start = spec["transient"]
+    x += start["amp_mv"] * 1e-3 * np.exp(-t / (start["tau_ns"] * NS)) * np.cos(0.8 * w * t)
+    cols = {"time": t, "out_p": x}
+    for name, value in spec["levels"].items():
+        cols[name] = np.full_like(t, value)
+    return cols
+
+
 def write_wrdata(path, cols):
     """Write cols as ngspice wrdata does under wr_singlescale and wr_vecnames."""
     names = list(cols)

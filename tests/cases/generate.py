@@ -235,6 +235,33 @@ def cases():
             "expect": {"vce_max_v": max(q1, q2)},
             "tolerance": {"v": 0.001},
         }
+    # core: out_p's LO amplitude with g_pos and with g_neg on, 132 and 128 mV,
+    # in both orders, over a DC level, a 2 f_LO tone and a start-up tone
+    # that has died out before the last 16 LO cycles (6 to 10 ns).
+    vt2 = 0.0517
+    top = 1.47
+    levels = {"bn_b": top, "bp_a": top - 0.06 * vt2, "bp_b": top - 1.0 * vt2,
+              "bn_a": top - 1.02 * vt2, "vt2": vt2, "ib_drv": 495e-6}
+
+    def core_record(amp_mv, seed, ib_mix):
+        return {"stop_ns": 10.0, "seed": seed, "dc_v": 1.36, "amp_mv": amp_mv, "phase_deg": 35.0,
+                "second_mv": 12.0, "transient": {"amp_mv": 60.0, "tau_ns": 0.3},
+                "levels": dict(levels, ib_mix=ib_mix)}
+
+    high, low = 132.0, 128.0
+    diff = (high - low) / ((high + low) / 2) * 100
+    out["core_pair"] = {
+        "about": "core bench records, g_pos and g_neg, with LO amplitudes 132 and 128 mV at out_p",
+        "records": {"high": core_record(high, 71, 310e-6), "low": core_record(low, 72, 314e-6)},
+        "expect": {
+            "high_first": {"amp_pos_mv": high, "amp_neg_mv": low, "amp_mismatch_pct": diff,
+                           "amp_diff_pct": diff},
+            "low_first": {"amp_pos_mv": low, "amp_neg_mv": high, "amp_mismatch_pct": diff,
+                          "amp_diff_pct": -diff},
+            "r_centre": -0.06, "voff_p": 0.94, "voff_n": 1.02, "ib_mix_ua": 312.0, "ib_drv_ua": 495.0,
+        },
+        "tolerance": {"amp_rel": 0.001, "pct": 0.01, "level": 1e-6},
+    }
     return out
 
 

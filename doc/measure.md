@@ -1,6 +1,6 @@
 # Measurements (measure/)
 
-The benches' transients are read by five commands, Python with numpy and
+The benches' transients are read by six commands, Python with numpy and
 scipy only. Each prints its figures on stdout as `name = number` and nothing
 else; notes go to stderr and never contain `=`. Each exits 1 with a message
 on stderr on a missing file, a missing column, a garbled or truncated line,
@@ -13,6 +13,7 @@ measured (a run that fails part-way prints none).
     python3 -m measure.lo_off [--start T] FILE
     python3 -m measure.stress --pattern x,w,+,-,0 FILE
     python3 -m measure.startup [--window T] FILE [FILE ...]
+    python3 -m measure.core [--cycles N] POS NEG
 
 `--help` on each lists its figures. Tests: `python3 -m pytest -q tests`.
 
@@ -140,9 +141,28 @@ counted and the matching figures are still printed.
   reads with no symbol error; otherwise symbol_errors is printed and the
   command exits 1 (DR-10).
 
+## Figures of measure.core
+
+The core bench (benches/core.sp, doc/core.md) writes two records of a
+steady LO at out_p, one with g_pos on (POS) and one with g_neg on (NEG).
+Each is read over its last N LO cycles (16 unless --cycles says otherwise)
+with the same DFT as lo_leak_dbm, giving the peak amplitudes A+ and A-.
+
+- amp_mismatch_pct: |A+ - A-| / ((A+ + A-) / 2) * 100, the normalisation
+  of measure.match (it calls the same function).
+- amp_diff_pct: (A+ - A-) / ((A+ + A-) / 2) * 100, signed, for the spread
+  over seeds.
+- amp_pos_mv, amp_neg_mv: A+ and A-.
+- settle_pct: the largest difference between the DFTs of the two halves of
+  a window, in % of A. Over 0.2 % the record is still settling and the
+  command exits 1.
+- r_centre, voff_p, voff_n: (bp_a - bn_b), (bp_a - bp_b) and (bn_b - bn_a)
+  over the column vt2 (2kT/q at the simulated temperature), each a mean
+  over both windows; ib_mix_ua and ib_drv_ua the same way.
+
 ## Tests and what they show
 
-Run: `python3 -m pytest -q tests` in this worktree, 79 tests, about 14 s.
+Run: `python3 -m pytest -q tests` in this worktree, 98 tests, about 14 s.
 All signals are synthetic (tests/synth.py from the parameters in
 tests/cases/*.json, written by tests/cases/generate.py, with answers worked
 out there in closed form or by plain sums over the analytic envelope); no
@@ -166,6 +186,8 @@ what that run printed.
 | lo_off: 1.778 mV at f_LO under 80 mV at 374.4 MHz, 20 mV at 3868.8 MHz, 50 mV at 2 f_LO and 0.2 V DC | test_measure_lo_off | -45.002 dBm against -45.001 (0.05 dB allowed); the strong tones alone read > 30 dB lower; 2x and 0.5x move it by 6.02 dB |
 | stress: largest Vce in either column; withheld on a symbol error | test_measure_stress | 1.3099 V against 1.31 (1 mV allowed: the raw samples straddle the apex) |
 | missing file, garbled line, missing column, truncated file, nan, time backwards, too few edges, last slot cut, flat clock, bad pattern | test_measure_reader | each exits 1 or raises, printing no figure |
+| core: A+ 132 mV and A- 128 mV over a DC level, a 2 f_LO tone and a dying start-up tone, in both orders | test_measure_core::test_known_amplitudes_in_both_orders | amplitudes within 0.1 %, mismatch 3.077 % and amp_diff +3.077 / -3.077 % within 0.01 |
+| core: a record still settling, one shorter than the window, a missing, garbled or truncated file, a missing column | test_measure_core | each exits 1, printing no figure |
 | the committed case files are the generator's | test_measure_cases | byte-equal |
 
 One end-to-end check of the file format was run outside the repository
