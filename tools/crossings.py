@@ -11,8 +11,20 @@ JUDGED = ("function", "bw10", "peak_out", "vce_max", "startup", "ptat_loop", "ct
 # per-pulse and per-pair figures of the whole-circuit benches
 PER_SLOT = re.compile(r"^(p\d+|f\d+)_")
 
-FIGURES = re.compile(r"^(\w+) (\w+): (\w+=\S+(, \w+=\S+)*)$")
-ROW = re.compile(r"^row (\w+), ([^:]+): (\S+)( \S+)?")
+ROW = re.compile(r"^row (\w+), ([^:]+): (\S+)(?: ([^\s(]\S*))?")
+PAIR = re.compile(r"(\w+)=(\S+)")
+
+
+def figures_of(line, bench, case):
+    """{figure: text} of signoff's summary line 'BENCH CASE [SETTINGS]: a=1, b=2[ and N more]', or None."""
+    head, colon, body = line.partition(": ")
+    words = head.split()
+    if not colon or words[:2] != [bench, case] or not all(PAIR.fullmatch(w) for w in words[2:]):
+        return None
+    pairs = [PAIR.fullmatch(p) for p in re.sub(r" and \d+ more$", "", body).split(", ")]
+    if not all(pairs):
+        return None
+    return {m[1]: m[2] for m in pairs}
 
 
 def read_run(folder, run):
@@ -23,14 +35,10 @@ def read_run(folder, run):
     case, _, bench = run.split(".")
     figures, rows = {}, {}
     for line in log.read_text().splitlines():
-        m = FIGURES.match(line)
-        if m and m[1] == bench and m[2] == case:
-            for pair in m[3].split(", "):
-                name, _, value = pair.partition("=")
-                figures[name] = value
+        figures.update(figures_of(line, bench, case) or {})
         m = ROW.match(line)
         if m:
-            rows[m[1]] = (m[2].split()[0], m[3] + (m[4] or ""))
+            rows[m[1]] = (m[2].split()[0], m[3] + (f" {m[4]}" if m[4] else ""))
     if not figures:
         return {}, rows, f"no figures (exit {rc.read_text().strip()}, see {log})"
     return figures, rows, None
