@@ -103,7 +103,8 @@ planted fault) and prints `signoff/pending`.
 | circuit/inductor.sp | L with the series R for Q = 10 at 3993.6 MHz (the kit has no inductor) |
 | circuit/abipulse.sp | the top level: blocks, decoupling, pad and wire estimates |
 | rtl/pulse_ctrl.sv, circuit/ctrl.sp | the control logic, and its netlist in sg13g2 cells (generated: `make ctrl`) |
-| benches/ | plain ngspice decks: pulse, match, lo_off, stress, startup, ptat_loop (rows); trigen_ramp, steer_xfade (block benches) |
+| benches/ | plain ngspice decks: pulse, match, lo_off, stress, startup, ptat_loop (rows); core (mixer_core's own row, doc/core.md); trigen_ramp, steer_xfade (block benches) |
+| crossings/ | the four crossing corners and the configurations that add them, for `make crossings` outside CI (doc/crossings.md) |
 | measure/ | the measurements (Python), with their tests in tests/ |
 | signoff/ | the configuration, the locked limits' copy, the pending list |
 | doc/ | review table, design failures, trigen's runs, the measurements |

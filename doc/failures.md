@@ -42,6 +42,16 @@ One section per block: what failed, its cause and its fix.
   signoff/abipulse.toml pulse --corner tt`, schematic: peak_mv 56.3 before,
   92.6 after.
 
+## core bench
+
+- **First run read 6.3 % mismatch at one seed, with r at +10.6.** The
+  bench's stand-in for trigen's top node was a net named top, never joined
+  to bn_b, so pair N's b base floated. Cause: a bench wiring slip. Fix:
+  top is bn_b, as in trigen. The bench prints r_centre, voff_p and voff_n
+  from the bases' own voltages, which is how it showed. Run: `signoff sim
+  signoff/mixer_core.toml core --corner tt --schematic` (10 seeds), before
+  the first commit of benches/core.sp.
+
 ## mixer loads and driver
 
 - **A 75 ohm tank gave too little peak.** The first loads (75 ohm, loaded
