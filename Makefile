@@ -7,6 +7,7 @@
 #   make ctrl      circuit/ctrl.sp from rtl/pulse_ctrl.sv (Yosys onto sg13g2_stdcell)
 #   make stim      benches/stim_*.inc from their patterns
 #   make layout    build/layout/mixer_core.gds from layout/mixer_core.py
+#   make extract   its extraction, each MOS's fingers merged (the benches' netlist)
 #   make layout-png  doc/mixer_core_layout.png from the same script
 #   make crossings each block's shortest bench at the four crossings of
 #                  crossings/corners.toml, two runs at a time (outside CI)
@@ -23,12 +24,12 @@ KLAYOUT_ENV = PDK_ROOT=$(PDK_ROOT) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech
 STIMS = pulse:x,x,w,+,+,-,-,0,+,0,- match:x,x,w,+,-,+,-,0,+,0,- \
         lo_off:x,x,0,0,0,0 stress:x,x,w,+,-,0
 
-.PHONY: setup typical test check-generated ctrl stim layout layout-png crossings crossing-runs
+.PHONY: setup typical test check-generated ctrl stim layout extract layout-png crossings crossing-runs
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-typical: setup
+typical: setup extract
 	signoff sim signoff/abipulse.toml pulse --corner tt
 	cat build/signoff/abipulse.sim.pulse/spec/table.md
 
@@ -52,6 +53,10 @@ stim:
 
 layout:
 	$(KLAYOUT_ENV) $(PYTHON_EXE) layout/mixer_core.py build/layout/mixer_core.gds
+
+extract: layout
+	signoff extract signoff/mixer_core.toml mixer_core
+	$(PYTHON) tools/merge_fingers.py build/extracted/mixer_core.spice circuit/mixer_core.sp build/extracted/mixer_core_merged.spice
 
 layout-png:
 	$(KLAYOUT_ENV) $(PYTHON_EXE) layout/mixer_core.py build/layout/mixer_core.gds --png doc/mixer_core_layout.png

@@ -1,0 +1,92 @@
+"""tools/merge_fingers.py: fingers summed side by side, selft carried, bad input refused."""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+from helpers import case_path
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import merge_fingers  # noqa: E402
+
+
+def merged(extracted=None, schematic=None):
+    x = extracted if extracted is not None else open(case_path("fingers_extracted.spice")).read()
+    s = schematic if schematic is not None else open(case_path("fingers_schematic.sp")).read()
+    text, devices, fingers = merge_fingers.merged_netlist(x, s, "blk")
+    rows = {}
+    for line in text.splitlines():
+        if line.startswith("X"):
+            name, *nets_model, = [w for w in line.split() if "=" not in w]
+            params = dict(w.split("=", 1) for w in line.split() if "=" in w)
+            rows[name] = (nets_model, params)
+    return text, rows, devices, fingers
+
+
+def test_fingers_summed_on_their_own_sides():
+    _text, rows, devices, fingers = merged()
+    assert (devices, fingers) == (2, 5)
+    nets, p = rows["X0"]
+    assert nets == ["d", "g", "s", "vss", "sg13_lv_nmos"]
+    assert float(p["w"]) == pytest.approx(6e-6)
+    assert p["ng"] == "3"
+    # X1 is drawn s-to-d: its ad (3p) lies on s, its as (0) on d
+    assert float(p["ad"]) == pytest.approx(1e-12 + 0 + 0)
+    assert float(p["as"]) == pytest.approx(2e-12 + 3e-12 + 0.5e-12)
+    assert float(p["pd"]) == pytest.approx(4e-6)
+    assert float(p["ps"]) == pytest.approx(8e-6 + 12e-6)
+
+
+def test_dummy_merged_and_other_lines_kept():
+    text, rows, _d, _f = merged()
+    assert float(rows["X3"][1]["w"]) == pytest.approx(2e-6)
+    assert rows["X3"][1]["ng"] == "2"
+    assert "Cw0 d g 1.5e-15" in text
+    assert text.splitlines()[0].startswith(".subckt blk")
+    assert text.splitlines()[-1].startswith(".ends")
+
+
+def test_selft_carried_from_the_schematic():
+    _text, rows, _d, _f = merged()
+    assert rows["Xq"][1]["selft"] == "0"
+
+
+def test_schematic_npns_that_disagree_fail():
+    s = open(case_path("fingers_schematic.sp")).read().replace(
+        "xq c b e vss npn13G2 Nx=8 selft=0",
+        "xq c b e vss npn13G2 Nx=8 selft=0\nxq2 c b e vss npn13G2 Nx=8 selft=1")
+    with pytest.raises(merge_fingers.NetlistError):
+        merged(schematic=s)
+
+
+def test_fingers_of_another_length_stay_apart():
+    x = open(case_path("fingers_extracted.spice")).read().replace(
+        "X1 s g d vss sg13_lv_nmos ad=3p pd=12u as=0 ps=0 w=2u l=0.13u",
+        "X1 s g d vss sg13_lv_nmos ad=3p pd=12u as=0 ps=0 w=2u l=0.15u")
+    _text, rows, devices, fingers = merged(extracted=x)
+    assert (devices, fingers) == (3, 5)
+    assert rows["X0"][1]["ng"] == "2"
+    assert rows["X1"][1]["l"] == "0.15u"
+
+
+@pytest.mark.parametrize("bad", ["ad=1q", "w=", "ad=1p pd=4u junk"])
+def test_garbled_parameter_fails(bad):
+    x = open(case_path("fingers_extracted.spice")).read().replace("ad=1p pd=4u", bad, 1)
+    with pytest.raises(merge_fingers.NetlistError):
+        merged(extracted=x)
+
+
+def test_missing_subckt_fails():
+    with pytest.raises(merge_fingers.NetlistError):
+        merged(extracted="* nothing here\n")
+
+
+def test_command_fails_on_a_missing_file(tmp_path):
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "merge_fingers.py"),
+                        str(tmp_path / "none.spice"), case_path("fingers_schematic.sp"),
+                        str(tmp_path / "out.spice")], capture_output=True, text=True)
+    assert r.returncode == 1
+    assert not (tmp_path / "out.spice").exists()
