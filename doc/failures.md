@@ -58,6 +58,30 @@ One section per block: what failed, its cause and its fix.
   mirrored riser ranges were negated for the left half too. Fix: negate
   them only for the right half.
 
+## extracted core in the whole circuit
+
+- **A whole-circuit transient took 2.6 times as long on the extracted
+  core.** Magic writes every MOS finger as a device of its own, so the
+  core's 11 MOS came out as 261 (`signoff extract signoff/mixer_core.toml
+  mixer_core`), and the pulse bench at tt took 206 s on one thread against
+  78 s on the schematic. With about 1,600 slot-runs of whole-circuit
+  transients in CI, that would have taken CI past an hour (the plan's
+  review, DR-19). Fix: `make extract` merges the fingers that share all
+  four nets back into one device of ng fingers, summing widths and
+  junction areas side by side (tools/merge_fingers.py), and
+  signoff/abipulse.toml simulates that netlist (87 s for the same run,
+  peak_mv 89.9 against 85.4 mV finger by finger with self-heating on).
+  The core's own configuration keeps Magic's netlist as it is. The
+  merged device draws one mismatch sample, as the schematic's does, where
+  the fingers averaged the kit's per-instance width and length draws.
+- **The extraction dropped selft=0 on the core's npn13G2.** Magic writes
+  geometry only, so the extracted pairs and dump ran with the kit's
+  self-heating on, unlike the schematic. Fix: tools/merge_fingers.py
+  carries selft from the schematic (every npn13G2 of the core has the
+  same value, or it fails). The same pulse run at tt with self-heating on
+  the six core devices gave peak_mv 88.3 against 89.9 mV (a scratch
+  configuration, not kept).
+
 ## core bench
 
 - **First run read 6.3 % mismatch at one seed, with r at +10.6.** The
