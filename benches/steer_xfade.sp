@@ -91,15 +91,34 @@ xcf2 bp_b 0 cap_cmim w=60u l=60u
 xcf3 bp_a 0 cap_cmim w=60u l=60u
 xcf4 bn_a 0 cap_cmim w=60u l=60u
 
+* ---- switch currents, read from labelled nets ----
+* The extracted core renumbers its devices: a nominal replica of each switch
+* is held at that switch's tail, gate and mirror-drain voltages by sensing
+* sources, which load nothing.
+es_tp s_tp 0 xmix.xcore.tp 0 1
+es_tn s_tn 0 xmix.xcore.tn 0 1
+es_dmp s_dmp 0 xmix.xcore.dmp 0 1
+es_dp s_dp 0 xmix.xcore.dp 0 1
+es_dn s_dn 0 xmix.xcore.dn 0 1
+es_gpos s_gpos 0 g_pos 0 1
+es_gneg s_gneg 0 g_neg 0 1
+es_goff s_goff 0 g_off 0 1
+xrs1 s_tp s_gpos s_dp 0 sg13_lv_nmos w=160u l=0.13u ng=32 as=3.19e-11 ad=3.04e-11 ps=182.8u pd=172.2u mm_ok=0
+xrs2 s_tn s_gpos s_dn 0 sg13_lv_nmos w=160u l=0.13u ng=32 as=3.19e-11 ad=3.04e-11 ps=182.8u pd=172.2u mm_ok=0
+xrs3 s_tn s_gneg s_dp 0 sg13_lv_nmos w=160u l=0.13u ng=32 as=3.19e-11 ad=3.04e-11 ps=182.8u pd=172.2u mm_ok=0
+xrs4 s_tp s_gneg s_dn 0 sg13_lv_nmos w=160u l=0.13u ng=32 as=3.19e-11 ad=3.04e-11 ps=182.8u pd=172.2u mm_ok=0
+xrs5 s_dmp s_goff s_dp 0 sg13_lv_nmos w=160u l=0.13u ng=32 as=3.19e-11 ad=3.04e-11 ps=182.8u pd=172.2u mm_ok=0
+xrs6 s_dmp s_goff s_dn 0 sg13_lv_nmos w=160u l=0.13u ng=32 as=3.19e-11 ad=3.04e-11 ps=182.8u pd=172.2u mm_ok=0
+
 .tran {tl/50} {t0+6*prf+6n} 0 {tl/50}
 
 .control
 set num_threads=1
 save v(prf_clk) v(clk_a) v(g_pos) v(g_neg) v(g_off) v(vdd) v(vddl)
 + v(xmix.xcore.dp) v(xmix.xcore.dn)
-+ @n.xmix.xcore.xs1.nsg13_lv_nmos[ids] @n.xmix.xcore.xs2.nsg13_lv_nmos[ids]
-+ @n.xmix.xcore.xs3.nsg13_lv_nmos[ids] @n.xmix.xcore.xs4.nsg13_lv_nmos[ids]
-+ @n.xmix.xcore.xs5.nsg13_lv_nmos[ids] @n.xmix.xcore.xs6.nsg13_lv_nmos[ids]
++ @n.xrs1.nsg13_lv_nmos[ids] @n.xrs2.nsg13_lv_nmos[ids]
++ @n.xrs3.nsg13_lv_nmos[ids] @n.xrs4.nsg13_lv_nmos[ids]
++ @n.xrs5.nsg13_lv_nmos[ids] @n.xrs6.nsg13_lv_nmos[ids]
 run
 linearize
 * one LO period, as in the .param lines
@@ -171,17 +190,17 @@ end
 let n = 50
 let len = length(time)
 let tav = time[n, len-1] - tl/2
-let q = integ(@n.xmix.xcore.xs1.nsg13_lv_nmos[ids])
+let q = integ(@n.xrs1.nsg13_lv_nmos[ids])
 let a1 = (q[n, len-1] - q[0, len-1-n])/tl
-let q = integ(@n.xmix.xcore.xs2.nsg13_lv_nmos[ids])
+let q = integ(@n.xrs2.nsg13_lv_nmos[ids])
 let a2 = (q[n, len-1] - q[0, len-1-n])/tl
-let q = integ(@n.xmix.xcore.xs3.nsg13_lv_nmos[ids])
+let q = integ(@n.xrs3.nsg13_lv_nmos[ids])
 let a3 = (q[n, len-1] - q[0, len-1-n])/tl
-let q = integ(@n.xmix.xcore.xs4.nsg13_lv_nmos[ids])
+let q = integ(@n.xrs4.nsg13_lv_nmos[ids])
 let a4 = (q[n, len-1] - q[0, len-1-n])/tl
-let q = integ(@n.xmix.xcore.xs5.nsg13_lv_nmos[ids])
+let q = integ(@n.xrs5.nsg13_lv_nmos[ids])
 let a5 = (q[n, len-1] - q[0, len-1-n])/tl
-let q = integ(@n.xmix.xcore.xs6.nsg13_lv_nmos[ids])
+let q = integ(@n.xrs6.nsg13_lv_nmos[ids])
 let a6 = (q[n, len-1] - q[0, len-1-n])/tl
 * shares of each mirror output's current: dp (LO+) and dn (LO-)
 let sp1 = a1/(a1 + a3 + a5)
