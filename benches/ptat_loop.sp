@@ -18,7 +18,7 @@ ptat_loop: loop gain of trigen's self-biased PTAT core
 vvdd vsup 0 {vdd}
 lvdd vsup vdd_b 1n
 rvdd vdd_b vdd 0.5
-xtg vdd 0 clk_a ib_mix ib_drv_t bp_a bp_b bn_a bn_b qbs qbd trigen
+xtg vdd 0 clk_a ib_mix ib_drv_t bp_a bp_b bn_a bn_b qbs qbd c5 c5 trigen
 vinj qbd qbs dc 0 ac 1
 iinj 0 qbd dc 0 ac 0
 vmdrv ib_drv_t ib_drv 0

@@ -24,7 +24,7 @@ save v(rf_out) v(prf_clk) v(vdd)
 + @q.xdut.xdrv.xqef.qnpn13g2[ic]
 + v(xdut.trig_qb) v(xdut.xtrig.pg) v(xdut.xtrig.ep) v(xdut.bp_a) v(xdut.bn_a) v(xdut.xtrig.ea)
 + v(xdut.xtrig.eb) v(xdut.xtrig.dq) v(xdut.xtrig.t) v(xdut.xtrig.x) v(xdut.xtrig.ecc)
-+ v(xdut.xtrig.c5)
++ v(xdut.trig_c5)
 run
 * mixer_core: pairs P and N, the dump; driver: the follower
 let vce_qpa = v(xdut.out_p) - v(xdut.xmix.xcore.tp)
@@ -42,7 +42,7 @@ let vce_tqv1b = v(xdut.bn_a) - v(xdut.xtrig.eb)
 let vce_tqv2 = v(xdut.xtrig.dq) - v(xdut.xtrig.t)
 let vce_tqcc = v(xdut.xtrig.x) - v(xdut.xtrig.ecc)
 let vce_tqcd = v(vdd) - v(xdut.xtrig.ecc)
-let vce_tq5 = v(xdut.xtrig.c5)
+let vce_tq5 = v(xdut.trig_c5)
 let icnx_qpa = @q.xdut.xmix.xcore.xqpa.qnpn13g2[ic]/8
 let icnx_qpb = @q.xdut.xmix.xcore.xqpb.qnpn13g2[ic]/8
 let icnx_qna = @q.xdut.xmix.xcore.xqna.qnpn13g2[ic]/8

@@ -17,7 +17,7 @@ lvdd vsup vdd_b 1n
 rvdd vdd_b vdd 0.5
 vck ck 0 pulse(0 {vdd} 2n 100p 100p 3.9n 8.013n)
 rck ck clk_a 200
-xtg vdd 0 clk_a ib_mix_t ib_drv_t bp_a bp_b bn_a bn_b qb qb trigen
+xtg vdd 0 clk_a ib_mix_t ib_drv_t bp_a bp_b bn_a bn_b qb qb c5 c5 trigen
 vmmix ib_mix_t ib_mix 0
 vmdrv ib_drv_t ib_drv 0
 xmix vdd 0 lo_p lo_n ib_mix bp_a bp_b bn_a bn_b g_pos g_neg g_off out_p out_n mixer

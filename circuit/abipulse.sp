@@ -25,8 +25,8 @@
 * ---- Blocks -------------------------------------------------------------------
 xctrl vddl vss prf_clk en pol rst_n s_pos s_neg s_off ctrl
 xsteer vdd vddl vss s_pos s_neg s_off prf_clk clk_a g_pos g_neg g_off steer
-* trigen's loop-break ports qbs and qbd are one net here
-xtrig vdd vss clk_a ib_mix ib_drv bp_a bp_b bn_a bn_b trig_qb trig_qb trigen
+* trigen's loop-break ports are one net each here: qbs with qbd, c5 with g12
+xtrig vdd vss clk_a ib_mix ib_drv bp_a bp_b bn_a bn_b trig_qb trig_qb trig_c5 trig_c5 trigen
 xmix vdd vss lo_p lo_n ib_mix bp_a bp_b bn_a bn_b g_pos g_neg g_off out_p out_n mixer
 xdrv vdd vss out_p ib_drv rf_out driver
 

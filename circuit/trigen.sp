@@ -62,9 +62,11 @@
 * qbs, qbd: the PTAT core's loop brought out as two ports, qbs (q1's
 * collector and base, where the loop returns) and qbd (q2's bases). The top
 * level joins them into one net; the ptat_loop bench injects a probe
-* between them.
+* between them. c5, g12: the CTAT loop, likewise (q5's collector, where the
+* loop returns, and m12's gate, where it starts); the ctat_loop bench
+* probes it.
 
-.subckt trigen vdd vss clk_a ib_mix ib_drv bp_a bp_b bn_a bn_b qbs qbd
+.subckt trigen vdd vss clk_a ib_mix ib_drv bp_a bp_b bn_a bn_b qbs qbd c5 g12
 
 * ==== PTAT core =================================================================
 * q1: one npn13G2 Nx = 1, diode-connected, 20 uA
@@ -255,14 +257,19 @@ xctop bn_b vdd cap_cmim w=36.5u l=36.5u
 * m14 copies it to ib_mix. 206 uA at 27 C with R_c = 3.61 kohm.
 xq5 c5 e5 vss vss npn13G2 Nx=1 selft=0
 xrc e5 vss vss rppd w=1u l=13.6u
-xm12 d12 c5 s12 vss sg13_lv_nmos w=30u l=0.5u ng=6 as=7.2e-12 ad=5.7e-12 ps=4.288e-05 pd=3.228e-05
+xm12 d12 g12 s12 vss sg13_lv_nmos w=30u l=0.5u ng=6 as=7.2e-12 ad=5.7e-12 ps=4.288e-05 pd=3.228e-05
 * 1 kohm source degeneration of m12 lowers the loop's gain-bandwidth
 xr12 s12 vss vss rppd w=1u l=3.6u
 xm15 d12 d12 vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10 as=2.2e-11 ad=1.9e-11 ps=0.0001244 pd=0.0001038
 xm13 e5 d12 vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10 as=2.2e-11 ad=1.9e-11 ps=0.0001244 pd=0.0001038
 xm14 ib_mix d12 vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10 as=2.2e-11 ad=1.9e-11 ps=0.0001244 pd=0.0001038
-* compensation: the loop's dominant pole at c5
-xcc5 c5 vss cap_cmim w=25u l=25u
+* compensation: the dominant pole at c5. 3 pF puts the crossover at 70 to
+* 95 MHz, a third of the pole at d12 (three 100 um PMOS gates and m13's
+* Miller capacitance): 58 to 68 degrees of phase margin. With 1 pF it
+* crossed at 170 to 220 MHz, on top of that pole (26 to 39 degrees).
+* More degeneration on m12 would do the same but costs c5's headroom and
+* the loop's gain at slow.
+xcc5 c5 vss cap_cmim w=44.7u l=44.7u
 
 * ==== Estimated wire loads ======================================================
 * estimated wire load: x and the transconductor, 50 um

@@ -58,6 +58,10 @@ that failed is one whose parts are not built and stands in signoff/pending.
 | turn_ring_nominal (project row): nominal +/- mismatch, worst of 4 LO phases, typical (1 %) | | 0.38 % | | met |
 | model_agreement, logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | | | not built (pending) |
 
+The row ctat_loop was built after that run: its phase margin is 67.8 /
+63.3 / 58.2 degrees at slow / typical / fast (`signoff sim
+signoff/abipulse.toml ctat_loop --corner C`, schematic; doc/trigen.md).
+
 Other figures of the same run (pulse bench): sigma of the Gaussian fit
 0.95 / 0.66 / 0.47 ns, zero slots -33.1 / -34.3 / -29.8 dB under the
 pulses, mirror headroom 117 / 208 / 286 mV, least tail current over an LO
@@ -103,7 +107,7 @@ planted fault) and prints `signoff/pending`.
 | circuit/inductor.sp | L with the series R for Q = 10 at 3993.6 MHz (the kit has no inductor) |
 | circuit/abipulse.sp | the top level: blocks, decoupling, pad and wire estimates |
 | rtl/pulse_ctrl.sv, circuit/ctrl.sp | the control logic, and its netlist in sg13g2 cells (generated: `make ctrl`) |
-| benches/ | plain ngspice decks: pulse, match, lo_off, stress, startup, ptat_loop (rows); trigen_ramp, steer_xfade (block benches) |
+| benches/ | plain ngspice decks: pulse, match, lo_off, stress, startup, ptat_loop, ctat_loop (rows); trigen_ramp, steer_xfade (block benches) |
 | measure/ | the measurements (Python), with their tests in tests/ |
 | signoff/ | the configuration, the locked limits' copy, the pending list |
 | doc/ | review table, design failures, trigen's runs, the measurements |

@@ -132,3 +132,10 @@ One section per block: what failed, its cause and its fix.
   the clamp's margin. Fix: the clamp is a bipolar pair against
   vcl = vref + 0.36 V, a tap of vref's own resistor; the same deck then
   pulsed at every edge (r at rest -4.8 to -5.1).
+- **The CTAT loop had 26 to 39 degrees of phase margin.** c5 (1 pF)
+  was meant as the dominant pole, but the loop crossed 0 dB at 170 to
+  220 MHz, on top of the pole at d12 (the PMOS mirror's gates): 32.3 /
+  38.5 / 26.0 degrees at tt / slow / fast (`signoff sim
+  signoff/abipulse.toml ctat_loop --corner C`, schematic). Cause: the
+  compensation was sized without the d12 pole. Fix: c5 = 3 pF, crossover
+  68 to 96 MHz, 63.3 / 67.8 / 58.2 degrees in the same runs.

@@ -46,3 +46,40 @@ ramps start; with the planted fault (start-up source unconnected,
 tests/faults/startup_unconnected.patch) the 10 ns ramp does not start
 (ib_drv 6 uA) while the 1 us and 100 us ramps start on leakage
 (failed_starts 1, typical, run in a copy of the project).
+
+## The CTAT loop
+
+ib_mix's CTAT part comes from a Vbe-over-R loop: q5 at I_p holds e5 at
+its Vbe, m12 turns q5's collector voltage (c5) into a current, and the
+PMOS pair m15/m13 returns it to e5 through R_c. The loop has 62 to 64 dB
+of gain at low frequency. Its dominant pole is at c5 and its second pole
+at d12, where three 100/0.5 um PMOS gates and m13's Miller capacitance sit
+on 1/gm of m15. With 1 pF at c5 the loop crossed 0 dB right on that second
+pole, so we raised c5 to 3 pF, which puts the crossover at about a third of
+it. More source degeneration on m12 (3.3 kohm instead of 1 kohm) gives a
+similar crossover, but it lifts c5 by 0.47 V and the loop gain at slow fell
+to 35 dB in the same runs, so we kept the capacitor.
+
+The ctat_loop bench (benches/ctat_loop.sp) breaks the loop between c5 and
+m12's gate, which trigen brings out as the ports c5 and g12, and measures
+it by Middlebrook's double injection with the mixer and the driver as
+loads. It prints no margin unless ib_mix is within 25 % of 300 uA, the
+gain at 1 Hz is positive with a phase near zero, and |T| crosses 0 dB.
+Figures from `signoff sim signoff/abipulse.toml ctat_loop --corner C`
+(schematic), before and after the change of c5:
+
+| Corner | ib_mix, uA | gain at 1 Hz, dB | crossover, MHz (1 pF / 3 pF) | phase margin, deg (1 pF / 3 pF) |
+|---|---|---|---|---|
+| tt | 310.9 | 63.3 | 196.5 / 81.2 | 32.3 / 63.3 |
+| slow | 282.9 | 61.8 | 173.3 / 68.2 | 38.5 / 67.8 |
+| fast | 347.7 | 64.0 | 221.1 / 96.0 | 26.0 / 58.2 |
+| slow at 1.575 V (`--at vdd=1.575`) | 283.8 | 63.9 | 180.0 / 71.6 | 37.1 / 66.9 |
+| fast at 1.425 V (`--at vdd=1.425`) | 343.9 | 62.5 | 213.4 / 91.9 | 27.2 / 59.2 |
+
+The before column of the two crossing cases comes from the same deck run
+by hand on signoff's netlist with the old capacitor. The capacitor moves
+no operating point: after the change ptat_loop (-9.76 / -9.66 / -10.92 dB),
+startup (no failed start), trigen_ramp (every figure of the table above,
+including ib_mix 311 / 283 / 348 uA) and pulse at tt (peak 91.3 mV, bw10
+746 MHz, gauss_corr 0.9993, 21.5 mW) print the figures they printed
+before, at tt / slow / fast.
