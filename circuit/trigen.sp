@@ -132,12 +132,12 @@ xmo2 bp_b nb2 vss vss sg13_lv_nmos w=64u l=2u ng=16 as=1.336e-11 ad=1.216e-11 ps
 * ratio; trimmed so that x falls and rises at the same rate, typical)
 xmrs s nb2 vss vss sg13_lv_nmos w=60u l=2u ng=12 as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05
 * detector reference: its own diode nb3 (the det node's swing kicks it, not
-* the tail's or the ramp's gate line); 18 um / 0.5 um = 4.1 I_p = 84 uA
-* in saturation, about 110 uA with drain-induced barrier lowering at
-* det = vdd/2
+* the tail's or the ramp's gate line); 16 um / 0.5 um = 3.6 I_p = 75 uA
+* in saturation, about 98 uA with drain-induced barrier lowering at
+* det = vdd/2 (the 18 um device of the first cut: 84 and 110 uA)
 xmnf3 nb3 pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05
 xmnd3 nb3 nb3 vss vss sg13_lv_nmos w=4.4u l=0.5u ng=1 as=1.496e-12 ad=1.496e-12 ps=9.48e-06 pd=9.48e-06
-xmth det nb3 vss vss sg13_lv_nmos w=18u l=0.5u ng=4 as=4.77e-12 ad=3.42e-12 ps=2.912e-05 pd=1.952e-05
+xmth det nb3 vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24e-12 ad=3.04e-12 ps=2.612e-05 pd=1.752e-05
 * gate lines nb and nb2 held by 1 pF each against the drains' swings
 xcnb nb vss cap_cmim w=25.8u l=25.8u
 xcnb2 nb2 vss cap_cmim w=25.8u l=25.8u
@@ -197,11 +197,14 @@ xqv2 dq vref t vss npn13G2 Nx=2 selft=0
 
 * ==== Turn detector =============================================================
 * A half-size PMOS copy of qv2's current, (I_T - i)/2, against xmth's
-* 110 uA: det starts to rise while r passes -2; det's own slow rise (a
-* small current difference into its node) and the latch put the turn at
-* r = -0.12 typical, -0.03 slow, -0.33 fast (trigen alone). Chosen on
-* the typical corner: a reference 30 % smaller turned at r = -0.6, 30 %
-* larger let x run on past the top.
+* 98 uA: det starts to rise while r passes -2; det's own slow rise (a
+* small current difference into its node) and the latch put the top at
+* r = -0.48 typical, -0.29 slow, -0.71 fast (trigen_ramp bench). This
+* delay is longest at slow, where the top then dwells near r = 0 and
+* widens the pulse, so the reference is set for the slow corner's
+* bandwidth: with 18 um (r = -0.18 at slow) bw10 at slow was 524 MHz, with
+* 16 um it is 577 MHz for 2 % less peak (doc/margin.md). The turn is
+* steep in this width: 14 um turned at r = -0.67 typical, 22 um at -0.10.
 xmpd dq dq vdd vdd sg13_lv_pmos w=100u l=0.3u ng=10 as=2.2e-11 ad=1.9e-11 ps=0.0001244 pd=0.0001038
 xmpo det dq vdd vdd sg13_lv_pmos w=50u l=0.3u ng=6 as=1.2e-11 ad=9.5e-12 ps=6.955e-05 pd=5.228e-05
 
@@ -245,7 +248,9 @@ xrab bn_b bp_b vss rppd w=8u l=7.42u
 * LO decoupling of the bases (the pairs' base currents and collector-base
 * capacitance carry the LO; mixer_core neutralises the latter on the a
 * bases): 90 fF on bp_a and bn_a to top (R_a C = 90 ps, the same lag on
-* both); bp_b is static: 2 pF (20 ohm at 4 GHz); top 2 pF to vdd
+* both); bp_b is static: 2 pF (20 ohm at 4 GHz); top 2 pF to vdd.
+* 200 fF on the a bases gave 5 % more peak at slow but raised the nominal
+* +/- mismatch at typical to 1.4 %, over its 1 % row (doc/margin.md).
 xcpa bp_a bn_b cap_cmim w=7.75u l=7.75u
 xcna bn_a bn_b cap_cmim w=7.75u l=7.75u
 xcpb bp_b bn_b cap_cmim w=36.5u l=36.5u

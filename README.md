@@ -61,6 +61,13 @@ that failed is one whose parts are not built and stands in signoff/pending.
 The row ctat_loop was built after that run: its phase margin is 67.8 /
 63.3 / 58.2 degrees at slow / typical / fast (`signoff sim
 signoff/abipulse.toml ctat_loop --corner C`, schematic; doc/trigen.md).
+Also after that run, the detector reference, the LO tap and the tank's
+tuning changed to give the slow corner margin before the core is drawn
+(doc/margin.md). The pulse bench now gives bw10 574 / 816 / 1120 MHz and
+peak 92.1 / 92.4 / 79.7 mV at slow / typical / fast, and the nominal
++/- mismatch is 0.32 % (`signoff sim signoff/abipulse.toml pulse --corner
+C`, and match with `--samples 0` at typical, schematic). The seeded rows
+were not rerun.
 
 Other figures of the same run (pulse bench): sigma of the Gaussian fit
 0.95 / 0.66 / 0.47 ns, zero slots -33.1 / -34.3 / -29.8 dB under the
@@ -110,7 +117,7 @@ planted fault) and prints `signoff/pending`.
 | benches/ | plain ngspice decks: pulse, match, lo_off, stress, startup, ptat_loop, ctat_loop (rows); trigen_ramp, steer_xfade (block benches) |
 | measure/ | the measurements (Python), with their tests in tests/ |
 | signoff/ | the configuration, the locked limits' copy, the pending list |
-| doc/ | review table, design failures, trigen's runs, the measurements |
+| doc/ | review table, design failures, trigen's runs, the margin at slow, the measurements |
 
 ## Open items
 

@@ -60,6 +60,16 @@ One section per block: what failed, its cause and its fix.
   Fix: selft=0 on the follower, whose dissipation is steady; the three
   draws' operating points converge (lo_off decks of that run, op only).
 
+- **Larger loads raised the +/- mismatch.** To gain peak at slow we tried
+  2.2 nH || 237 ohm (loaded Q 3, 10 % more resistance): peak 90.9 mV at
+  slow, but the nominal mismatch at typical rose from 0.38 % to 0.77 %
+  (`signoff sim signoff/abipulse.toml match --corner tt --samples 0`;
+  1.06 % at LO phase 90 degrees with the loads alone, scratch run). Cause:
+  not found. It appears only between pulses that follow a pulse of the
+  other sign, so it goes with the polarity change at the edge. Fix: the
+  loads stay at 2.0 nH and 150 ohm; the peak comes from the LO tap and the
+  tuning instead (doc/margin.md).
+
 ## trigen
 
 - **A triangle rising for 2.8 ns (PW 5.6 ns, the plan) was too wide
@@ -139,3 +149,17 @@ One section per block: what failed, its cause and its fix.
   signoff/abipulse.toml ctat_loop --corner C`, schematic). Cause: the
   compensation was sized without the d12 pole. Fix: c5 = 3 pF, crossover
   68 to 96 MHz, 63.3 / 67.8 / 58.2 degrees in the same runs.
+- **The slow corner's triangle dwelt near its top: bw10 524 MHz at slow.**
+  The turn comes a fixed detector delay after det trips, and that delay is
+  longest at slow, where the triangle turned at r = -0.18 against -0.31 at
+  typical (trigen_ramp). Cause: the detector reference was chosen at the
+  typical corner. Fix: xmth 16 um instead of 18 um, so slow turns at
+  r = -0.29: bw10 577 MHz at slow for 2 % less peak (a scratch copy of
+  signoff's pulse deck at slow, with the first cut's loads; doc/margin.md). A smaller C_x did not help, because the ramp then turned
+  later.
+- **200 fF on the a bases raised the +/- mismatch to 1.43 %.** More
+  capacitance from bp_a and bn_a to top cut the LO on the bases by 40 % and
+  gave 5 % more peak at slow, but the nominal mismatch at typical was
+  1.43 %, over the 1 % project row (`signoff sim signoff/abipulse.toml
+  match --corner tt --samples 0`). Cause: not found (as for the larger
+  loads). Fix: the bases keep 90 fF.

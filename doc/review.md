@@ -1,7 +1,8 @@
 # abipulse: the project's review table
 
 One row per finding of the plan's review ("abipulse plan review", findings
-DR-1 to DR-15 and its "also noted" list) and of the second review of the
+DR-1 to DR-15 and its "also noted" list, and of its later findings DR-16
+and DR-20 so far) and of the second review of the
 plan (issue 4; the issue asks for doc/design_review.rst, the project keeps
 its one review table here instead). Each row names the bench, test or run
 that shows the finding closed, and its status on 2026-12-22. "Met" means
@@ -33,6 +34,8 @@ same run's rows.
 | Also: CI time | closing note of each issue: CI wall time and one whole-circuit transient | CI 2076 s (34.6 min) on 8 cores; one pulse transient (11 PRF slots, typical) 76 s on one thread |
 | Also: timing margin at slow | trigen_ramp: t_rest_ns at slow | met: at rest 5.58 ns after the clk_a edge, 2.4 ns before the next (trigen_ramp, slow, doc/trigen.md) |
 | Also: off-state leakage | lo_off bench (row lo_leak_off) | met: -71.5 dBm worst of 30 draws (fast; row -45) |
+| DR-16 Extraction takes peak_out under 80 mV at slow | pulse bench at slow, schematic, and with the extraction stand-in (35 fF on out_p, 1 fF out_p to each a base) in a scratch copy | schematic margin made: 92.1 mV and 574 MHz at slow (from 85.6 mV, 524 MHz), 87.9 mV with the stand-in (doc/margin.md). The extracted core is not drawn yet (pending: mixer_core_layout) |
+| DR-20 The Vbe-over-R loop's phase margin | ctat_loop bench (row ctat_loop) | met: 67.8 / 63.3 / 58.2 degrees at slow / typical / fast with c5 = 3 pF, 38.5 / 32.3 / 26.0 with 1 pF (doc/trigen.md) |
 | Second review, case 1: the turn's ring on both signs, one LO phase | match bench at LO-to-prf_clk phases 0, 45, 90, 135 degrees, worst reported; trigen's smooth turn; project row turn_ring_nominal | fixed: 0.97 % before, 0.28 % after (nominal, worst phase, tt, `signoff sim ... match --corner tt --samples 0`); 0.38 % in the CI run; see below |
 
 Second review, case 1, in short: a sharp turn of the triangle reverses

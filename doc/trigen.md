@@ -3,39 +3,40 @@
 Schematic figures from `signoff sim signoff/abipulse.toml trigen_ramp
 --corner C` (benches/trigen_ramp.sp: trigen with the mixer and the driver
 as its loads, the pairs drawing base current as in a + pulse, no LO), run
-on 2026-12-22 on the design as committed with this file (after the
-rest clamp became a pair against vcl). r is
-(bp_a - bn_b) in units of 2kT/q at the corner's temperature.
+on the design as committed with this file (detector reference xmth
+16 um, doc/margin.md). r is (bp_a - bn_b) in units of 2kT/q at the
+corner's temperature.
 
 | Figure | slow | typical | fast | Design |
 |---|---|---|---|---|
-| r at rest (r_rest) | -4.41 | -4.73 | -5.06 | -4.4 |
-| r at the top (r_peak) | -0.18 | -0.31 | -0.51 | 0 |
-| slope, r from -3 to -1 (slope_rpns), per ns | 2.04 | 2.47 | 2.96 | 2.1 (plan, 2.8 ns rise) |
+| r at rest (r_rest) | -4.40 | -4.72 | -5.06 | -4.4 |
+| r at the top (r_peak) | -0.29 | -0.48 | -0.71 | 0 |
+| slope, r from -3 to -1 (slope_rpns), per ns | 2.03 | 2.47 | 2.95 | 2.1 (plan, 2.8 ns rise) |
 | clk_a edge to r = -3 (t_start_ns) | 1.25 | 1.12 | 1.01 | |
-| clk_a edge to the top (t_top_ns) | 3.01 | 2.41 | 1.96 | 3.1 (architecture 7) |
-| clk_a edge to rest again, r < -4.2 (t_rest_ns) | 5.58 | 4.17 | 3.20 | at rest by 7.3 of 8.01 ns |
-| time with r above -1 (width_r1_ns) | 1.58 | 0.97 | 0.57 | 0.95 (2.1 /ns) |
+| clk_a edge to the top (t_top_ns) | 2.83 | 2.28 | 1.86 | 3.1 (architecture 7) |
+| clk_a edge to rest again, r < -4.2 (t_rest_ns) | 5.26 | 3.94 | 3.02 | at rest by 7.3 of 8.01 ns |
+| time with r above -1 (width_r1_ns) | 1.25 | 0.73 | 0.35 | 0.95 (2.1 /ns) |
 | Voff of pair P at the top (voff_p) | 1.05 | 1.04 | 1.04 | 1.0 |
 | Voff of pair N at the top (voff_n) | 1.00 | 1.01 | 1.03 | 1.0 |
 | ib_mix, uA | 283 | 311 | 348 | 300, flat V over rppd |
-| ib_drv, uA | 378 | 494 | 639 | 500, PTAT |
+| ib_drv, uA | 378 | 494 | 640 | 500, PTAT |
 
 What these say:
-- The top stops short of r = 0 by 0.18 to 0.51: the pairs' base
-  currents through R_a (the bench's loads) and the detector turning
-  early at fast. At r = -0.51 the bell's peak f(r) is 11 % under f(0).
-  The turn is set early on purpose: a later one widened the top at slow
-  (1.77 ns above r = -1 against 1.40, before the steering's 0.25 ns
-  crossfade was added) and cost bandwidth there.
+- The top stops short of r = 0 by 0.29 to 0.71. The turn comes from the
+  detector's delay after it trips near r = -2, and that delay is longest
+  at slow, where the ramp also dwells longest near the top. The
+  reference is set so that the slow corner turns at r = -0.29: with
+  18 um it turned at -0.18 / -0.31 / -0.51 (slow / typical / fast), which
+  left bw10 at slow at 524 MHz (doc/margin.md). At r = -0.71 (fast) the
+  bell's peak f(r) is 20 % under f(0), which the fast corner's peak shows.
 - The slope moves -17 % at slow and +20 % at fast against typical, about
   what R C alone gives (+-20 %, architecture 1); the first cuts, with a
   vss-referred rest clamp, moved -28 / +41 % (doc/failures.md). The
-  pulse bench's bw10 is 524 MHz at slow, against a 500 MHz row.
+  pulse bench's bw10 is 574 MHz at slow, against a 500 MHz row.
 - The ramp starts 1.0-1.25 ns after the clk_a edge: x first falls from
   the clamp (vcl) to where i leaves I_T, which gives the steering its
   time (it settles within 1.2 ns of prf_clk, doc/steer.md).
-- The triangle is back at rest 2.4 ns before the next edge at slow.
+- The triangle is back at rest 2.7 ns before the next edge at slow.
 - ib_mix moves -9 % / +12 %: flatter than ib_drv (PTAT, -23 % / +28 %),
   the rest is the rppd corner (wcs +10 % R at slow).
 
@@ -78,8 +79,9 @@ Figures from `signoff sim signoff/abipulse.toml ctat_loop --corner C`
 
 The before column of the two crossing cases comes from the same deck run
 by hand on signoff's netlist with the old capacitor. The capacitor moves
-no operating point: after the change ptat_loop (-9.76 / -9.66 / -10.92 dB),
-startup (no failed start), trigen_ramp (every figure of the table above,
-including ib_mix 311 / 283 / 348 uA) and pulse at tt (peak 91.3 mV, bw10
-746 MHz, gauss_corr 0.9993, 21.5 mW) print the figures they printed
-before, at tt / slow / fast.
+no operating point. Run right after the change, before the changes of
+doc/margin.md, ptat_loop (-9.76 / -9.66 / -10.92 dB), startup (no failed
+start), trigen_ramp (ib_mix 311 / 283 / 348 uA and every other figure of
+the first cut) and pulse at tt (peak 91.3 mV, bw10 746 MHz, gauss_corr
+0.9993, 21.5 mW) printed the figures they printed before, at tt / slow /
+fast. The changes of doc/margin.md leave the loop's figures as they are.
