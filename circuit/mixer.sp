@@ -42,7 +42,7 @@ xrlp vdd out_p vss rppd w=5u l=3.85u
 xctp out_p vdd cap_cmim w=21.3u l=21.3u
 xln vdd out_n ind_q10 l=2.0n
 xrln vdd out_n vss rppd w=5u l=3.85u
-xctn out_n vdd cap_cmim w=21.3u l=21.3u
+xctn out_n vdd cap_cmim w=20.8u l=20.8u
 
 xcore out_p out_n bp_a bp_b bn_a bn_b g_pos g_neg g_off ib_mix gp gn vss mixer_core
 

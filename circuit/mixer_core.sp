@@ -40,9 +40,10 @@ xqnb out_n bn_b tn vss npn13G2 Nx=8 selft=0
 * Nx = 8) feeds out_p's LO swing back into bp_a and bn_a, which trigen
 * drives through 1 kohm: without it the LO gain halved (doc/failures.md).
 * out_n swings in antiphase to out_p, so an equal cmim from out_n to each
-* a base cancels it. 3.2 um square: 15.4 fF.
-xcnp out_n bp_a cap_cmim w=3.2u l=3.2u
-xcnn out_n bn_a cap_cmim w=3.2u l=3.2u
+* a base cancels it. 3.1 um square: 14.4 fF, trimmed on the extracted core so
+* that the residual out_p-to-a-base coupling equals the schematic's.
+xcnp out_n bp_a cap_cmim w=3.1u l=3.1u
+xcnn out_n bn_a cap_cmim w=3.1u l=3.1u
 
 * ---- Dump: takes both mirror outputs in the off state -----------------------
 * Two Nx = 8 devices carry 2 I_B at the current density of a pair device at

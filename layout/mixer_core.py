@@ -264,7 +264,7 @@ rect("Metal1", 19.3, Y_A - 0.3, RING[2], Y_A + 0.3)
 # neutralisation cmim: Metal5 plate on the a base, TopMetal1 down to out_n
 for side in (-1, 1):
     cx = -25.94 if side < 0 else 22.74
-    Frame(db.DTrans(db.DVector(cx, Y_CAP))).pcell("cmim", {"w": "3.2u", "l": "3.2u"})
+    Frame(db.DTrans(db.DVector(cx, Y_CAP))).pcell("cmim", {"w": "3.1u", "l": "3.1u"})
     rect("Metal5", cx - 0.6, Y_T1[0] - 0.1, cx + 3.8, Y_CAP - 0.6)
     stack(cx - 0.5, Y_T1[0], cx + 3.7, Y_T1[1], 2, 5)
     rect("TopMetal1", cx + 0.34, Y_OUTN[0], cx + 2.86, Y_CAP + 2.86)
