@@ -64,16 +64,16 @@ layout-png:
 # A run is CASE.CONFIG.BENCH: crossings/CONFIG.toml, BENCH at corner CASE.
 # The stress bench runs only where vdd is 1.575 V.
 CROSS_DIR = build/crossings
-CROSS_VIEW ?= --schematic
+CROSS_VIEW ?=
 CROSS_CASES = cold_high_supply hot_low_supply slow_fast_rc fast_slow_rc
 CROSS_HIGH = cold_high_supply fast_slow_rc
 CROSS_BENCHES = pulse steer_xfade trigen_ramp startup ptat_loop \
                 $(if $(wildcard benches/ctat_loop.sp),ctat_loop)
 CROSS_RUNS = $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSS_CASES),$(c).abipulse.$(b))) \
              $(foreach c,$(CROSS_HIGH),$(c).abipulse.stress) \
-             $(foreach c,$(CROSS_CASES),$(c).mixer_core.core)
+             $(foreach c,$(CROSS_CASES),$(c).mixer_core.core $(c).mixer_core.tanks)
 
-crossings: setup
+crossings: setup extract
 	rm -rf $(CROSS_DIR)
 	$(MAKE) -j2 crossing-runs
 	$(PYTHON) tools/crossings.py $(CROSS_DIR) $(CROSS_RUNS)
