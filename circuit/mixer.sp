@@ -1,11 +1,11 @@
 * mixer: the LO terminations and taps, the mirror's gate bias and the
 * collector loads around mixer_core (architecture 4, "mixer").
 *
-* LO: each side is a 50 ohm rppd termination to vss, split 33 + 17 ohm; the
-* 17 ohm tap carries 0.316 V x 17/50 = 0.11 V peak at 0 dBm, coupled by a
-* 3 pF cmim to the mirror output's gate (DR-3: a 0.11 V crest on the gate, not
-* 0.316 V, so the degenerated mirror keeps its headroom). Gate bias from the
-* reference through 5 kohm (a pole at 10 MHz with the 3 pF).
+* LO: each side is a 50 ohm rppd termination to vss, split 33.5 + 16.5 ohm;
+* the 16.5 ohm tap carries 0.316 V x 16.5/50 = 0.10 V peak at 0 dBm, coupled
+* by a 3 pF cmim to the mirror output's gate (DR-3: about 0.1 V crest on the
+* gate, not 0.316 V, so the degenerated mirror keeps its headroom). Gate bias
+* from the reference through 5 kohm (a pole at 10 MHz with the 3 pF).
 * Loads: an inductor to vdd on out_p and the same on out_n, each with an rppd
 * across it for a loaded Q of 3 or less (DR-5), tuned to 4 GHz with the node
 * capacitance: 150 ohm total, wL = 50 ohm (2.0 nH), C = 0.79 pF.
@@ -13,19 +13,19 @@
 .subckt mixer vdd vss lo_p lo_n ib_mix bp_a bp_b bn_a bn_b g_pos g_neg g_off out_p out_n
 
 * ---- LO+ termination and tap ----
-* 33 ohm: rppd 20 um x 2.27 um; 17 ohm: 20 um x 1.04 um (heads included).
-* i_lo is at most 0.73 I_B (slow, pulse bench); the 16 ohm tap of the
-* first cut gave 0.69 I_B and 6 % less peak (doc/margin.md).
-xrtp1 lo_p tap_p vss rppd w=20u l=2.27u
-xrtp2 tap_p vss vss rppd w=20u l=1.04u
+* 33.5 ohm: rppd 20 um x 2.31 um; 16.5 ohm: 20 um x 1.0 um (heads included).
+* On the extracted core the 17 ohm tap took i_lo to 0.750 I_B at slow; 16.5
+* ohm leaves 3 % of room, paid from the driver's gain (doc/margin.md).
+xrtp1 lo_p tap_p vss rppd w=20u l=2.31u
+xrtp2 tap_p vss vss rppd w=20u l=1.0u
 * 3 pF coupling (45 um square): 13 ohm at 4 GHz against the gate's 0.3 pF
 xccp tap_p gp cap_cmim w=44.7u l=44.7u
 * gate bias: 5 kohm rppd 0.5 um x 9.35 um from the reference
 xrbp ib_mix gp vss rppd w=0.5u l=9.35u
 
 * ---- LO- termination and tap (the mirror image) ----
-xrtn1 lo_n tap_n vss rppd w=20u l=2.27u
-xrtn2 tap_n vss vss rppd w=20u l=1.04u
+xrtn1 lo_n tap_n vss rppd w=20u l=2.31u
+xrtn2 tap_n vss vss rppd w=20u l=1.0u
 xccn tap_n gn cap_cmim w=44.7u l=44.7u
 xrbn ib_mix gn vss rppd w=0.5u l=9.35u
 
@@ -36,13 +36,15 @@ xrbn ib_mix gn vss rppd w=0.5u l=9.35u
 * .ac run of the loads with the driver attached. The tank is centred at
 * 4.07 GHz at the typical corner, not 3.99: peak_out binds at slow, where
 * the high cmim corner puts it at 3.89 GHz (3.81 GHz when centred), and
-* the drawn collector buses will pull it down further.
+* the drawn collector buses will pull it down further. On the extracted core
+* with the driver's L-section, 21.2 um on out_p and 20.78 um on out_n put
+* the tanks bench's centres at 3705 and 3890 MHz, typical (doc/margin.md).
 xlp vdd out_p ind_q10 l=2.0n
 xrlp vdd out_p vss rppd w=5u l=3.85u
-xctp out_p vdd cap_cmim w=21.3u l=21.3u
+xctp out_p vdd cap_cmim w=21.2u l=21.2u
 xln vdd out_n ind_q10 l=2.0n
 xrln vdd out_n vss rppd w=5u l=3.85u
-xctn out_n vdd cap_cmim w=20.8u l=20.8u
+xctn out_n vdd cap_cmim w=20.78u l=20.78u
 
 xcore out_p out_n bp_a bp_b bn_a bn_b g_pos g_neg g_off ib_mix gp gn vss mixer_core
 

@@ -62,6 +62,11 @@ start-up starts, steer settles with no error and the PTAT loop stays below
   ib_mix at 345 uA, because ib_mix is a flat voltage over rppd. The
   circuit was not changed here.
 
+  On the extracted core the case gave 75.1 mV, and fast_slow_rc 78.1 mV.
+  A driver with C1 and L2 as an L-section, and a 16.5/50 LO tap, now give
+  84.6 and 85.6 mV (`signoff sim crossings/abipulse.toml pulse --corner
+  CASE`, extracted core; doc/margin.md, "The crossing slow_fast_rc").
+
 Also worth a look, though no row is missed:
 
 - At fast_slow_rc trigen turns early. r peaks at -0.76 and stays above

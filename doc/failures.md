@@ -120,6 +120,22 @@ One section per block: what failed, its cause and its fix.
   loads stay at 2.0 nH and 150 ohm; the peak comes from the LO tap and the
   tuning instead (doc/margin.md).
 
+- **peak_out missed at the crossing slow_fast_rc: 75.1 mV on the extracted
+  core** (`signoff sim crossings/abipulse.toml pulse --corner
+  slow_fast_rc`). Cause: bcs R took 12 % off out_p's LO amplitude (tank
+  rppd and LO terminations), and bcs C shrank C1, whose 2 GHz high-pass
+  then passed 6 % less at 3993.6 MHz. The network also showed the emitter
+  46 ohm against the follower's 11 ohm, so the driver's gain was only 0.74.
+  Fix: C1 1.6 pF and L2 3.0 nH, an L-section that shows the emitter
+  38 ohm and peaks near the band (drv_gain 0.83 to 0.86 at every case),
+  with the tuning cmims re-trimmed: 84.6 mV there, 97.5 mV at slow
+  (doc/margin.md).
+- **i_lo at 0.750 I_B at slow on the extracted core.** The schematic gave
+  0.73 with the 17/50 LO tap, and the extracted core took it to the limit
+  (pulse bench at slow, the LO+ mirror replica's current read by a
+  one-period DFT, scratch script). Fix: the tap at 16.5/50, 0.731 I_B,
+  paid from the driver's new gain (doc/margin.md).
+
 ## trigen
 
 - **A triangle rising for 2.8 ns (PW 5.6 ns, the plan) was too wide

@@ -134,3 +134,156 @@ mismatch row is worth watching when the drawn core's capacitances come in.
 Not run for this change: the seeded rows (amp_mismatch, centroid_skew,
 lo_leak_off with 10 seeds at each corner) and the match bench at slow and
 fast.
+
+## The crossing slow_fast_rc
+
+slow_fast_rc is the slow corner (ss MOS, wcs HBT, 1.425 V, -20 C) with
+the resistors and capacitors at their fast end (bcs). On the extracted
+core the pulse peaked there at 75.1 mV, under the 80 mV of peak_out,
+against 89.8 mV at slow. Every figure in this section is from the
+extracted core in the whole circuit (the merged netlist of `make
+extract`), and the "before" column is the design at commit 7c9ba35.
+
+### Where the peak goes
+
+The pulse keeps the same share of the steady LO amplitude at both cases,
+so the loss splits between the core bench (out_p's LO amplitude with the
+bases held at the window centre) and the tanks bench (the driver's gain
+rf_out/out_p at 3993.6 MHz):
+
+| Figure | slow | slow_fast_rc | Change |
+|---|---|---|---|
+| core: amp_pos_mv | 124.67 | 109.76 | -12.0 % |
+| tanks: drv_gain | 0.743 | 0.708 | -4.7 % |
+| pulse: peak_mv | 89.82 | 75.11 | -16.4 % |
+
+Commands: `signoff sim crossings/mixer_core.toml core --corner C
+--samples 0 -j 1`, the same with `tanks`, and `signoff sim
+crossings/abipulse.toml pulse --corner C` (slow through
+signoff/abipulse.toml). The two block figures multiply to -16.1 %, so the
+pulse's shape costs nothing extra at the crossing. The narrower pulse there
+(bw10 664 MHz) does not lose peak either.
+
+The core's part is the resistor corner, as the first crossings run found.
+The tank's rppd falls from about 235 to 193 ohm (214 ohm +-10 %), and the
+LO terminations shrink against the 50 ohm source, while the larger I_B
+(ib_mix 342 against 282 uA) wins little of it back. Every resistor on that path is an rppd,
+so we left it.
+
+The driver's part is the capacitor corner. A scratch .ac of the driver
+alone, driven at its base and loaded as in abipulse.sp, gave:
+
+| Figure | slow | slow_fast_rc |
+|---|---|---|
+| follower, emitter / base | 0.791 | 0.806 |
+| C1-L2 network, rf_out / emitter | 0.917 | 0.858 |
+| impedance shown to the emitter (typical) | 46 - j26 ohm | |
+| follower's output impedance (slow) | 10.9 ohm | |
+
+C1 at 1.11 pF set the network's corner at 2 GHz, so a 10 % smaller C1
+lost 6 % at 3993.6 MHz. The follower lost another 20 % at both cases
+because the network showed it 46 ohm against its own 11 ohm.
+
+### The mend
+
+C1 and L2 become an L-section that shows the emitter about 38 ohm at
+3993.6 MHz (37.6 - j6.0 ohm at typical, with rf_out at 1.10 times the
+emitter). Its gain peaks near the band, so the C corner hardly moves it.
+The same scratch .ac, now fed from 100 ohm, gives the total gain
+rf_out / base below. The corner is where the gain falls 3 dB under its
+value at 3993.6 MHz.
+
+| C1, L2 | slow | slow_fast_rc | typical | fast | -3 dB corner | Load current per 100 mV at rf_out |
+|---|---|---|---|---|---|---|
+| 1.11 pF, 5.7 nH (first cut) | 0.727 | 0.693 | 0.731 | 0.722 | 1.81-2.05 GHz | 2.12 mA |
+| 1.5 pF, 7.6 nH (same Q, corner 1.5 GHz) | 0.743 | 0.723 | | | 1.42-1.62 GHz | |
+| 1.6 pF, 3.0 nH (kept) | 0.817 | 0.810 | 0.842 | 0.855 | 1.78-2.01 GHz | 2.38 mA |
+| 1.6 pF, 2.5 nH | 0.838 | 0.834 | 0.867 | 0.884 | 1.91-2.16 GHz | 2.53 mA |
+| 1.6 pF, 2.0 nH | 0.866 | 0.866 | | | 2.11-2.35 GHz | |
+
+We kept 3.0 nH because the class-A rule holds there. The follower's bias
+(3.81 mA at slow in that run) must be at least 1.5 times the peak load
+current, and at slow that is 1.64 times with the final 97.5 mV pulse.
+With 2.5 nH it would have been about 1.5 times, with no room. Over the
+seven cases below the bias is 1.64 (slow) to 3.0 (fast) times the peak
+load current.
+
+The follower's new input moved out_p's tank down by 10 MHz, so the tuning
+cmims are re-trimmed (out_p 21.3 to 21.2 um, out_n 20.8 to 20.78 um). The
+tanks bench again gives 3705 and 3890 MHz at typical (`signoff sim
+crossings/mixer_core.toml tanks --corner tt --samples 0 -j 1`, in a finer
+scratch sweep 3703 and 3888.5 MHz against 3704 and 3889.5 MHz before).
+drv_gain is now 0.856 / 0.836 / 0.829 at typical / slow / slow_fast_rc,
+against 0.743 / 0.743 / 0.708.
+
+The residual coupling moved, and we left it. The core bench's c_res_bpa_ff
+and c_res_bna_ff at typical are -5.55 and -6.30 fF, against -6.47 and -7.27
+before. The follower now carries more LO current from vdd, whose ripple
+reaches the a bases through top, and out_p's swing against out_n's rose by
+2 %. The cmim trim does not undo it (0.04 fF a step), and the
+neutralisation cmim is in the drawn core. It cost 0.4 % of out_p's
+amplitude in the core bench (140.2 to 139.7 mV at typical, before the tap
+change below), and the nominal mismatch fell.
+
+### Attempts
+
+1. C1 1.6 pF and L2 3.0 nH, with the cmim re-trim. slow_fast_rc 86.8 mV
+   (bw10 664 MHz). slow 100.1 mV and 573 MHz, typical 102.7 mV, 816 MHz,
+   21.51 mW and 0.9995, fast 90.6 mV. Crossings 101.6 / 103.2 / 88.3 mV
+   (cold_high_supply / hot_low_supply / fast_slow_rc). The nominal
+   mismatch was 0.356 % and vce_max 1.217 / 1.233 / 1.202 V (slow / fast /
+   fast_slow_rc). But i_lo reached 0.750 I_B at slow. That figure was
+   already 0.750 at 7c9ba35 (the schematic gave 0.73 before the core was
+   drawn, read in a similar way). Not kept.
+2. As 1, with the LO tap at 16.5 of 50 ohm instead of 17 (rppd 2.31 and
+   1.0 um). This gives i_lo 3 % of room at slow for 3 % of the peak. Kept.
+
+### Results
+
+Attempt 2, from `signoff sim signoff/abipulse.toml pulse --corner C` for
+tt, slow and fast and `signoff sim crossings/abipulse.toml pulse --corner
+C` for the crossings, one thread each. The "before" figures are the same
+commands at 7c9ba35.
+
+| Case | peak_mv before | peak_mv after | bw10_mhz before | bw10_mhz after | mirror_headroom_mv after | tail_min_ma after | supply_mw after |
+|---|---|---|---|---|---|---|---|
+| slow | 89.82 | 97.54 | 574.2 | 574.2 | 112.8 | 0.917 | 16.83 |
+| typical | 90.15 | 99.91 | 815.4 | 816.8 | 203.5 | 1.279 | 21.48 |
+| fast | 77.51 | 87.97 | 1119 | 1122 | 282.1 | 1.781 | 27.52 |
+| cold_high_supply | 91.23 | 98.89 | 673.3 | 673.4 | 246.8 | 1.011 | 19.74 |
+| hot_low_supply | 89.00 | 100.37 | 904.0 | 905.9 | 148.0 | 1.621 | 22.31 |
+| slow_fast_rc | 75.11 | 84.56 | 663.6 | 665.1 | 72.0 | 1.312 | 19.92 |
+| fast_slow_rc | 78.15 | 85.65 | 944.8 | 945.0 | 299.1 | 1.321 | 23.77 |
+
+Every run read every symbol right (symbol_errors 0). gauss_corr at
+typical is 0.9995. Note that fast_slow_rc, too, was under 80 mV on the
+extracted core before (78.1 mV), although no row holds the peak there.
+
+Other figures of the final design:
+
+| Figure | Command | Value |
+|---|---|---|
+| nominal +/- mismatch, typical (turn_ring_nominal, 1 %) | `signoff sim signoff/abipulse.toml match --corner tt --samples 0` | 0.350 % (0.523 % before) |
+| vce_max_v at slow, fast | `signoff sim signoff/abipulse.toml stress --corner C` | 1.217, 1.233 V |
+| vce_max_v at cold_high_supply, fast_slow_rc | `signoff sim crossings/abipulse.toml stress --corner C` | 1.217, 1.202 V |
+| core: amp_pos_mv, slow / typical / slow_fast_rc | `signoff sim crossings/mixer_core.toml core --corner C --samples 0 -j 1` | 121.7 / 135.9 / 106.2 |
+
+i_lo / I_B comes from the pulse runs' it_p column (the LO+ mirror's
+replica), by a DFT at 3993.6 MHz over each LO period in a scratch script
+(not kept), and is the largest over the symbol slots (slot 3 on):
+
+| Case | before | after |
+|---|---|---|
+| slow | 0.750 | 0.731 |
+| typical | 0.661 | 0.643 |
+| fast | 0.568 | 0.553 |
+| cold_high_supply | 0.732 | 0.713 |
+| hot_low_supply | 0.585 | 0.570 |
+| slow_fast_rc | 0.662 | 0.645 |
+| fast_slow_rc | 0.643 | 0.625 |
+
+In the bench's settling slots, while the bias still rises, slow reaches
+0.750 (0.771 before).
+
+Not run for this change: the seeded rows, lo_off, the match bench at slow
+and fast, and trigen's own benches (trigen is unchanged).
