@@ -21,6 +21,10 @@ rvdd vdd_b vdd 0.5
 xtg vdd 0 clk_a ib_mix ib_drv_t bp_a bp_b bn_a bn_b qbs qbd c5 c5 trigen
 vinj qbd qbs dc 0 ac 1
 iinj 0 qbd dc 0 ac 0
+* The operating-point search failed at ff MOS with wcs R and C, 1.575 V,
+* 85 C (make crossings); a first guess at q1's Vbe lets it land on the
+* running state, which the control block below still checks.
+.nodeset v(qbs)=0.7
 vmdrv ib_drv_t ib_drv 0
 xmix vdd 0 lo_p lo_n ib_mix bp_a bp_b bn_a bn_b g_pos g_neg g_off out_p out_n mixer
 xdrv vdd 0 out_p ib_drv rf_out driver
