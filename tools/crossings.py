@@ -9,7 +9,7 @@ from pathlib import Path
 # for information only.
 JUDGED = ("function", "bw10", "peak_out", "vce_max", "startup", "ptat_loop", "ctat_loop")
 # per-pulse and per-pair figures of the whole-circuit benches
-PER_SLOT = re.compile(r"^(p\d+|f\d+)_")
+PER_SLOT = re.compile(r"^(p\d+_|f\d+_after_)")
 
 ROW = re.compile(r"^row (\w+), ([^:]+): (\S+)(?: ([^\s(]\S*))?")
 PAIR = re.compile(r"(\w+)=(\S+)")

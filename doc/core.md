@@ -137,3 +137,65 @@ from:
 So the cmim matches Cbc, but top's own LO swing adds about 5 fF from the
 out_n side. Whether to trim the cmim for it belongs with the re-trim on the
 extracted core (DR-16).
+
+## On the extracted core
+
+signoff/mixer_core.toml simulates Magic's extraction of the drawn core
+(capacitance only, every MOS finger a device of its own), so this is the
+row's own figure. The neutralisation cmim was re-trimmed on it from
+3.2 um to 3.1 um, and out_n's tuning cmim from 21.3 um to 20.8 um (the
+extraction put about 48 fF more on out_n than the schematic's estimate),
+so that the residual coupling and both tanks' centres came back to where
+the schematic had them. The driver's L-section and the 16.5/50 LO tap came
+later (doc/margin.md), and moved the residual coupling by about 1 fF,
+because the follower now draws more LO current through vdd, which reaches
+the a bases through top.
+
+Figures from the CI run named in the README (`signoff run
+signoff/mixer_core.toml`, 10 seeds at each corner, extracted):
+
+@@CORE_TABLE@@
+
+## Mismatch of finger instances
+
+The extraction writes every MOS finger as a device, and each draws its own
+width and length sample, which the kit does not scale with the device's
+area. The fingers therefore average part of the draw that the schematic's
+single device takes whole (the plan's review, DR-22). The spread of the
+signed +/- difference over the same ten seeds shows how much:
+
+@@DR22_TABLE@@
+
+The whole-circuit benches simulate the same extraction with each device's
+fingers merged back into one (make extract), which draws one sample per
+device, as the schematic does. That is the larger spread of the two, so the
+seeded whole-circuit rows are not flattered by the finger split.
+
+## Loads and driver (tanks bench)
+
+benches/tanks.sp puts a 1 A test current into out_p, then out_n, in the
+core bench's surroundings (pairs at the window centre, g_pos on) and
+prints each collector node's driving-point impedance: its peak (z_p_ohm,
+z_n_ohm), where it lies (f0_p_mhz, f0_n_mhz) and its -3 dB width, with
+the driver's gain from out_p to rf_out at 3993.6 MHz (drv_gain). slow has
+the wcs capacitors and fast the bcs ones, so the three corners give both
+capacitor corners that the plan's review asks for (DR-5). The impedance
+seen at out_p includes the follower's input and the pairs' feedback through
+the a bases, so its peak is lower and wider than the bare tank's.
+
+`signoff sim signoff/mixer_core.toml tanks --corner C`, extracted core,
+on the design of the README's CI run:
+
+| Figure | slow | typical | fast |
+|---|---|---|---|
+| f0_p_mhz | 3545 | 3705 | 3885 |
+| z_p_ohm | 98.0 | 98.1 | 97.4 |
+| bw_p_mhz | 1986 | 2107 | 2269 |
+| f0_n_mhz | 3715 | 3890 | 4085 |
+| z_n_ohm | 182.4 | 175.6 | 167.4 |
+| bw_n_mhz | 1019 | 1143 | 1305 |
+| drv_gain | 0.836 | 0.856 | 0.866 |
+
+The tuning cmims were chosen from whole-circuit pulse runs (doc/margin.md),
+not from these driving-point centres, which lie 3 % (out_n) and 7 %
+(out_p) under the carrier at typical.

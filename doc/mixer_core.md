@@ -118,9 +118,17 @@ switch's own capacitance. The coupling from out_p to each a base is
 0.14 fF, which at the plan's review figure (DR-16, about 4 % of the peak
 per fF) costs about 0.6 % of the peak.
 out_n couples 0.84 fF to each a base, mostly where the cmim's TopMetal1
-strap crosses its own bottom plate, so the neutralisation is about 5 %
-stronger than the 15.4 fF cmim alone until it is re-trimmed on the
-extracted netlist.
+strap crosses its own bottom plate. (These figures are from the first
+drawing, with 3.2 um cmim.) Once out_n's tank was re-tuned for its extra
+48 fF, out_n swung closer to antiphase and the a bases came out about
+1 fF more over-neutralised than on the schematic, so the cmim was cut to
+3.1 um (14.4 fF), which brought the core bench's residual coupling back
+to within 0.3 fF of the schematic's (doc/core.md).
+
+The whole-circuit benches do not simulate this netlist as it is: `make
+extract` merges each MOS's fingers back into one device of ng fingers
+(tools/merge_fingers.py), which cut a pulse run at tt from 206 s to 87 s
+(doc/failures.md). signoff/mixer_core.toml keeps Magic's netlist.
 
 ## Area
 

@@ -25,7 +25,7 @@ stands in signoff/pending (steer_crossfade). What the plan wanted from the
 slow crossfade, a quiet 0 slot and equal + and - pulses whatever came
 before, is measured directly by the pulse and match benches: zero_slot_db
 -33.7 dB (typical) and the nominal +/- mismatch 0.28 % at the worst of four
-LO phases (doc/review.md). The other way out, latching the steering when
+LO phases (doc/design_review.rst). The other way out, latching the steering when
 the ramp reaches rest (one period of latency, architecture 7), was not
 needed for these figures and is not built.
 
