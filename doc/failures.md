@@ -229,3 +229,15 @@ One section per block: what failed, its cause and its fix.
   1.43 %, over the 1 % project row (`signoff sim signoff/abipulse.toml
   match --corner tt --samples 0`). Cause: not found (as for the larger
   loads). Fix: the bases keep 90 fF.
+- **ptat_loop found no operating point at ff MOS with wcs R and C,
+  1.575 V, 85 C.** `make crossings` (2026-12-23): "timestep too small" and
+  failed gmin stepping, while startup and ctat_loop with the same circuit
+  found it. Cause: the search started from zero on a core that also has a
+  zero-current state. Fix: `.nodeset v(qbs)=0.7` in benches/ptat_loop.sp
+  (the bench still refuses a core that has not started); -11.38 dB there,
+  unchanged figures at every other case.
+- **At the same crossing the triangle turns at r = -1.02.** trigen_ramp's
+  measures at r = -1 find nothing and the bench fails (make crossings). Not
+  mended: the detector's reference does not track that corner; the whole
+  circuit still meets every row there, and the case is listed in
+  signoff/pending.
