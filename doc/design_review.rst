@@ -27,7 +27,7 @@ run. Schematic, extracted core or model is said for every figure.
        tails' rest level.
      - pulse bench: zero_slot_db, symbol_errors (0 slots after - and
        before +)
-     - @@DR1@@
+     - closed: symbol_errors 0 at every corner and at slow_fast_rc; zero_slot_db -33.2 / -34.5 / -30.7 dB at slow / typical / fast (extracted core, CI). The crossfade is 0.18-0.25 ns, not the plan's 0.75 ns (signoff/pending: steer_crossfade)
    * - DR-2. The sign, read against the bench's LO phase, flips a + that
        arrives near 250 degrees.
      - high
@@ -42,7 +42,7 @@ run. Schematic, extracted core or model is said for every figure.
        output, bases hung from vdd - 30 mV.
      - pulse bench: mirror_headroom_mv at every corner (from labelled nets
        through a replica, so it runs on the extracted core)
-     - @@DR3@@
+     - closed: mirror_headroom_mv 113 / 203 / 282 at slow / typical / fast, 72 at slow_fast_rc (extracted core, CI)
    * - DR-4. The centroid's definition decides the skew (68 ps against
        26 ps for the same pulses).
      - medium
@@ -56,13 +56,13 @@ run. Schematic, extracted core or model is said for every figure.
        high-pass at or below 3 GHz.
      - pulse bench: bw10_mhz at every corner; block bench of the loads and
        driver at both capacitor corners
-     - @@DR5@@
+     - closed: bw10 574 / 817 / 1122 MHz at slow / typical / fast, 665 MHz at slow_fast_rc (extracted core, CI); the tanks bench prints both tanks' centre, impedance and width and the driver's gain at both capacitor corners (doc/core.md)
    * - DR-6. The mirror left saturation at every LO crest, and I_B was
        PTAT while i_lo was flat.
      - high
      - ib_mix from a temperature-flat voltage over rppd; i_lo <= 0.75 I_B.
      - pulse bench: mirror_headroom_mv, tail_min_ma; trigen_ramp: ib_mix
-     - @@DR6@@
+     - closed: tail_min_ma 0.92 / 1.28 / 1.78 at slow / typical / fast (extracted core, CI); ib_mix 283 / 311 / 348 uA (trigen_ramp, doc/trigen.md)
    * - DR-7, DR-14. The centroid and amplitude budgets were set at typical
        and one draw; the rows bind at slow over 30 draws.
      - medium
@@ -70,38 +70,38 @@ run. Schematic, extracted core or model is said for every figure.
        order); amplitude budget per device group.
      - match bench, 10 seeds at three corners (rows amp_mismatch,
        centroid_skew); error budget by device group
-     - @@DR7@@
+     - closed for the rows: centroid_skew 8.15 ps and amp_mismatch 2.41 % worst of 30 draws (extracted core, CI); the error budget by device group is not built (signoff/pending: dr14_error_budget)
    * - DR-8. The output LC narrows and detunes at slow (cmim and junctions
        at wcs).
      - medium
      - As DR-5; both capacitor corners checked.
      - pulse bench at slow (peak_mv, bw10_mhz); ``make crossings``
-     - @@DR8@@
+     - closed: peak 97.5 mV and bw10 574 MHz at slow (extracted core, CI); at the crossing slow_fast_rc peak_out was missed (75.1 mV) and mended with the driver's L-section (84.6 mV, project row peak_crossing)
    * - DR-9. Steering edges inject charge, and no measured pulse of the
        match pattern followed a 0.
      - medium
      - Equal switches handing over by crossfade; match compares + and -
        with like predecessors in + - + - 0 + 0 -.
      - match bench; pulse bench zero_slot_db
-     - @@DR9@@
+     - closed: amp_mismatch 2.41 % and centroid_skew 8.15 ps worst of 30 draws over the like-predecessor pairs (extracted core, CI)
    * - DR-10. vddl at 1.08 V against vdd at 1.575 V half-turns a switch,
        and the stress bench could report a circuit that does not pulse.
      - high
      - Every vddl-to-vdd signal shifted in steer; vce_max_v printed only
        when every symbol was right.
      - stress bench at slow (vdd 1.575 V, vddl 1.08 V)
-     - @@DR10@@
+     - closed: every symbol right and vce_max 1.217 V at slow at 1.575 V, 1.236 V at slow_fast_rc (extracted core, CI)
    * - DR-12. ICMAX of the pair and dump devices at fast.
      - medium
      - Nx = 8 on every pair and dump device.
      - stress bench: icnx_max_ma
-     - @@DR12@@
+     - closed: icnx_max 1.16 mA per Nx at fast against ICMAX 3.5 mA (extracted core, CI); the dump's current comes from a replica at its labelled nets
    * - DR-15. An alternating ramp turned pair offsets into up/down timing
        skew.
      - high
      - The triangle always runs the same way.
      - match bench with seeds; pulse bench's per-pulse centroids
-     - @@DR15@@
+     - closed: centroid_skew 8.15 ps worst of 30 draws (extracted core, CI)
    * - Also noted: self-heating history between pulses.
      - low
      - None yet: every npn13G2 carries selft=0, because the kit's
@@ -112,7 +112,7 @@ run. Schematic, extracted core or model is said for every figure.
      - medium
      - Whole-circuit transients timed; faults aimed at short benches.
      - the closing note's CI wall time
-     - @@CITIME@@
+     - closed for this stage: CI 42 minutes on 8 cores (the first 15 shared two cores with make crossings), against a 60-minute ceiling
    * - Also noted: timing margin at slow.
      - low
      - None needed.
@@ -127,7 +127,7 @@ run. Schematic, extracted core or model is said for every figure.
        runs four LO phases and reports the worst.
      - match bench at tt with nominal devices (project row
        turn_ring_nominal, 1 %)
-     - @@CASE1@@
+     - closed: turn_ring_nominal 0.35 % at tt (extracted core, CI) (0.97 % before the fix, schematic)
    * - DR-16. Extraction takes peak_out under 80 mV at slow (35 fF more on
        out_p and 1 fF to each a base gave 81.4 mV).
      - high
@@ -136,7 +136,7 @@ run. Schematic, extracted core or model is said for every figure.
        extracted core.
      - pulse bench at slow on the extracted core; core bench:
        c_res_bpa_ff, c_res_bna_ff
-     - @@DR16@@
+     - closed: after the slow margin (doc/margin.md) and the re-trim on the extracted core, peak 97.5 mV and bw10 574 MHz at slow (extracted core, CI); the core bench's residual coupling is -5.6 / -6.3 fF (bp_a / bn_a, typical, extracted), against -6.3 / -7.0 fF on the schematic before the driver changed; out_p couples 0.14 fF to each a base in the drawing (doc/mixer_core.md)
    * - DR-17. A longer source return on one mirror output sets the
        mismatch, and a capacitance-only extraction cannot see it.
      - high
@@ -160,14 +160,14 @@ run. Schematic, extracted core or model is said for every figure.
      - One extracted transient timed before the rows moved onto it;
        faults aimed at short benches.
      - timed pulse run on the extracted core; CI wall time
-     - @@DR19@@
+     - closed: a pulse run at tt took 206 s on Magic's netlist finger by finger, so the whole-circuit benches simulate it with each MOS's fingers merged (87 s, 78 s on the schematic); CI 42 minutes
    * - DR-20. The Vbe-over-R loop had its second pole at the crossover
        (about 26 degrees of phase margin).
      - high
      - c5 from 1 pF to 3 pF, which puts the crossover (68-96 MHz) well under the pole at d12. A 3.3 kohm degeneration of m12 gave only 51 degrees at fast and was not kept.
      - ctat_loop bench (locked row ctat_loop, at least 45 degrees) at
        every corner
-     - @@DR20@@
+     - closed: 67.8 / 63.4 / 58.2 degrees at slow / typical / fast and 63.2 at slow_fast_rc (extracted core, CI); 38.5 / 32.3 / 26.0 with 1 pF (schematic)
    * - DR-21. Mirror probes by device name stop working on the extracted
        core.
      - low
@@ -180,10 +180,10 @@ run. Schematic, extracted core or model is said for every figure.
      - low
      - Compare the +/- spread over the seeds, schematic against extracted.
      - core bench, 10 seeds, ``--schematic`` against extracted
-     - @@DR22@@
+     - closed: sigma of the signed core mismatch 0.174 / 0.243 / 0.377 % extracted against 0.177 / 0.253 / 0.406 % on the schematic (slow / typical / fast, doc/core.md); the whole-circuit benches use one draw per device, as the schematic
    * - Crossings: slow and cold at 1.575 V, fast and hot at 1.425 V, and
        passives against transistors.
      - medium
      - Each block's shortest bench run once at each crossing.
      - ``make crossings`` (doc/crossings.md)
-     - @@CROSS@@
+     - met at every case on the extracted core after the driver's fix, except trigen's turn at fast_slow_rc (r = -1.02), which leaves trigen_ramp without its figures there (signoff/pending: crossing_fast_slow_rc_turn); ptat_loop's operating point there needed a first guess (doc/crossings.md)

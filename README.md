@@ -33,7 +33,61 @@ and the dump) is drawn and extracted.
 
 ## Results
 
-@@RESULTS@@
+Every figure below is from one run: `.ci/run` on a clean clone of commit
+01cfcdf on 2026-12-23 with an empty HOME (`signoff run` whole on
+signoff/abipulse.toml and signoff/mixer_core.toml). The whole-circuit
+rows simulate the **extracted core** (Magic's capacitance extraction of
+the drawn mixer_core, each MOS's fingers merged back into one device)
+with every other block on its schematic; signoff's own table calls these
+"met on the schematic" because the other blocks are. Corners: typical (tt,
+1.5 V, 27 C), slow (ss, wcs R, C and HBT, 1.425 V, -20 C, vddl 1.08 V),
+fast (ff, bcs, 1.575 V, 85 C, vddl 1.32 V), and the crossing slow_fast_rc
+(ss MOS, wcs HBT, bcs R and C, 1.425 V, -20 C), which the project keeps
+as a corner of its own (doc/crossings.md). The verdicts were SIGNOFF OPEN
+for abipulse (every row that failed is one whose parts are not built and
+stands in signoff/pending) and SIGNOFF PASS for mixer_core.
+
+| Row (limit) | slow | typical | fast | slow_fast_rc | Status |
+|---|---|---|---|---|---|
+| function_typ, function: symbols wrong in + + - - 0 + 0 - (0) | 0 | 0 | 0 | 0 | met |
+| amp_mismatch: +/- peak mismatch, worst of 10 seeds and 4 LO phases (5 %; stretch 2.5 %) | 2.39 % | 0.96 % | 2.41 % | | met, stretch met |
+| centroid_skew: worst of 10 seeds and 4 LO phases (20 ps) | 8.15 ps | 6.04 ps | 7.62 ps | | met |
+| lo_leak_off: LO at rf_out, off state, worst of 10 seeds (-45 dBm) | -78.2 dBm | -75.5 dBm | -73.5 dBm | | met |
+| bw10: pulse -10 dB bandwidth (500 MHz) | 574 MHz | 817 MHz | 1122 MHz | 665 MHz | met |
+| peak_out: peak into 50 ohm, slow (80 mV) | 97.5 mV | 99.9 mV | 88.0 mV | | met (row at slow only) |
+| peak_crossing (project row, 80 mV) | | | | 84.6 mV | met |
+| power: both supplies, transmitting, typical (30 mW) | 16.8 mW | 21.5 mW | 27.5 mW | 19.9 mW | met (row at typical only) |
+| gauss_corr: envelope against a Gaussian, typical (stretch, 0.98) | 0.9987 | 0.9995 | 0.9991 | 0.9968 | met |
+| vce_max: largest npn13G2 Vce at 1.575 V (1.4 V) | 1.217 V | 1.222 V | 1.233 V | 1.236 V | met |
+| startup: failed starts over 10 ns, 1 us, 100 us ramps (0) | 0 | 0 | 0 | 0 | met |
+| ptat_loop: peak loop gain of the PTAT core (-3 dB) | -9.66 dB | -9.76 dB | -10.91 dB | -9.61 dB | met |
+| ctat_loop: phase margin of the Vbe-over-R loop (45 degrees) | 67.8 | 63.4 | 58.2 | 63.2 | met |
+| turn_ring_nominal (project row): nominal +/- mismatch, worst of 4 LO phases, typical (1 %) | | 0.35 % | | | met |
+| core_amp_mismatch (mixer_core alone, Magic's netlist as it is): worst of 10 seeds (5 %) | 0.35 % | 0.39 % | 0.64 % | | met |
+| mixer_core DRC, LVS, extraction; layout fault caught | | | | | pass |
+| model_agreement, logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | | | | not built (pending) |
+
+Other figures of the same run (pulse bench, slow / typical / fast):
+sigma of the Gaussian fit 0.86 / 0.59 / 0.43 ns, zero slots -33.2 /
+-34.5 / -30.7 dB under the pulses, mirror headroom 113 / 203 / 282 mV
+(72 mV at slow_fast_rc), least tail current over an LO cycle 0.92 / 1.28
+/ 1.78 mA. The largest collector current per emitter finger is 1.16 mA
+(fast), against ICMAX 3.5 mA. Both planted faults were caught: trigen's
+start-up source left unconnected (startup row) and the core's star return
+cut short of the reference (LVS). The core is 120 x 92 um (11,106 um2).
+
+Note that the +/- mismatch over seeds comes out at 2.4 % at slow and fast,
+close to the 2.5 % stretch row, while the core alone stays under 0.7 %.
+The difference comes from outside the core and is not yet split by device
+group (signoff/pending: dr14_error_budget).
+
+One whole-circuit transient (the pulse bench, 11 PRF slots, typical) takes
+87 s on one thread on the extracted core (78 s on the schematic). The CI
+run took 42 minutes on 8 cores, of which its first 15 minutes shared two
+cores with a `make crossings` run. doc/pulse_tt.png shows the typical
+pulse train of that run (extracted core):
+
+![typical pulse train](doc/pulse_tt.png)
 
 ## Setting up a fresh machine
 

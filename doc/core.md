@@ -154,7 +154,20 @@ the a bases through top.
 Figures from the CI run named in the README (`signoff run
 signoff/mixer_core.toml`, 10 seeds at each corner, extracted):
 
-@@CORE_TABLE@@
+| Figure | slow | typical | fast |
+|---|---|---|---|
+| amp_mismatch_pct, worst of 10 seeds (row: 5 %) | 0.346 | 0.387 | 0.645 |
+| amp_pos_mv, least to largest over the seeds | 113.5 to 143.6 | 129.0 to 157.9 | 133.8 to 160.2 |
+
+With nominal devices (`signoff sim signoff/mixer_core.toml core --corner C
+--samples 0`, extracted, the same design):
+
+| Figure | slow | typical | fast |
+|---|---|---|---|
+| amp_pos_mv | 121.66 | 135.87 | 139.69 |
+| amp_mismatch_pct | 0.014 | 0.059 | 0.135 |
+| c_res_bpa_ff | -5.34 | -5.55 | -5.66 |
+| c_res_bna_ff | -6.05 | -6.30 | -6.43 |
 
 ## Mismatch of finger instances
 
@@ -164,7 +177,19 @@ area. The fingers therefore average part of the draw that the schematic's
 single device takes whole (the plan's review, DR-22). The spread of the
 signed +/- difference over the same ten seeds shows how much:
 
-@@DR22_TABLE@@
+standard deviation of amp_diff_pct over samples 1 to 10, in %, schematic
+from `signoff sim signoff/mixer_core.toml core --corner C --samples 10
+--schematic` and extracted from the CI run, both on the same design:
+
+| | slow | typical | fast |
+|---|---|---|---|
+| schematic, sigma (worst) | 0.177 (0.355) | 0.253 (0.592) | 0.406 (0.903) |
+| extracted, sigma (worst) | 0.174 (0.346) | 0.243 (0.387) | 0.377 (0.645) |
+
+The extracted spread is 2 to 7 % smaller, as the finger averaging
+predicts, and the worst seeds move more than the spread does. Only the
+MOS are split into fingers; the npn13G2, rppd and cmim draws are one a
+device in both netlists, so a small drop is what we expect.
 
 The whole-circuit benches simulate the same extraction with each device's
 fingers merged back into one (make extract), which draws one sample per
