@@ -116,7 +116,7 @@ def merged_netlist(extracted_text, schematic_text, cell, where_x="extracted", wh
     which the extraction does not carry."""
     carried = carried_params(schematic_text, cell, where_s)
     body = subckt(extracted_text, cell, where_x)
-    groups, order, out = {}, [], []
+    groups, out = {}, []
     for number, line in body[1:-1]:
         where = f"{where_x}:{number}"
         if line[0] not in "xX":
@@ -130,7 +130,6 @@ def merged_netlist(extracted_text, schematic_text, cell, where_x="extracted", wh
             key = (model, g, b, frozenset((d, s)), params["l"], value(params["w"], where))
             if key not in groups:
                 groups[key] = []
-                order.append(key)
                 out.append(key)
             groups[key].append((name, nets, model, params))
         elif model in carried:
@@ -144,7 +143,7 @@ def merged_netlist(extracted_text, schematic_text, cell, where_x="extracted", wh
     for item in out:
         lines.append(merge(groups[item], where_x) if isinstance(item, tuple) else item)
     lines.append(body[-1][1])
-    return "\n".join(lines) + "\n", len(order), sum(len(g) for g in groups.values())
+    return "\n".join(lines) + "\n", len(groups), sum(len(g) for g in groups.values())
 
 
 def main(argv):
