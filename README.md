@@ -93,9 +93,11 @@ pulse train of that run (extracted core):
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk),
 ngspice 45, Yosys with read_slang, Python 3 with numpy, scipy and pytest
-(`requirements.txt`), make, and **signoff**, the sign-off command that
-judges every row of the specification. Only a run whose last line is
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on
+(`requirements.txt`), KLayout's Python module (`PYTHON_EXE`, default
+/opt/eda/bin/python3) for drawing the core, make, and **signoff**, the
+sign-off command that runs DRC, LVS and extraction (KLayout, Magic,
+Netgen) and judges every row of the specification. Only a run whose last
+line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on
 the pending list (`signoff/pending`), which is not a sign-off.
 
 The main job, the whole circuit at the typical corner, printing its
