@@ -1,21 +1,6 @@
-* abipulse: BPSK pulse-shaping mixer of an IEEE 802.15.4z UWB ranging
-* transmitter, channel 2 (3993.6 MHz), 124.8 MHz PRF. The top level
-* (architecture 2, 3): the blocks, supply decoupling and estimated pad loads.
-*
-* Ports (architecture 3):
-*   vdd     1.5 V +-5 %, analog supply
-*   vddl    1.2 V +-10 %, the control logic's supply
-*   vss     ground
-*   lo_p lo_n   LO, 0 dBm each from 50 ohm, antiphase, phase-locked to prf_clk
-*   prf_clk     vddl CMOS, 124.8 MHz; each rising edge starts a triangle
-*   pol en      vddl CMOS, sampled at the rising edge: en = 1 sends a pulse of
-*               sign pol in that period, en = 0 none
-*   rst_n       vddl CMOS, asynchronous, holds the off state
-*   rf_out      50 ohm, single-ended, DC path to vss through L2
-*
-* The leaf blocks trigen, steer, mixer_core and driver are cells of the
-* signoff configuration, which supplies their netlists; the levels above
-* them (mixer, this file) and the generated logic netlist are included here.
+* abipulse: top level, with supply decoupling and estimated pad loads
+* The leaf blocks come from the signoff configuration; the levels above
+* them and the generated logic are included here.
 .include inductor.sp
 .include mixer.sp
 .include ctrl.sp

@@ -1,14 +1,4 @@
-* mixer: the LO terminations and taps, the mirror's gate bias and the
-* collector loads around mixer_core (architecture 4, "mixer").
-*
-* LO: each side is a 50 ohm rppd termination to vss, split 33.5 + 16.5 ohm;
-* the 16.5 ohm tap carries 0.316 V x 16.5/50 = 0.10 V peak at 0 dBm, coupled
-* by a 3 pF cmim to the mirror output's gate (DR-3: about 0.1 V crest on the
-* gate, not 0.316 V, so the degenerated mirror keeps its headroom). Gate bias
-* from the reference through 5 kohm (a pole at 10 MHz with the 3 pF).
-* Loads: an inductor to vdd on out_p and the same on out_n, each with an rppd
-* across it for a loaded Q of 3 or less (DR-5), tuned to 4 GHz with the node
-* capacitance: 150 ohm total, wL = 50 ohm (2.0 nH), C = 0.79 pF.
+* mixer: LO terminations and taps, mirror gate bias, collector tanks
 .include inductor.sp
 .subckt mixer vdd vss lo_p lo_n ib_mix bp_a bp_b bn_a bn_b g_pos g_neg g_off out_p out_n
 

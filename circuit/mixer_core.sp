@@ -1,23 +1,4 @@
-* mixer_core: the two offset npn13G2 pairs, their LO tail mirror, the six
-* steering switches and the dump. The block that is drawn (architecture 4, 11).
-*
-* out_p = P.a + N.a, out_n = P.b + N.b + dump. Pair P's tail carries I_B + i_lo,
-* pair N's tail I_B - i_lo (g_pos), swapped for g_neg, both into the dump for
-* g_off. The triangle on the bases (from trigen) sets vd_P = (r + Voff) 2kT/q
-* and vd_N = (r - Voff) 2kT/q, so the LO part of out_p is (i_lo/2)[tanh(r+1) -
-* tanh(r-1)], a near-Gaussian bell; at rest (r = -4.4) both pairs send all
-* their current to out_n.
-*
-* Ports: out_p out_n (collector outputs, loaded in mixer.sp), bp_a bp_b bn_a
-* bn_b (pair bases), g_pos g_neg g_off (switch gates, vdd levels, from steer),
-* ref (mirror reference: drain and gate of the diode, fed by ib_mix), gp gn
-* (gates of the LO+ and LO- mirror outputs: bias from ref through rppd, LO
-* from the terminations' taps, both in mixer.sp), vss.
-*
-* Hand numbers (typical): I_B = 3 mA per mirror output, i_lo = Gm v_g with
-* v_g about 0.09 V peak at the gate and Gm = 1/(1/gm + R_s) = 1/(33 + 12)
-* ohm: i_lo about 2.0 mA = 0.67 I_B (<= 0.75 I_B, DR-6). Peak LO current on
-* out_p at r = 0: i_lo tanh(1) = 1.5 mA.
+* mixer_core: offset pairs, LO tail mirror, steering switches and dump
 .subckt mixer_core out_p out_n bp_a bp_b bn_a bn_b g_pos g_neg g_off ref gp gn vss
 
 * ---- Pairs P and N: four separate npn13G2, Nx = 8 -------------------------

@@ -1,43 +1,4 @@
-* steer: level shifters vddl -> vdd for s_pos, s_neg, s_off and prf_clk, and
-* the three gate drivers of mixer_core's steering switches (architecture 4,
-* "steer"; design review DR-1, DR-9, DR-10).
-*
-* Ports: vdd (1.425-1.575 V) vddl (1.08-1.32 V) vss; s_pos s_neg s_off
-* (one-hot, vddl levels, from ctrl's flip-flops); prf_clk (vddl); clk_a
-* (prf_clk at vdd levels, to trigen); g_pos g_neg g_off (switch gates, vdd
-* levels: each drives two sg13_lv_nmos 160 um / 0.13 um, about 0.8 pF).
-*
-* Level shifter (steer_ls): a DCVS pair. Its falling edges are the fast
-* ones (a 4 um nmos against a 0.42 um pmos), so every action below is
-* started by a falling edge: x falls when the input rises, xb when it falls.
-*
-* Gate driver (steer_drv), one per g_*:
-*   turn-on  (x falls): a 16 um nmos follower lifts g within about 0.1 ns to
-*            vdd - Vth(body), just under the switch's own turn-on level
-*            (source 0.4-0.7 V plus Vth), and a 4 um pmos, current-limited,
-*            carries g on through the window where the switch conducts. The
-*            switch's gate capacitance is about four times larger once its
-*            channel forms, so the same pmos current rises fast below the
-*            window and slowly inside it.
-*   turn-off (xb falls): an nmos switch discharges g through an rppd. The RC
-*            (2.6 kohm for g_pos, g_neg; 2.2 kohm for g_off, against the
-*            switches' gate) sets how slowly g leaves the window; being
-*            R times C of the kit's rppd and gate oxide, it moves little
-*            over the corners. The outgoing gate starts at vdd and falls
-*            slowly while the incoming one is lifted: the two switches of a
-*            mirror output are on together during the handover
-*            (make-before-break) and the mirror drain does not collapse.
-*   g_off's RC is shorter: in 0 -> +/- the dump switch's gate must leave
-*   the window by the time g_pos/g_neg is fully on, or that transition
-*   settles last.
-* Timing (steer_xfade bench, schematic): crossfade 0.2-0.3 ns 10-90 % at
-* every corner, settled (98 %) within about 1.2 ns of the prf_clk edge. A
-* crossfade of 0.75 ns does not fit in 1.2 ns behind ctrl's clock-to-output
-* (0.25-0.38 ns) and this shifter; see doc/steer.md for the trade.
-*
-* Floorplan assumed for the wire loads: the shifters sit beside ctrl (short
-* s_* nets), the drivers beside mixer_core's switches; x and xb run about
-* 50 um between them.
+* steer: vddl-to-vdd level shifters and the gate drivers of the steering switches
 
 * ---- vddl -> vdd level shifter ----------------------------------------------
 .subckt steer_ls vdd vddl vss in x xb

@@ -1,70 +1,8 @@
-* trigen: the PTAT bias, ib_mix and ib_drv, and the triangle on the pair
-* bases (architecture 4, "trigen"; 1, 7; design review DR-1, DR-6, DR-15).
-*
-* Ports: vdd vss; clk_a (prf_clk at vdd levels, from steer: each rising edge
-* starts one triangle); ib_mix (0.30 mA sourced into the mixer's mirror
-* reference, temperature-flat voltage over rppd, DR-6); ib_drv (0.50 mA PTAT
-* sourced into the driver's reference); bp_a bp_b bn_a bn_b (pair bases).
-*
-* The triangle, in units of 2kT/q (r), with top = bn_b:
-*   bp_a = top + r 2kT/q      bp_b = top - Voff 2kT/q
-*   bn_a = bp_a - Voff 2kT/q  bn_b = top
-* so vd_P = r + Voff and vd_N = r - Voff (Voff = 1.0). r rests at -A (-4.5
-* to -4.7 over the corners, design 4.4) and once per clk_a edge rises to
-* about 0 and falls back, always the same way. top = vdd - R_t (i + 5 I_o):
-* 40 mV under vdd at rest, 15 mV at the peak (typical).
-*
-* How: a ramp capacitor x (cmim) swings the base of a degenerated npn
-* transconductor (qv1a, qv1b) whose collectors pull i/2 each through equal
-* rppd R_a from top into bp_a and bn_a. It shares its tail I_T with an
-* undegenerated npn (qv2) on a fixed vref, so i is confined to 0 .. I_T by
-* construction: i = I_T at rest (r = -A: I_T/2 R_a = A 2kT/q, a PTAT
-* current times a resistor ratio) and i = 0 at the top (r = 0: no base can
-* pass top). Below about kT/q / R_e (i/2 under 30 uA, r above -0.6) qv1
-* runs out of degeneration and i bends over: the top is rounded, not
-* cornered, which keeps the pulse's peak from moving with the turn's timing
-* and the LO phase (second review, case 1). Fixed PTAT sinks, I_o through
-* R_a on bn_a and 4 I_o through R_a/4 on bp_b, set the offsets.
-*   Ramp: I_r (PMOS, always on) charges x; a 2 I_r sink, steered onto x by
-*   the latch, discharges it: both slopes come from the same I_r (DR-15).
-*   x falling (r rising) starts at clk_a's rising edge (an edge detector
-*   sets the latch). The turn: a PMOS copy of half qv2's current (I_T - i)
-*   against a fixed NMOS copy at det; det, helped by a weak regenerative
-*   pmos, resets the latch about 0.5 ns after the comparison, at r near 0.
-*   x then climbs back at I_r to the rest clamp (a bipolar pair against
-*   vcl = vref + 0.36 V), past the point where i reaches I_T. vref and
-*   vcl hang from vdd (the stress limit of qv1a, see below).
-*   Slope: dr/dt = (R_a / R_e) (I_r / C_x) / (2kT/q) to first order, with
-*   I_r = 4.8 I_p (PTAT) over C_x. Trigen alone (runs recorded in
-*   doc/trigen.md): 2.5 /ns typical, 2.0 /ns slow, 3.0 /ns fast, about
-*   as R C alone moves it (+-20 %, architecture 1).
-*
-* Bias: a self-biased delta-Vbe core (q1 : q2 = 1 : 8, separate npn13G2,
-* R_p, PMOS mirror, no amplifier), I_p = kT/q ln 8 / R_p = 20.5 uA at 27 C.
-* Its start-up (xms) lifts q1's base while the core is off and is cut off
-* once it runs (about 20 nA at 27 C).
-* ib_mix = 4.7 I_p (PTAT) + Vbe/R_c (CTAT, from a Vbe-over-R loop, q5 and
-* m12 to m15): their sum is a temperature-flat 1.08 V over rppd
-* (R_c = 3.6 kohm). Trigen alone: ib_mix 283 / 311 / 348 uA and ib_drv
-* 378 / 494 / 639 uA at slow / typical / fast.
-*
-* Sizes at 27 C (I_p = 20.5 uA): R_p 2.69 kohm, R_a 1.00 kohm, R_e 880 ohm,
-* I_T = 22.7 I_p = 470 uA (I_T/2 R_a = 235 mV = 4.5 x 51.7 mV),
-* I_o = 53 uA (I_o R_a = 53 mV), I_r = 4.8 I_p = 98 uA, C_x = 0.38 pF of
-* cmim plus about 80 fF: x moves about 0.2-0.25 V/ns, and r goes from -3
-* to -1 in 0.8 ns (doc/failures.md: a ramp of 2.8 ns from rest to top was
-* too slow for the output tanks).
-*
-* selft=0 on every npn13G2 here: they carry at most 0.48 mA (no self-heating
-* to speak of) and several sit at zero current before start-up or between
-* ramps, where the kit's self-heating node stalls (kit notes).
-*
-* qbs, qbd: the PTAT core's loop brought out as two ports, qbs (q1's
-* collector and base, where the loop returns) and qbd (q2's bases). The top
-* level joins them into one net; the ptat_loop bench injects a probe
-* between them. c5, g12: the CTAT loop, likewise (q5's collector, where the
-* loop returns, and m12's gate, where it starts); the ctat_loop bench
-* probes it.
+* trigen: PTAT bias, ib_mix and ib_drv, and the triangle on the pair bases
+* qbs/qbd and c5/g12 break the PTAT and CTAT loops for their probes; the top
+* level joins each pair into one net.
+* selft=0 on every npn13G2 here: none carries over 0.48 mA, and several sit
+* at zero current, where the kit's self-heating node stalls.
 
 .subckt trigen vdd vss clk_a ib_mix ib_drv bp_a bp_b bn_a bn_b qbs qbd c5 g12
 

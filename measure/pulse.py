@@ -23,13 +23,35 @@ figures (each `name = number` on stdout):
   supply_mw           mean of column ptot over the judged slots, mW
   mirror_headroom_mv  least of columns hr_p, hr_n over the judged +/- slots, mV
   tail_min_ma         least of columns it_p, it_n over the judged +/- slots, mA
+  carrier_mv          largest mean |e| from 6.5 to 7.5 ns after the edge of a
+                      judged + or - slot: the LO that the steered tails leak
+                      to rf_out once the pulse has died, before the next edge
   ref_peak_mv         peak of the warm-up pulse (the phase reference), mV
   p<k>_...            per slot k (0 = first edge): peak_mv for judged slots;
-                      sign, phase_deg, centroid_ps, sigma_ns, bw10_mhz and
-                      gauss_corr for + and - slots
+                      sign, phase_deg, centroid_ps, carrier_mv, sigma_ns,
+                      bw10_mhz and gauss_corr for + and - slots
 Columns ptot, hr_p/hr_n and it_p/it_n are optional: when a file lacks them
 their figure is not printed. rf_out and prf_clk are required.
 The envelope is e = boxcar(2 rf_out exp(-j 2 pi f_LO t)) over ONE LO period."""
+
+
+# between pulses: the triangle is back at rest by 5.3 ns after the edge at
+# slow, and the next edge's steering starts after 8 ns
+CARRIER_WINDOW = (6.5e-9, 7.5e-9)
+
+
+def carrier(train, indices):
+    """{slot: mean |e| over CARRIER_WINDOW} for the given slots."""
+    found = {}
+    for k in indices:
+        s = train.slots[k]
+        lo, hi = s.edge + CARRIER_WINDOW[0], s.edge + CARRIER_WINDOW[1]
+        if hi > s.stop:
+            raise MeasureError(f"slot {k} ends {(s.stop - s.edge) * 1e9:.3g} ns after its edge: "
+                               f"no window for the carrier between pulses")
+        m = (train.t_env >= lo) & (train.t_env < hi)
+        found[k] = float(np.mean(np.abs(train.e[m])))
+    return found
 
 
 def main(argv=None):
@@ -76,6 +98,8 @@ def body(argv):
             raise MeasureError(f"column {present[0]!r} without its partner {set(cols) - set(present)}")
         if present:
             out.add(name, least({c: float(np.min(train.columns[c][judged_pm])) for c in cols})[1] * scale)
+    between = carrier(train, pm)
+    out.add("carrier_mv", largest(between)[1] * 1e3)
     out.add("ref_peak_mv", abs(train.ref) * 1e3)
 
     for k in train.judged("+-0"):
@@ -87,6 +111,7 @@ def body(argv):
             out.add(f"p{k}_sign", train.signs[k])
             out.add(f"p{k}_phase_deg", float(np.degrees(np.angle(p.phasor / train.ref))))
         out.add(f"p{k}_centroid_ps", p.centroid * 1e12)
+        out.add(f"p{k}_carrier_mv", between[k] * 1e3)
         out.add(f"p{k}_sigma_ns", shape[k][1] * 1e9)
         out.add(f"p{k}_bw10_mhz", shape[k][2] / 1e6)
         out.add(f"p{k}_gauss_corr", shape[k][0])

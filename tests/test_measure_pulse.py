@@ -5,7 +5,11 @@ import math
 import numpy as np
 import pytest
 
+from types import SimpleNamespace
+
 import synth
+from measure import MeasureError
+from measure.pulse import carrier
 from helpers import case, run, run_case, write
 
 
@@ -80,3 +84,31 @@ def test_missing_pulse_and_wrong_sign_are_symbol_errors():
     assert f["symbol_errors"] == 2
     assert f["p3_sign"] == 1 and "slot 3 (-): read +" in err and "slot 5 (-): peak" in err
     assert f["peak_mv"] == pytest.approx(f["p5_peak_mv"]) and f["p5_peak_mv"] < 41
+
+
+@pytest.mark.parametrize("order", [(0.6, 1.4), (1.4, 0.6)])
+def test_carrier_between_pulses_is_the_largest_steady_tone(order):
+    c = case("worst_first")
+    sig = dict(c["signal"])
+    # a steady LO tone after the + of slot 2 and the - of slot 3, and a larger
+    # one in the 0 slot 4, which is not a transmitting slot
+    shelves = {2: order[0], 3: order[1], 4: 3.0}
+    sig["pulses"] = [dict(p, shelf={"amp_mv": shelves[p["slot"]], "from_ns": 6.0, "to_ns": 8.0})
+                     if p["slot"] in shelves else p for p in sig["pulses"]]
+    code, f, err = run("pulse", ["--pattern", c["pattern"], write(synth.signal(sig), f"carrier_{order[0]}.wrdata")])
+    assert code == 0, err
+    assert f["carrier_mv"] == pytest.approx(1.4, rel=0.02)
+    assert f["p2_carrier_mv"] == pytest.approx(order[0], rel=0.02)
+    assert f["p3_carrier_mv"] == pytest.approx(order[1], rel=0.02)
+    assert f["p5_carrier_mv"] < 0.01
+
+
+def test_carrier_needs_a_window_inside_the_slot():
+    # a 7 ns period leaves no room for the 6.5 to 7.5 ns window
+    t = np.arange(0, 20e-9, 1e-12)
+    slot = SimpleNamespace(index=0, edge=1e-9, stop=8e-9)
+    train = SimpleNamespace(slots=[slot], t_env=t, e=np.ones_like(t) * 1e-3)
+    with pytest.raises(MeasureError, match="no window"):
+        carrier(train, [0])
+    slot.stop = 9.013e-9
+    assert carrier(train, [0])[0] == pytest.approx(1e-3)
