@@ -1,6 +1,4 @@
 core: mixer_core in the mixer, bases at the window centre, g_pos against g_neg
-* Figures: measure/core.py reads the two transients (g_pos on, then g_neg
-* on); the .ac run at the end prints c_res_bpa_ff and c_res_bna_ff.
 * vdd: the corner's, set by signoff
 .param pos=1 hold=0 tlo={1/3993.6e6} tsettle=6n ncyc=16
 .include core_env.inc

@@ -1,18 +1,5 @@
 ctat_loop: loop gain of trigen's Vbe-over-R loop (ib_mix, CTAT part)
-* Architecture 10, row ctat_loop. trigen with its real loads (the mixer's
-* mirror reference on ib_mix, the driver on ib_drv), at its operating point.
-* The loop (q5, m12, m15/m13, R_c) is brought out on the ports c5 (q5's
-* collector, where it returns) and g12 (m12's gate, where it starts).
-* Middlebrook's double injection, as in ptat_loop: a 0 V source from c5 to
-* g12 and a current source into g12, excited one at a time, give Tv and Ti,
-* and T = (Tv Ti - 1) / (2 + Tv + Ti).
-* The loop is negative feedback, so T is positive at low frequency; the
-* phase margin is 180 degrees plus T's phase where |T| crosses 0 dB, the
-* least over every crossing.
-* Figures: ib_mix_ua (the operating point), dc_gain_db (|T| at 1 Hz),
-* crossover_mhz and phase_margin_deg. No margin is printed if ib_mix is off
-* its 300 uA design value by more than 25 %, if T is not positive at low
-* frequency, or if |T| never crosses 0 dB.
+* Middlebrook double injection, as in ptat_loop
 * vdd and vddl: the corner's, set by signoff
 
 vvdd vsup 0 {vdd}

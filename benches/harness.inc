@@ -1,9 +1,4 @@
-* harness.inc: the whole abipulse in its bench surroundings, shared by the
-* whole-circuit decks (pulse, match, lo_off, stress). The deck defines t0,
-* tper, lo_ph and includes its en/pol stimulus (stim_*.inc) first.
-*
-* Supplies: vdd and vddl through 1 nH + 0.5 ohm (a bond wire and its
-* resistance) from the corner's {vdd} and {vddl}.
+* the whole abipulse in its bench surroundings; the deck sets t0, tper, lo_ph and its stimulus
 vvdd vsup 0 {vdd}
 lvdd vsup vdd_b 1n
 rvdd vdd_b vdd 0.5

@@ -1,18 +1,5 @@
 ptat_loop: loop gain of trigen's self-biased PTAT core
-* Architecture 10, bench "ptat_loop". trigen, whose core's loop is brought
-* out on the ports qbs (q1's diode, where the loop returns) and qbd (the
-* eight q2 bases, where it starts), with its real loads at its operating
-* point. Middlebrook's double injection: a 0 V source between qbs and qbd
-* and a current source into qbd, excited one at a time (AC 1), give the
-* voltage and current loop gains Tv = -v(qbs)/v(qbd) and Ti = -i_y/i_x, and
-*     T = (Tv Ti - 1) / (2 + Tv + Ti),
-* which holds whatever the impedances on the two sides (a single series
-* injection reads 0 dB above 10 GHz, where both sides are capacitive).
-* The core's loop is positive feedback with a gain of 1/(1 + ln 8) = 0.33
-* by hand (-9.7 dB); the row wants |T| under -3 dB at every frequency.
-* Figures: gain_peak_db (max |T| in dB, 1 kHz to 100 GHz); ib_drv_ua (the
-* core's output at the operating point: the gain is printed only if the
-* core has started, since a core at rest has no loop gain at all).
+* Middlebrook double injection: T = (Tv Ti - 1) / (2 + Tv + Ti)
 * vdd and vddl: the corner's, set by signoff
 
 vvdd vsup 0 {vdd}

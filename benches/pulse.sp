@@ -1,9 +1,4 @@
 pulse: the whole abipulse sends a warm-up + then + + - - 0 + 0 -
-* Architecture 10, bench "pulse". Two settling slots (en = 0), the warm-up
-* + (the measurement's phase reference), then the eight judged slots.
-* Figures (measure/pulse.py, run as this bench's post): symbol_errors,
-* peak_mv, bw10_mhz, sigma_ns, gauss_corr, supply_mw, mirror_headroom_mv,
-* zero_slot_db, tail_min_ma and each pulse's own figures.
 * vdd and vddl: the corner's, set by signoff
 .param tper={1/124.8e6} t0=2n lo_ph=0
 .include stim_pulse.inc

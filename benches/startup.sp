@@ -1,13 +1,4 @@
 startup: trigen with its loads starts on vdd ramps of 10 ns, 1 us and 100 us
-* Architecture 10, bench "startup". trigen drives its real loads: the mixer
-* (mirror reference on ib_mix, the pair bases) and the driver (reference on
-* ib_drv). vdd rises from 0 through 1 nH + 0.5 ohm in 10 ns, 1 us and
-* 100 us, then holds for 2 us; clk_a is held low (steer holds it at reset),
-* the LO inputs rest on their 50 ohm terminations, and the switch gates are
-* those of the off state (g_off high) through 1 kohm. Each run writes vdd
-* and the two bias currents; measure/startup.py (this bench's post) counts
-* the runs whose bias has not come up (failed_starts).
-* Ammeters: 0 V sources in series with ib_mix and ib_drv (bench only).
 * vdd and vddl: the corner's, set by signoff
 .param tramp=10n
 

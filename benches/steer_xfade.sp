@@ -1,22 +1,4 @@
 steer_xfade: ctrl + steer + the mixer, every steering transition
-* ctrl (kit cells, from rtl/pulse_ctrl.sv) and steer drive the real mixer
-* (mixer.sp around mixer_core) with its LO running. The triangle is not
-* running: the four pair bases are held at the triangle's rest levels by a
-* fixture. The symbols, sampled at the prf_clk rising edges k = 0..6, are
-* 0 (reset), then + - + 0 - 0, which makes the six transitions
-* 0->+  +->-  -->+  +->0  0->-  -->0.
-*
-* Figures (times in ns, from the prf_clk edge at vddl/2):
-*   xfade_min_ns   least crossfade: 10-90 % of a mirror output's current
-*                  moving to its new switch (switch currents averaged over
-*                  one LO period), over the six transitions and both outputs
-*   settle_max_ns  largest time from the prf_clk edge until the new switch
-*                  carries 98 % of its mirror output's current, and keeps it
-*   dip_max_mv     largest fall of a mirror drain (dp, dn) below its settled
-*                  value (the lower of before and after) during a handover
-*   clka_delay_ns  prf_clk -> clk_a rising, worst of the seven edges
-*   steer_errors   settled states where a mirror output's current is not
-*                  >= 98 % in the right switch, or a g_* is not at its rail
 
 * vdd and vddl: the corner's, set by signoff
 .param tl={1/3993.6e6} prf={32/3993.6e6} hp={16/3993.6e6} t0=2n

@@ -1,11 +1,4 @@
 stress: npn13G2 collector-emitter voltages of the whole abipulse at vdd = 1.575 V
-* Architecture 10, bench "stress" (DR-10, DR-12). The row vce_max runs this
-* deck at vdd = 1.575 V at every corner (at slow: ss, -20 C, vddl 1.08 V
-* against vdd 1.575 V). Two settling slots, the warm-up +, then + - 0.
-* Figures (measure/stress.py, this bench's post): vce_max_v over every
-* npn13G2 of the IP and the whole record, printed only when every symbol was
-* right, and icnx_max_ma, the largest collector current per emitter finger
-* (ICMAX 3.5 mA per Nx).
 * vdd (1.575 V, the row's "at") and vddl: set by signoff
 .param tper={1/124.8e6} t0=2n lo_ph=0
 .include stim_stress.inc

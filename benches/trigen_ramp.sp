@@ -1,16 +1,4 @@
 trigen_ramp: trigen's triangle and bias currents with the mixer and driver as loads
-* A block bench of trigen (not a row of the locked limits): the triangle
-* that it puts on the pair bases, read as r = (bp_a - bn_b) / (2kT/q), and
-* its two bias currents. Loads: the mixer with its tails steered into the
-* pairs (g_pos high through 1 kohm, so the pairs draw their base currents
-* from trigen as in a + pulse) and LO inputs at rest on 50 ohm; the driver
-* on ib_drv. clk_a: vdd-level edges of 100 ps through 200 ohm (steer's
-* output inverter), rising at 2 ns and 10.013 ns; figures from the second.
-* Figures (ngspice measures): r_rest (before the edge), r_peak, slope_rpns
-* (r from -3 to -1, per ns), t_start_ns (edge to r = -3), t_top_ns (edge to
-* the peak, within 0.001 of it), t_rest_ns (edge to r back under -4.2), width_r1_ns (time with
-* r above -1), voff_p and voff_n (bp_a - bp_b and bn_b - bn_a at the peak,
-* in 2kT/q, less r), ib_mix_ua, ib_drv_ua.
 * vdd and vddl: the corner's, set by signoff
 vvdd vsup 0 {vdd}
 lvdd vsup vdd_b 1n
