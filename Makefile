@@ -11,6 +11,8 @@
 #   make layout-png  doc/mixer_core_layout.png from the same script
 #   make crossings each block's shortest bench at the four crossings of
 #                  crossings/corners.toml, two runs at a time (outside CI)
+#   make logic     pulse_ctrl's bench against its model and its reset test (Icarus)
+#   make flow      pulse_ctrl through the stock ORFS flow, slack and violations
 
 PYTHON ?= python3
 export TMPDIR := /tmp
@@ -24,7 +26,8 @@ KLAYOUT_ENV = PDK_ROOT=$(PDK_ROOT) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech
 STIMS = pulse:x,x,w,+,+,-,-,0,+,0,- match:x,x,w,+,-,+,-,0,+,0,- \
         lo_off:x,x,0,0,0,0 stress:x,x,w,+,-,0
 
-.PHONY: setup typical test check-generated ctrl stim layout extract layout-png crossings crossing-runs
+.PHONY: setup typical test check-generated ctrl stim layout extract layout-png crossings crossing-runs \
+        logic flow
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -86,3 +89,21 @@ $(CROSS_DIR)/%.log:
 	run=$*; case=$${run%%.*}; rest=$${run#*.}; \
 	signoff sim crossings/$${rest%%.*}.toml $${rest#*.} --corner $$case $(CROSS_VIEW) --samples 0 -j 1 \
 	  --out $(CROSS_DIR)/$$run > $@.part 2>&1; echo $$? > $(CROSS_DIR)/$$run.rc; mv $@.part $@
+
+# ---- logic ----
+# Icarus 13 or later: older releases in the system path lack the SystemVerilog the benches use.
+IVERILOG ?= iverilog
+VVP ?= vvp
+LOGIC_DIR = build/logic
+
+logic:
+	@$(IVERILOG) -V 2>/dev/null | grep -Eq 'version (1[3-9]|[2-9][0-9])\.' || \
+	  { echo "logic: Icarus Verilog 13 or later is needed" >&2; exit 1; }
+	@rm -rf $(LOGIC_DIR) && mkdir -p $(LOGIC_DIR)
+	@$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(LOGIC_DIR)/bench.vvp tb/pulse_ctrl_tb.sv rtl/pulse_ctrl.sv
+	@$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(LOGIC_DIR)/reset.vvp tb/pulse_ctrl_reset_tb.sv rtl/pulse_ctrl.sv
+	@$(VVP) -n $(LOGIC_DIR)/bench.vvp
+	@$(VVP) -n $(LOGIC_DIR)/reset.vvp
+
+flow:
+	flow/run.sh

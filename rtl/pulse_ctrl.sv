@@ -1,15 +1,6 @@
-// pulse_ctrl: the symbol register of abipulse (architecture section 4, "ctrl").
-//
-// At each rising edge of clk (prf_clk) it registers {en, pol} into the
-// one-hot steering command of the next PRF period:
-//   s_pos = en &  pol   (LO+ to pair P, LO- to pair N)
-//   s_neg = en & ~pol   (LO+ to pair N, LO- to pair P)
-//   s_off = ~en         (both mirror outputs into the dump)
-// Each output is the Q of its own flip-flop: the decoding sits ahead of the
-// registers, so the outputs change once per edge and cannot glitch, and the
-// three always leave the same edge (one clock-to-output delay).
-// rst_n is asynchronous and active low: it holds the off state
-// (s_off = 1, s_pos = s_neg = 0).
+// The symbol register: {en, pol} at each rising edge of clk (prf_clk) becomes
+// the one-hot steering command of the next period. Each output is the Q of its
+// own flip-flop, so none can glitch, and rst_n holds the off state.
 module pulse_ctrl (
   input  logic clk,
   input  logic rst_n,
