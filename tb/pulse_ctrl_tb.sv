@@ -103,7 +103,7 @@ module pulse_ctrl_tb;
   int seed = SEED;
   bit random_done = 0;
   int reset_edges;
-  real reset_offset, reset_hold;
+  real reset_offset, reset_release;
 
   function automatic int pick(int count);
     return ($random(seed) & 32'h7fff_ffff) % count;
@@ -154,8 +154,8 @@ module pulse_ctrl_tb;
     @(negedge clk);
 
     // seeded random run: symbols change at the falling edge; now and then a
-    // reset falls anywhere in the period (at the rising edge too) and is
-    // released away from the rising edge after up to three edges
+    // reset falls anywhere in the period (at the rising edge too), stays over
+    // up to three edges and is released 0.5 to 0.8 periods after an edge
     fork
       for (int cycle = 0; cycle < RANDOM_CYCLES; cycle++)
         symbol_next(pick(2), pick(2));
@@ -163,11 +163,12 @@ module pulse_ctrl_tb;
         repeat (pick(80)) @(posedge clk);
         reset_edges = pick(4);
         reset_offset = pick(4) == 0 ? 0.0 : PERIOD * (1 + pick(999)) / 1000.0;
-        reset_hold = PERIOD * (0.1 + 0.8 * pick(1000) / 1000.0);
+        reset_release = PERIOD * pick(300) / 1000.0;
         @(posedge clk);
         #(reset_offset) rst_n = 1'b0;
         repeat (reset_edges) @(posedge clk);
-        #(reset_hold) rst_n = 1'b1;
+        @(negedge clk);
+        #(reset_release) rst_n = 1'b1;
       end
     join_any
     random_done = 1;

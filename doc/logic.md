@@ -47,7 +47,8 @@ model, an unknown one included, counts as a failure. The stimulus is:
 - a short reset between two edges;
 - 10,000 periods of random en and pol (seed 20261223), with resets at
   random points of the period (a quarter of them exactly at the rising
-  edge) held over up to three edges and released away from the edge.
+  edge), held over up to three edges and released 0.5 to 0.8 periods
+  after an edge.
 
 If the bench makes fewer than 20,000 checks it adds a failure, so a run
 that stopped comparing cannot pass.
@@ -65,7 +66,7 @@ Icarus 13, 1 s):
 
 | Figure | Value | Limit |
 |---|---|---|
-| logic.failures (20,303 check points) | 0 | 0 |
+| logic.failures (20,290 check points) | 0 | 0 |
 | logic.unknown_outputs (385 check points) | 0 | 0 |
 
 We tried both testbenches on eight edited copies of the RTL. Every edit was
@@ -73,18 +74,18 @@ caught:
 
 | Edit | failures | unknown_outputs |
 |---|---|---|
-| s_neg from en & pol | 9563 | 0 |
-| s_off reset to 0 (the planted fault) | 1324 | 0 |
-| registers on the falling edge | 11912 | 0 |
-| synchronous reset | 519 | 108 |
-| s_pos left out of the reset | 346 | 97 |
-| s_off from en | 18979 | 0 |
-| s_pos from pol alone | 4786 | 0 |
-| reset active high | 20407 | 300 |
+| s_neg from en & pol | 9601 | 0 |
+| s_off reset to 0 (the planted fault) | 1212 | 0 |
+| registers on the falling edge | 12010 | 0 |
+| synchronous reset | 511 | 108 |
+| s_pos left out of the reset | 287 | 97 |
+| s_off from en | 19078 | 0 |
+| s_pos from pol alone | 4806 | 0 |
+| reset active high | 20395 | 300 |
 
 The planted fault tests/faults/logic_off_reset.patch resets all three
 registers to 0. On a scratch copy with the patch applied, the same command
-gave logic.failures = 1324 (row logic_bench missed), and 0 on the clean copy.
+gave logic.failures = 1212 (row logic_bench missed), and 0 on the clean copy.
 
 ## Place and route
 
