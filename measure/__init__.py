@@ -9,6 +9,10 @@ print the figures that signoff judges:
     python3 -m measure.stress --pattern x,w,+,-,0 FILE
     python3 -m measure.core [--cycles N] POS NEG
 
+and the routed pulse_ctrl's figures from the ORFS flow's final reports:
+
+    python3 -m measure.flow --corners RPT --drc RPT --route-log LOG --sdc SDC
+
 Channel 2: the LO is 32 times the PRF and phase-locked to prf_clk.
 """
 
