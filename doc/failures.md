@@ -241,3 +241,24 @@ One section per block: what failed, its cause and its fix.
   mended: the detector's reference does not track that corner; the whole
   circuit still meets every row there, and the case is listed in
   signoff/pending.
+
+## logic and flow
+
+- **The power grid did not build.** A core sized from utilisation (about
+  30 um) is too small for the platform's stock stripes (13.6 um offset and
+  40 um of straps). Fix: a fixed die of 95 x 94.5 um.
+- **Routing took 8.3 minutes and left one violation.** The clock tree's
+  non-default rule gave the root a wider Metal3 wire at the clk pin, which
+  left a 0.02 um notch the router could not clear in 64 passes. Fix: the
+  tree is built with `-apply_ndr none`, and the flow takes under a minute.
+- **Setup missed by 0.30 ns.** Port buffers and a two-level tree of
+  sg13g2_buf_2 sat between prf_clk and the outputs. Fix: no port buffers
+  and sg13g2_buf_8 in the tree gave -0.17 ns. The rest is still open
+  (signoff/pending, doc/logic.md).
+- **The logic bench compared too little.** Under Icarus 13,
+  `!$isunknown({en, pol})` read as false on known inputs, so the bench made
+  only 1,324 checks. Its own minimum count of checks reported this as a
+  failure. Fix: unknowns are tested with `^{...} !== 1'bx`.
+- **A reset release could meet a clock edge.** The random run could
+  release rst_n exactly on a rising edge, a race in a zero-delay
+  simulation. Fix: releases come 0.5 to 0.8 periods after an edge.
