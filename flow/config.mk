@@ -31,15 +31,18 @@ export HOLD_SLACK_MARGIN = 0.05
 # costs 0.13 ns of steer's window at the slow corner.
 export DONT_BUFFER_PORTS = 1
 
-# Clock tree: Liberty's fanout limit of 8 binds the tree too. No
+# Clock tree: built by the flow, then taken out again after placement
+# (clock_direct.tcl), so that clk drives the three flip-flops as in
+# circuit/ctrl.sp. Timing repair waits until the tree is gone. No
 # non-default rule on the root: its wider wire left a Metal3 notch at the
-# clock pin that the router could not clear in 64 passes. buf_8 takes
-# 40 ps off the tree's latency, which counts against steer's window.
+# clock pin that the router could not clear in 64 passes.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
   -sink_clustering_size $(CTS_CLUSTER_SIZE) -distance_between_buffers $(CTS_BUF_DISTANCE) \
   -apply_ndr none -root_buf sg13g2_buf_8 -buf_list sg13g2_buf_8
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(DESIGN_DIR)/clock_direct.tcl
 
 # Routing grid on the cells' own pitch (0.48 x, 0.42 y); the platform's
 # tracks miss it and routing takes three times as long.

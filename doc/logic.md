@@ -105,35 +105,76 @@ own count, or a final SDC without the derate stops it with an error.
 | s_pos, s_neg, s_off | due 0.5 ns after the edge at the clk pin, 10 fF load | steer's own 0.68 ns (slow, extracted core) fills the rest of its 1.2 ns window |
 | SETUP/HOLD_SLACK_MARGIN | 0.05 ns | |
 | port buffers | none | the flip-flops drive steer directly, as in circuit/ctrl.sp |
-| clock tree | clusters of 8, buffers every 100 um, sg13g2_buf_8, no non-default rule | Liberty's fanout limit of 8 |
+| clock tree | none (built, then taken out by flow/clock_direct.tcl), clk drives the three flip-flops | every tree cell costs more than its sharper edge saves |
+| timing repair | after the tree is taken out (SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL) | hold cells are sized against the plain clock net |
 | tracks | 0.48 um in x, 0.42 um in y on Metal1 to Metal5, layer adjustment 0.3 | on the cells' grid |
 | fill | sg13g2_fill_1, sg13g2_fill_2 | no decap cells |
 | die | 95.04 x 94.5 um, core 60.5 x 60.5 um | the platform's TopMetal stripes need a core of about 54 um |
 
 The routed block holds the three flip-flops, an and2 and a nor2b for the
-decode, a delay cell on each input from hold repair, and a clock tree of
-three sg13g2_buf_8 (a root and two leaves) with one inverter as dummy load.
+decode, and a delay cell on each input from hold repair. The clock port
+drives the three CLK pins over a plain routed net, as circuit/ctrl.sp has
+it. The flow still runs its tree builder because ORFS gives no way to skip
+it, and clock_direct.tcl then moves every flip-flop back onto the port net
+and deletes the buffers and the dummy load. It stops with an error unless it
+finds exactly three flip-flops behind the tree.
 
 Results from `signoff sim signoff/abipulse.toml flow --corner tt` (routed
-layout with the flow's OpenRCX parasitics, 53 s on 2 cores):
+layout with the flow's OpenRCX parasitics, 49 s on 2 cores):
 
 | Figure | Value | Limit | Where |
 |---|---|---|---|
-| flow.setup_slack_ns | -0.172 | at least 0 | slow, clk to s_pos |
-| flow.hold_slack_ns | 0.139 | at least 0 | fast, en to the s_off flip-flop |
+| flow.setup_slack_ns | 0.0425 | at least 0 | slow, clk to s_pos and s_neg |
+| flow.hold_slack_ns | 0.0966 | at least 0 | fast, en to the s_off flip-flop |
 | flow.violations | 0 | 0 | |
 
-The setup row is not met. At the slow corner the clock tree takes 0.25 ns
-and the flip-flop 0.37 ns, so s_pos arrives 0.62 ns after the edge at the
-clk pin against 0.45 ns (0.5 ns less the uncertainty). The flip-flop alone
-would fit. The tree is what circuit/ctrl.sp does not have, since it
-clocks the flip-flops straight from prf_clk, so steer_xfade has not yet seen
-this delay. A tree of sg13g2_buf_2 gave -0.211 ns and port buffers took
-another 0.13 ns. The register-to-port paths are the only ones that fail.
-The inputs keep 3.9 ns of setup slack with their hold cells, and the fast
-corner meets setup by 0.17 ns.
+At the slow corner s_pos arrives 0.408 ns after the edge at the clk pin,
+against 0.45 ns (0.5 ns less the uncertainty). Nearly all of it is the
+flip-flop. With a 0.1 ns edge at CLK it takes 0.407 ns into its 13 fF
+(10 fF of steer and the pin's wire), and the wires to and from the
+flip-flop add 1 ps each, so placement has nothing left to give. The inputs
+keep 3.8 ns of setup slack with their hold cells, and the fast corner meets
+setup by 0.26 ns. Note that the repair step still warns about the two
+outputs, since their slack is below its 0.05 ns margin.
+
+### Closing the output budget
+
+The budget of 0.5 ns from the clk port was kept in every attempt. Each row
+is one run of the flow (routed, OpenRCX parasitics, worst of both
+corners). The second and third rows are earlier runs whose hold slack was not kept.
+The rows with one level or another flip-flop were run on scratch copies of
+flow/, with clock_direct.tcl changed as the row says.
+
+| Attempt | Setup (ns) | Hold (ns) | Violations |
+|---|---|---|---|
+| tree of sg13g2_buf_8 (root, two leaves, dummy load) | -0.172 | 0.139 | 0 |
+| tree of sg13g2_buf_2 | -0.211 | | 0 |
+| tree of sg13g2_buf_8 with port buffers | 0.13 worse than without | | 0 |
+| one level, sg13g2_buf_4 at the root drives the three flip-flops | -0.102 | 0.155 | 0 |
+| one level, sg13g2_buf_8 | -0.060 | 0.136 | 0 |
+| one level, sg13g2_buf_16 | -0.055 | 0.136 | 0 |
+| no tree, sg13g2_dfrbp_2 in place of every flip-flop | -0.016 | 0.087 | 0 |
+| no tree, sg13g2_dfrbp_1 (kept) | 0.0425 | 0.0966 | 0 |
+| no tree, sg13g2_dfrbpq_1 on s_pos and s_neg | 0.082 | 0.0966 | 0 |
+
+The tree builder's own arguments could not help. On the placed block it
+built a root and two leaves for the three sinks with sg13g2_buf_8 or
+sg13g2_buf_16, with and without sink clustering, and with
+-no_insertion_delay. A single buffer's delay is more than it gives back,
+because the sharper edge at CLK saves only 0.04 ns of clock-to-output
+(0.367 ns behind the buf_8 tree, 0.407 ns behind the port's 0.1 ns edge).
+The larger flip-flop sg13g2_dfrbp_2 is slower into a 13 fF load than
+sg13g2_dfrbp_1, and the platform lists it as don't use.
+
+The Q-only flip-flop is 0.05 ns faster from CLK to Q, and with it on s_pos
+and s_neg the worst path moves to s_off (Q_N of sg13g2_dfrbp_1). It was
+swapped in after synthesis for this test and is not in the flow, because
+circuit/ctrl.sp and steer's benches use sg13g2_dfrbp_1 on all three
+outputs. Taking it would mean changing the mapping in both places
+together.
 
 Note that the slow Liberty is at 125 C, above the 85 C of the
-specification. Still, the 0.38 ns that steer's bench measures for
-circuit/ctrl.sp at its slow corner (-20 C) is close to the flip-flop's
-0.37 ns here. The 0.25 ns of the tree is what needs a decision.
+specification. The 0.38 ns that steer's bench measures for circuit/ctrl.sp
+at its slow corner (-20 C) is close to the flip-flop's 0.41 ns here, and
+the routed block now clocks its flip-flops straight from prf_clk as
+circuit/ctrl.sp does.
