@@ -1,0 +1,222 @@
+# abipulse datasheet
+
+abipulse is the BPSK pulse-shaping mixer of an IEEE 802.15.4z UWB ranging
+transmitter in IHP SG13G2. It sends one pulse on channel 2 (3993.6 MHz)
+at each rising edge of a 124.8 MHz clock, positive, negative or none, into
+50 ohm. The pulse's envelope is close to a Gaussian with a -10 dB
+bandwidth of 500 MHz or more, and the figure that matters most is how well
+the positive and negative pulses match. The whole IP is transistors on
+the kit's devices, and the mixer core is drawn and extracted.
+
+## How it works
+
+We shape the pulse with two differential pairs of npn13G2 and a triangle.
+A triangle r(t), in units of 2kT/q, drives pair P with a differential
+input (r + Voff) 2kT/q and pair N with (r - Voff) 2kT/q, with Voff = 1.
+The a collectors of both pairs join on out_p. When the tail of P carries
+I_B + i_lo and the tail of N carries I_B - i_lo, the LO part of out_p is
+
+    i_out(t) = (i_lo / 2) [tanh(r + 1) - tanh(r - 1)] cos(w_LO t)
+
+whose envelope is a bell in r. The triangle rises from its rest at about
+r = -4.5 to a turn near r = 0 and falls back, so the bell is traced once
+on the way up and once on the way down and comes out as a near-Gaussian
+pulse in time. At rest both pairs send all of their current to out_n,
+where the LO halves cancel. A negative pulse swaps the LO between the
+tails, which turns the phase of the carrier by 180 degrees and leaves the
+envelope alone. No pulse sends both tails' current into a dump device.
+
+The pair law in silicon is not an ideal tanh. About 8.8 mV of the 51.7 mV
+offset drops in the emitter and base resistance, so each pair splits its
+tail 0.84 : 0.16 at r = 0 where tanh(1) gives 0.88 : 0.12, and the split
+compresses as the tail current grows. The model of the pair therefore
+solves 2VT atanh(y) + I R_ee y = Voff 2VT rather than the plain tanh.
+
+### One period
+
+| Time after the prf_clk edge (typical) | What happens |
+|---|---|
+| 0 | ctrl registers en and pol |
+| 0.3 ns | steer's level shifters and gate drivers start the handover of the mirror outputs to their new switches |
+| 1.0 ns | the handover has settled (1.2 ns at slow) |
+| 1.1 ns | the triangle leaves its rest (r = -3) |
+| 2.3 ns | the triangle turns near r = -0.5, the pulse peaks at rf_out |
+| 3.9 ns | the triangle is back at rest (5.3 ns at slow) |
+| 8.0 ns | next edge |
+
+The steering changes while the triangle rests, so a change of symbol does
+not cut into a pulse.
+
+### Blocks
+
+| Block | Circuit | What it does |
+|---|---|---|
+| ctrl | circuit/ctrl.sp, from rtl/pulse_ctrl.sv | Registers en and pol at each prf_clk edge into one-hot s_pos, s_neg, s_off (vddl domain, kit standard cells) |
+| steer | circuit/steer.sp | Shifts s_pos, s_neg, s_off and prf_clk up to vdd, and drives the six switch gates with a make-before-break handover |
+| trigen | circuit/trigen.sp | PTAT bias, the mixer's bias current ib_mix and the driver's ib_drv, and the triangle on the four pair bases |
+| mixer | circuit/mixer.sp | LO terminations and taps, gate bias of the LO mirror, and the two collector tanks |
+| mixer_core | circuit/mixer_core.sp, layout/mixer_core.py | The two pairs, the LO tail mirror, six steering switches and the dump (drawn and extracted) |
+| driver | circuit/driver.sp | Class-A emitter follower on out_p, with C1 and L2 into rf_out |
+
+**trigen.** A self-biased delta-Vbe core (q1 against eight separate q2,
+R_p = 2.69 kohm) gives I_p = kT/q ln 8 / R_p, 20.5 uA at 27 C. Copies of
+I_p give ib_drv (25 I_p, PTAT, 0.50 mA) and the PTAT part of ib_mix, and a
+Vbe-over-R loop adds the CTAT part, so ib_mix is a temperature-flat 1.08 V
+over rppd (283, 311 and 348 uA at slow, typical and fast). The triangle
+comes from a ramp capacitor x (0.38 pF of cmim) that swings the base of a
+degenerated npn transconductor. Its collectors pull i/2 through equal rppd
+R_a from the top of the base stage into bp_a and bn_a. The transconductor
+shares its tail I_T with an undegenerated npn on a fixed vref, so i stays
+between 0 and I_T by construction. At rest i = I_T, and I_T/2 R_a sets the
+rest at r = -4.4 from a PTAT current times a resistor ratio. The ramp's
+charge current I_r and its 2 I_r discharge come from the same PTAT source,
+so both slopes track. A clk_a edge sets a latch that starts the ramp. A
+copy of the undegenerated device's current against a fixed reference trips
+a detector near r = -2, and its delay puts the turn near r = 0. The
+current steering at the turn is slowed to about one LO period (5 kohm and
+50 fF on the steering gates), because a sharp turn rang the output tank
+with a sign that does not follow the data. A bipolar clamp holds x at rest.
+The slope is 2.0, 2.5 and 3.0 per ns at slow, typical and fast
+(doc/trigen.md).
+
+**steer.** Each level shifter is a DCVS pair whose fast edge is the
+falling one, so every action starts on a falling edge. A gate driver turns
+its switch on with a 16 um nmos follower that lifts the gate to just under
+the switch's threshold in about 0.1 ns, and a current-limited 4 um pmos
+that carries it through the window where the switch conducts. It turns
+the switch off through an rppd (2.6 kohm, 2.2 kohm for g_off), so the
+outgoing gate falls slowly while the incoming one rises. Both switches of
+a mirror output conduct during the handover, and the mirror drain never
+collapses. The crossfade is 0.2 to 0.3 ns, shorter than the plan's three
+LO periods (doc/steer.md).
+
+**mixer.** Each LO input is a 50 ohm rppd termination to vss, split 33.5 +
+16.5 ohm. The 16.5 ohm tap carries 0.316 V x 16.5/50 = 0.10 V peak at
+0 dBm, coupled by a 3 pF cmim into the gate of its mirror output, so the
+degenerated mirror keeps its headroom at the LO crest. The gate is biased
+from the mirror reference through 5 kohm. Each collector tank is a 2.0 nH
+inductor (Q = 10) in parallel with a 214 ohm rppd and tuning cmim to vdd,
+150 ohm at resonance with a loaded Q of 3, centred above 3993.6 MHz at
+typical because peak_out binds at slow, where the cmim corner pulls it
+down (doc/margin.md).
+
+**mixer_core.** I_B is 3 mA per mirror output at typical (ten times ib_mix,
+by the ratio of the outputs to the reference, 120 um against 12 um, with
+12 and 120 ohm of rppd degeneration). The LO at the gate, about 0.09 V
+peak, gives i_lo = Gm v_g with Gm = 1/(1/gm + R_s) = 1/(33 + 12) ohm, about
+2.0 mA or 0.67 I_B. The pairs are Nx = 8, four separate instances, so that
+each draws its own mismatch. The switches are six equal 160 um nmos, so a
+switch turning off releases its channel charge into the tail from which
+the switch turning on takes it. The dump's two Nx = 8 devices carry 2 I_B
+at the current density of a pair device, with their bases on bp_b, so the
+switches' far ends do not jump at an on/off change. The dump's collector
+is on out_n, which then carries 2 I_B in every state. Small cmim from
+out_n to each a base neutralise the a devices' collector-base capacitance.
+The drawn core is described in doc/mixer_core.md.
+
+**driver.** An Nx = 8 emitter follower biased by a 12:1 nmos mirror from
+ib_drv drives an L-section (C1 = 1.6 pF in series, L2 = 3.0 nH to vss) that
+shows the emitter about 38 ohm for rf_out's 50 ohm and pad. L2 is also
+rf_out's DC path to vss.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd | supply | 1.5 V +-5 % | analog supply |
+| vddl | supply | 1.2 V +-10 % | control logic supply |
+| vss | supply | 0 V | ground |
+| lo_p, lo_n | input | 0 dBm each from 50 ohm, antiphase | LO at 3993.6 MHz, phase-locked to prf_clk (32 x 124.8 MHz) |
+| prf_clk | input | vddl CMOS | 124.8 MHz; each rising edge starts a period |
+| en | input | vddl CMOS | sampled at the rising edge: 1 sends a pulse in that period, 0 none |
+| pol | input | vddl CMOS | sampled at the rising edge: the pulse's sign (1 is +) |
+| rst_n | input | vddl CMOS, active low | asynchronous, holds the off state |
+| rf_out | output | 50 ohm, single-ended | pulses of about 0.1 V peak; DC path to vss through L2 |
+
+The sign of a pulse is relative: + is the carrier phase of a pulse sent
+with pol = 1 at the LO phase in use.
+
+## Results
+
+## Carrier between pulses
+
+While abipulse transmits, the tails carry the LO all the time, and the
+pairs at rest leave a small carrier at rf_out between pulses. The pulse
+bench reads it as carrier_mv, the mean envelope from 6.5 to 7.5 ns after
+each + or - edge, after the pulse has died and before the next edge's
+steering. In the pulse bench's records (extracted core) it is 0.91 mV at
+slow, 0.39 mV at typical and 0.20 mV at fast (CI of f0d9ce3, read from its
+records with the present measure.pulse). As a steady tone into 50 ohm,
+0.91 mV is -50.8 dBm. It is a line at 3993.6 MHz under the pulses'
+spectrum, and it stops in the off state, where the tails go to the dump
+(lo_leak_off).
+
+## Self-heating
+
+Every npn13G2 in the rows' benches carries selft=0, because the kit's
+self-heating node stalls the simulator at zero current, where the pairs
+sit between pulses. The estimate: the kit gives an Nx = 8 device a thermal
+resistance of 3.26 K/mW x (4/8)^0.9 = 1.75 K/mW and a capacitance of
+3.1 pJ/K, a time constant of 5.4 ns. At rest each pair's b device carries
+its whole tail, I_B = 2.8, 3.1 and 3.5 mA at slow, typical and fast, at
+about 0.9 V, which is 2.6 to 3.3 mW and a rise of 4.6 to 5.7 K. The a
+device conducts only during the pulse, about an eighth of the period, and
+rises by about 0.5 K. While transmitting, the b devices therefore run
+about 5 K hotter than the a devices, within two or three periods of the
+first pulse. A 0 slot sends the tails to the dump and lets the pairs
+cool. The b devices' Vbe falls by about 1.2 mV/K, so about 6 mV of the
+51.7 mV offset moves towards b, which is a shift of the bell by about 0.1
+in r and a few percent less peak. Both signs heat the pairs alike, since
+each tail's mean current is I_B whatever the sign, so a + and a - with
+the same history should match. What changes is the peak along a train.
+
+One run per bench with the kit's self-heating on the core's six npn13G2
+(pairs and dump, selft=1, extracted core, nominal devices; a scratch copy
+of the design, `signoff sim signoff/abipulse.toml BENCH --corner C
+--samples 0`) against the same benches with selft=0:
+
+| Figure | slow | typical | fast |
+|---|---|---|---|
+| peak of the warm-up pulse, first of its train, with self-heating (pulse bench) | 97.8 mV | 102.1 mV | |
+| peak of the fourth pulse of the train, with self-heating (pulse bench, slot 5) | 97.1 mV | 98.2 mV | |
+| the same pulse without self-heating (CI of f0d9ce3) | 97.9 mV | 100.1 mV | |
+| pulse bench peak_mv, least of the judged pulses, with / without | 97.1 / 97.5 mV | 98.0 / 99.9 mV | |
+| carrier_mv with self-heating | 0.81 mV | 0.35 mV | |
+| match bench, nominal amp_mismatch_pct with / without self-heating | 0.88 / 0.64 % | 1.15 / 0.35 % | 2.23 / 1.63 % |
+| match bench, nominal centroid_skew_ps with / without | 5.9 / 5.3 ps | 4.2 / 4.6 ps | 6.7 / 5.3 ps |
+
+The peak falls by about 2 % along a train at typical and recovers after a
+0 slot. The match bench pairs a + and a - by their immediate predecessor
+only, and at typical its worst pair is the third pulse of the train
+against the fourth, so the thermal history reads as +/- mismatch: 1.15 %
+nominal against 0.35 % without self-heating, over the project's 1 % row
+on the turn's ring, which is judged without it. Pulses deep in the train
+with the same predecessor still match to 0.29 % at typical (slots 5 and
+6). At fast the two signs differ by about 1.6 % even without
+self-heating, and self-heating adds about 0.6 %. Added to the seeded
+worst of 2.41 %, this leaves the binding 5 % row with margin, but not
+the 2.5 % stretch row. The dump's and the driver's self-heating were not
+run on their own.
+
+## Testbenches
+
+Every bench is a plain ngspice deck in benches/ that signoff runs at each
+corner, feeding the IP through 50 ohm sources with 100 ps edges and its
+supplies through 1 nH and 0.5 ohm. The whole-circuit benches share
+benches/harness.inc. A PRF slot is read from its prf_clk edge to the next,
+as a complex envelope demodulated at 3993.6 MHz over one LO period, and
+the sign of a pulse is its projection on a warm-up + pulse
+(doc/measure.md).
+
+| Bench | Stimulus | Figures |
+|---|---|---|
+| pulse | two settling slots, a warm-up +, then + + - - 0 + 0 - | symbol_errors, peak_mv, bw10_mhz, sigma_ns, gauss_corr, zero_slot_db, supply_mw, mirror_headroom_mv, tail_min_ma, carrier_mv |
+| match | two settling slots, a warm-up +, then + - + - 0 + 0 -, at LO phases of 0, 45, 90 and 135 degrees with one mismatch sample | amp_mismatch_pct and centroid_skew_ps, worst over pairs of + and - with like predecessors and over the phases |
+| lo_off | en = 0, clock and triangle running | lo_leak_dbm, the DFT of rf_out at 3993.6 MHz over 64 LO cycles |
+| stress | + - 0 at vdd = 1.575 V | vce_max_v over every npn13G2 (only when every symbol was right), icnx_max_ma |
+| startup | trigen and its loads on vdd ramps of 10 ns, 1 us and 100 us | failed_starts |
+| ptat_loop, ctat_loop | double injection into each loop of trigen, at its operating point with its real loads | gain_peak_db; phase_margin_deg |
+| trigen_ramp | trigen with the mixer and driver as loads, pairs drawing base current as in a + pulse | r_rest, r_peak, slope_rpns, t_start_ns, t_top_ns, t_rest_ns, voff_p, voff_n, ib_mix_ua, ib_drv_ua |
+| steer_xfade | ctrl and steer driving the mixer with its LO running, bases held at rest, every transition between +, - and 0 | xfade_min_ns, settle_max_ns, dip_max_mv, clka_delay_ns, steer_errors |
+| core (mixer_core's configuration) | the core in the mixer, bases at the window centre, g_pos against g_neg | core amp_mismatch_pct |
+| tanks (mixer_core's configuration) | small-signal currents into out_p and out_n with the driver attached | each tank's centre, impedance and width, the driver's gain |
