@@ -104,10 +104,19 @@ run. Schematic, extracted core or model is said for every figure.
      - closed: centroid_skew 8.15 ps worst of 30 draws (extracted core, CI)
    * - Also noted: self-heating history between pulses.
      - low
-     - None yet: every npn13G2 carries selft=0, because the kit's
-       self-heating node stalls at zero current.
-     - none
-     - open (signoff/pending: self_heating)
+     - None in the circuit. The rows run with selft=0 on every npn13G2,
+       because the kit's self-heating node stalls at zero current; the
+       effect is estimated and run on its own.
+     - pulse and match benches with selft=1 on the core's six npn13G2,
+       nominal devices, at slow, typical and fast (doc/datasheet.md,
+       Self-heating)
+     - recorded, not closed by design: the peak falls by about 2 % along a
+       train at typical and recovers after a 0 slot; the match bench's
+       nominal mismatch reads 0.88 / 1.15 / 2.23 % at slow / typical /
+       fast with self-heating against 0.64 / 0.35 / 1.63 % without
+       (extracted core, scratch runs), because it pairs pulses of
+       different depth in the train; turn_ring_nominal (1 %) is judged
+       without self-heating
    * - Also noted: CI time.
      - medium
      - Whole-circuit transients timed; faults aimed at short benches.
