@@ -92,13 +92,17 @@ pulse train of that run (extracted core):
 ## Setting up a fresh machine
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk),
-ngspice 45, Yosys with read_slang, Python 3 with numpy, scipy and pytest
-(`requirements.txt`), KLayout's Python module (`PYTHON_EXE`, default
-/opt/eda/bin/python3) for drawing the core, make, and **signoff**, the
-sign-off command that runs DRC, LVS and extraction (KLayout, Magic,
-Netgen) and judges every row of the specification. Only a run whose last
-line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on
-the pending list (`signoff/pending`), which is not a sign-off.
+ngspice 45, OpenVAF (for the Verilog-A model), Yosys with read_slang,
+Icarus Verilog 13 or later (the logic's bench), the OpenROAD flow scripts
+under `FLOW_HOME` (default /opt/orfs/flow) with OpenROAD, Python 3 with
+numpy, scipy and pytest (`requirements.txt`), KLayout's Python module
+(`PYTHON_EXE`, default /opt/eda/bin/python3) for drawing the core, make,
+and **signoff**, the sign-off command that runs DRC, LVS and extraction
+(KLayout, Magic, Netgen) and judges every row of the specification. Only a
+run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+all that failed is on the pending list (`signoff/pending`), which is not a
+sign-off. The datasheet's plots need matplotlib, which CI does not
+install.
 
 The main job, the whole circuit at the typical corner, printing its
 results table (it installs the Python packages, draws and extracts the
