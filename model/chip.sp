@@ -1,0 +1,18 @@
+chip: the whole abipulse on transistors, a warm-up + then one + and one -
+* vdd and vddl: the corner's, set by signoff
+.param tper={1/124.8e6} t0=2n lo_ph=0
+.include ../benches/stim_model.inc
+.include ../benches/harness.inc
+.include ../circuit/abipulse.sp
+
+.tran 4p {t0+(nslots+0.1)*tper} 0 4p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rf_out) v(prf_clk)
+run
+wrdata chip.dat rf_out prf_clk
+.endc
+.end

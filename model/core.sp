@@ -1,0 +1,123 @@
+core: mixer_core's tail currents and pair splits for the model
+* Both collector lines are held at vdd by ammeters (vamp, vamn). Each base
+* sits a level below top (vdd - 30 mV) in units of 2kT/q (dpa, dpb, dna,
+* dnb), through 10 ohm. First a transient with the LO on and each pair
+* switched fully (P to out_p, N to out_n, g_pos on), so that each line
+* carries one tail; then operating points with the LO off at two tail
+* currents (vibm): both pairs switched, pair P at r = 0 with N off, pair N
+* at r = 0 with P off.
+* vdd: the corner's, set by signoff
+.param vlo=0.632 vibm=5 dpa=0 dpb=12 dna=12 dnb=0
+.param tlo={1/3993.6e6} tsettle=6n ncyc=16
+.include ../circuit/inductor.sp
+.include ../circuit/mixer.sp
+.include ../circuit/driver.sp
+
+* supply and the top level's decoupling
+vvdd vsup 0 {vdd}
+lvdd vsup vdd_b 1n
+rvdd vdd_b vdd 0.5
+xcdd1 vdd dcd cap_cmim w=57.7u l=57.7u
+xcdd2 vdd dcd cap_cmim w=57.7u l=57.7u
+xcdd3 vdd dcd cap_cmim w=57.7u l=57.7u
+xcdd4 vdd dcd cap_cmim w=57.7u l=57.7u
+xrdd1 dcd 0 0 rppd w=40u l=0.5u
+xrdd2 dcd 0 0 rppd w=40u l=0.5u
+xcdd5 vdd 0 cap_cmim w=51.6u l=51.6u
+
+* LO, 0 dBm per side from 50 ohm, antiphase
+vlop lop_s 0 sin(0 {vlo} 3993.6e6 0 0 0)
+rlop lop_s lo_p 50
+vlon lon_s 0 sin(0 {vlo} 3993.6e6 0 0 180)
+rlon lon_s lo_n 50
+cw_pad_lop lo_p 0 80f
+cw_pad_lon lo_n 0 80f
+
+* switch gates: g_pos on
+rgpos g_pos vdd 1k
+rgneg g_neg 0 1k
+rgoff g_off 0 1k
+
+* ib_mix through a 14 kohm rppd, scaled by vibm
+vibm ibm_s 0 {vibm}
+xribm ibm_s ibm_r 0 rppd w=2u l=107.7u
+vmmix ibm_r ib_mix 0
+cw_ibmix ib_mix 0 40f
+
+* ib_drv, PTAT over rppd as in the core bench
+bvdrv idrv_s 0 v=6*(temper+273.15)/300.15
+xridrv idrv_s idrv_r 0 rppd w=2u l=74.0u
+vmdrv idrv_r ib_drv 0
+cw_ibdrv ib_drv 0 40f
+
+* bases
+bvt vt2 0 v=2*1.380649e-23*(temper+273.15)/1.602176634e-19
+bpa spa 0 v={vdd}-30m-{dpa}*v(vt2)
+bpb spb 0 v={vdd}-30m-{dpb}*v(vt2)
+bna sna 0 v={vdd}-30m-{dna}*v(vt2)
+bnb snb 0 v={vdd}-30m-{dnb}*v(vt2)
+rpa spa bp_a 10
+rpb spb bp_b 10
+rna sna bn_a 10
+rnb snb bn_b 10
+
+* the blocks, collectors on the ammeters
+xmix vdd 0 lo_p lo_n ib_mix bp_a bp_b bn_a bn_b g_pos g_neg g_off cp cn mixer
+vamp vdd cp 0
+vamn vdd cn 0
+xdrv vdd 0 cp ib_drv rf_out driver
+cw_pad_rf rf_out 0 80f
+rload rf_out 0 50
+
+.tran 2p {tsettle+ncyc*tlo+20p} 0 2p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vamp) i(vamn) v(lo_p) v(lo_n) v(lop_s) v(vt2)
+run
+let i_p = i(vamp)
+let i_n = i(vamn)
+let lo_src = v(lop_s)
+wrdata core_tails.dat i_p i_n lo_p lo_n lo_src vt2
+
+* splits, LO off
+alterparam vlo=0
+foreach vb 2.1 7.8
+  alterparam vibm = $vb
+  alterparam dpa=0
+  alterparam dpb=12
+  alterparam dna=12
+  alterparam dnb=0
+  reset
+  op
+  let ip = i(vamp)
+  let in = i(vamn)
+  let vdp = v(bp_a) - v(bp_b)
+  let vdn = v(bn_a) - v(bn_b)
+  let vtk = v(vt2)
+  echo split_{$vb}_both = $&ip $&in $&vdp $&vdn $&vtk
+  alterparam dpb=1.0
+  reset
+  op
+  let ip = i(vamp)
+  let in = i(vamn)
+  let vdp = v(bp_a) - v(bp_b)
+  let vdn = v(bn_a) - v(bn_b)
+  let vtk = v(vt2)
+  echo split_{$vb}_p = $&ip $&in $&vdp $&vdn $&vtk
+  alterparam dpa=12
+  alterparam dpb=0
+  alterparam dna=1.0
+  reset
+  op
+  let ip = i(vamp)
+  let in = i(vamn)
+  let vdp = v(bp_a) - v(bp_b)
+  let vdn = v(bn_a) - v(bn_b)
+  let vtk = v(vt2)
+  echo split_{$vb}_n = $&ip $&in $&vdp $&vdn $&vtk
+end
+.endc
+.end
