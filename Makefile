@@ -11,6 +11,9 @@
 #   make layout-png  doc/mixer_core_layout.png from the same script
 #   make crossings each block's shortest bench at the four crossings of
 #                  crossings/corners.toml, two runs at a time (outside CI)
+#   make model     build/model/abipulse.osdi from model/abipulse.va (OpenVAF)
+#   make model-spectrum  the model bench at typical, then a long +/-/0 train
+#                  through the model and its spectrum (doc/model_spectrum.png)
 
 PYTHON ?= python3
 export TMPDIR := /tmp
@@ -22,9 +25,9 @@ KLAYOUT_ENV = PDK_ROOT=$(PDK_ROOT) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech
 
 # bench name : slot pattern (x settling, w warm-up +, + - 0 the symbols)
 STIMS = pulse:x,x,w,+,+,-,-,0,+,0,- match:x,x,w,+,-,+,-,0,+,0,- \
-        lo_off:x,x,0,0,0,0 stress:x,x,w,+,-,0
+        lo_off:x,x,0,0,0,0 stress:x,x,w,+,-,0 model:x,w,+,-
 
-.PHONY: setup typical test check-generated ctrl stim layout extract layout-png crossings crossing-runs
+.PHONY: setup typical test check-generated ctrl stim layout extract layout-png crossings crossing-runs model model-spectrum
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -86,3 +89,14 @@ $(CROSS_DIR)/%.log:
 	run=$*; case=$${run%%.*}; rest=$${run#*.}; \
 	signoff sim crossings/$${rest%%.*}.toml $${rest#*.} --corner $$case $(CROSS_VIEW) --samples 0 -j 1 \
 	  --out $(CROSS_DIR)/$$run > $@.part 2>&1; echo $$? > $(CROSS_DIR)/$$run.rc; mv $@.part $@
+
+# ---- model ----
+model: build/model/abipulse.osdi
+
+build/model/abipulse.osdi: model/abipulse.va
+	@mkdir -p build/model
+	openvaf model/abipulse.va -o $@
+
+model-spectrum: setup extract model
+	signoff sim signoff/abipulse.toml model --corner tt --out build/model/sim
+	$(PYTHON) -m model.spectrum build/model/sim build/model/spectrum doc/model_spectrum.png

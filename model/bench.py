@@ -144,7 +144,7 @@ def ramp(run_dir, header, netlist):
 
 def core(run_dir, header, netlist):
     """Tail DC and LO currents, the LO inputs' admittance, and the pair law."""
-    text = ngspice(write_deck("core.sp", run_dir, header, netlist), run_dir)
+    ngspice(write_deck("core.sp", run_dir, header, netlist), run_dir)
     data = read_wrdata(Path(run_dir) / "core_tails.dat")
     t = data["time"]
     lo_p, lo_n = column(data, "lo_p"), column(data, "lo_n")
@@ -161,44 +161,32 @@ def core(run_dir, header, netlist):
         raise BenchError(f"core: tail currents out of range (I_B {out['i_b']:.4g} A, i_lo {out['i_lo']:.4g} A)")
     out["g_lo"] = out["i_lo"] / out["v_lo"]
 
-    ops = {}
-    for line in text.splitlines():
-        m = re.match(r"^\s*split_(\S+)_(both|p|n)\s*=\s*(.*)$", line)
-        if m:
-            values = [float(v) for v in m.group(3).split()]
-            if len(values) != 5 or not all(math.isfinite(v) for v in values):
-                raise BenchError(f"core.sp: garbled split line {line.strip()!r}")
-            ops[(m.group(1), m.group(2))] = values
-    levels = sorted({k[0] for k in ops}, key=float)
-    if len(levels) != 2 or len(ops) != 6:
-        raise BenchError(f"core.sp: {len(ops)} split operating points, not 6 at two currents")
-    points = {"p": [], "n": []}
-    for level in levels:
-        i_tail_p, i_tail_n = ops[(level, "both")][:2]
-        ip_p, in_p, vdp, _, vt2 = ops[(level, "p")]
-        ip_n, in_n, _, vdn, _ = ops[(level, "n")]
-        points["p"].append((i_tail_p, fit.split_of(ip_p, i_tail_p), vdp / vt2, vt2))
-        points["n"].append((i_tail_n, fit.split_of(ip_n, i_tail_n), vdn / vt2, vt2))
-    for pair in "pn":
-        (i1, y1, vd1, vt2), (i2, y2, vd2, _) = points[pair]
-        ree, voff = fit.pair_law(i1, y1, i2, y2, vt2)
-        out[f"ree_{pair}"] = ree
-        out[f"voff_fit_{pair}"] = voff
-        out[f"vd_applied_{pair}"] = (vd1 + vd2) / 2
-        out[f"y_low_{pair}"], out[f"y_high_{pair}"] = y1, y2
-        out[f"i_low_{pair}"], out[f"i_high_{pair}"] = i1, i2
+    for pair, sign in (("p", 1), ("n", -1)):
+        points, offsets = [], []
+        for level in ("2.1", "7.8"):
+            tails = read_wrdata(Path(run_dir) / f"split_{level}_both.dat")
+            alone = read_wrdata(Path(run_dir) / f"split_{level}_{pair}.dat")
+            line = "i_p" if pair == "p" else "i_n"
+            tail_lo, tail_dc = fit.settled_tone(tails["time"], column(tails, line), TAIL_CYCLES)
+            a_lo, _ = fit.settled_tone(alone["time"], column(alone, "i_p"), TAIL_CYCLES)
+            points.append((tail_dc, abs(tail_lo), abs(a_lo) / abs(tail_lo)))
+            offsets.append(sign * float(np.mean(column(alone, "vd") / column(alone, "vt2"))))
+        vt2 = float(np.mean(column(alone, "vt2")))
+        ree, voff = fit.pair_law_lo(points, vt2, sign)
+        out[f"ree_{pair}"], out[f"voff_fit_{pair}"] = ree, voff
+        out[f"voff_bases_{pair}"] = float(np.mean(offsets))
+        (out[f"i_low_{pair}"], _, out[f"share_low_{pair}"]), (out[f"i_high_{pair}"], _, out[f"share_high_{pair}"]) = points
     return out
 
 
 def loads(run_dir, header, netlist):
     """Tanks' R, L, C, the driver's gain and the loads' DR-5 figures."""
     ngspice(write_deck("loads.sp", run_dir, header, netlist), run_dir)
-    p = read_sweep(Path(run_dir) / "loads_p.dat")
-    n = read_sweep(Path(run_dir) / "loads_n.dat")
-    f_p, f_n = p["frequency"], n["frequency"]
+    p = read_sweep(Path(run_dir) / "loads.dat")
+    f_p = f_n = p["frequency"]
     z_p = column(p, "zp_re") + 1j * column(p, "zp_im")
     rf = column(p, "rf_re") + 1j * column(p, "rf_im")
-    z_n = column(n, "zn_re") + 1j * column(n, "zn_im")
+    z_n = column(p, "zn_re") + 1j * column(p, "zn_im")
     out = {"tank_p": fit.tank_rlc(f_p, z_p), "tank_n": fit.tank_rlc(f_n, z_n)}
     out["drv_gain"] = abs(fit.at_lo(f_p, rf / z_p))
     out["chain"] = fit.chain(f_p, rf)
@@ -291,9 +279,9 @@ def body():
     for pair in "pn":
         out.add(f"pair_{pair}_ree_ohm", cp[f"ree_{pair}"])
         out.add(f"pair_{pair}_voff_fit", cp[f"voff_fit_{pair}"])
-        out.add(f"pair_{pair}_vd_applied", cp[f"vd_applied_{pair}"])
-        out.add(f"pair_{pair}_y_low", cp[f"y_low_{pair}"])
-        out.add(f"pair_{pair}_y_high", cp[f"y_high_{pair}"])
+        out.add(f"pair_{pair}_voff_bases", cp[f"voff_bases_{pair}"])
+        out.add(f"pair_{pair}_share_low", cp[f"share_low_{pair}"])
+        out.add(f"pair_{pair}_share_high", cp[f"share_high_{pair}"])
         out.add(f"pair_{pair}_i_low_ma", cp[f"i_low_{pair}"] * 1e3)
         out.add(f"pair_{pair}_i_high_ma", cp[f"i_high_{pair}"] * 1e3)
     for side in "pn":

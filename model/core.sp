@@ -1,11 +1,11 @@
 core: mixer_core's tail currents and pair splits for the model
 * Both collector lines are held at vdd by ammeters (vamp, vamn). Each base
 * sits a level below top (vdd - 30 mV) in units of 2kT/q (dpa, dpb, dna,
-* dnb), through 10 ohm. First a transient with the LO on and each pair
-* switched fully (P to out_p, N to out_n, g_pos on), so that each line
-* carries one tail; then operating points with the LO off at two tail
-* currents (vibm): both pairs switched, pair P at r = 0 with N off, pair N
-* at r = 0 with P off.
+* dnb), behind the impedances of trigen's base stage. First a transient
+* with the LO on and each pair switched fully (P to out_p, N to out_n,
+* g_pos on), so that each line carries one tail. Then, at a third of the LO
+* and two tail currents (vibm), the same and each pair alone at r = 0 with
+* the other switched off.
 * vdd: the corner's, set by signoff
 .param vlo=0.632 vibm=5 dpa=0 dpb=12 dna=12 dnb=0
 .param tlo={1/3993.6e6} tsettle=6n ncyc=16
@@ -56,10 +56,19 @@ bpa spa 0 v={vdd}-30m-{dpa}*v(vt2)
 bpb spb 0 v={vdd}-30m-{dpb}*v(vt2)
 bna sna 0 v={vdd}-30m-{dna}*v(vt2)
 bnb snb 0 v={vdd}-30m-{dnb}*v(vt2)
-rpa spa bp_a 10
-rpb spb bp_b 10
-rna sna bn_a 10
-rnb snb bn_b 10
+* The a bases' 1 kohm and the b bases' lower impedances set how the LO
+* tail current splits at 4 GHz, so they are those of trigen's base stage.
+xrnb snb bn_b 0 rppd w=10u l=1.8u
+xctop bn_b vdd cap_cmim w=36.5u l=36.5u
+xrpa spa bp_a 0 rppd w=2u l=7.42u
+xrna sna bn_a 0 rppd w=2u l=7.42u
+xrpb spb bp_b 0 rppd w=8u l=7.42u
+xcpa bp_a bn_b cap_cmim w=7.75u l=7.75u
+xcna bn_a bn_b cap_cmim w=7.75u l=7.75u
+xcpb bp_b bn_b cap_cmim w=36.5u l=36.5u
+cw_bpa bp_a 0 12f
+cw_bna bn_a 0 12f
+cw_bpb bp_b 0 12f
 
 * the blocks, collectors on the ammeters
 xmix vdd 0 lo_p lo_n ib_mix bp_a bp_b bn_a bn_b g_pos g_neg g_off cp cn mixer
@@ -75,15 +84,15 @@ rload rf_out 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vamp) i(vamn) v(lo_p) v(lo_n) v(lop_s) v(vt2)
+save i(vamp) i(vamn) v(lo_p) v(lo_n) v(lop_s) v(vt2) v(bp_a) v(bp_b) v(bn_a) v(bn_b)
 run
 let i_p = i(vamp)
 let i_n = i(vamn)
 let lo_src = v(lop_s)
 wrdata core_tails.dat i_p i_n lo_p lo_n lo_src vt2
 
-* splits, LO off
-alterparam vlo=0
+* splits at a third of the LO
+alterparam vlo=0.211
 foreach vb 2.1 7.8
   alterparam vibm = $vb
   alterparam dpa=0
@@ -91,33 +100,26 @@ foreach vb 2.1 7.8
   alterparam dna=12
   alterparam dnb=0
   reset
-  op
-  let ip = i(vamp)
-  let in = i(vamn)
-  let vdp = v(bp_a) - v(bp_b)
-  let vdn = v(bn_a) - v(bn_b)
-  let vtk = v(vt2)
-  echo split_{$vb}_both = $&ip $&in $&vdp $&vdn $&vtk
+  run
+  let i_p = i(vamp)
+  let i_n = i(vamn)
+  wrdata split_{$vb}_both.dat i_p i_n vt2
   alterparam dpb=1.0
   reset
-  op
-  let ip = i(vamp)
-  let in = i(vamn)
-  let vdp = v(bp_a) - v(bp_b)
-  let vdn = v(bn_a) - v(bn_b)
-  let vtk = v(vt2)
-  echo split_{$vb}_p = $&ip $&in $&vdp $&vdn $&vtk
+  run
+  let i_p = i(vamp)
+  let i_n = i(vamn)
+  let vd = v(bp_a) - v(bp_b)
+  wrdata split_{$vb}_p.dat i_p i_n vt2 vd
   alterparam dpa=12
   alterparam dpb=0
   alterparam dna=1.0
   reset
-  op
-  let ip = i(vamp)
-  let in = i(vamn)
-  let vdp = v(bp_a) - v(bp_b)
-  let vdn = v(bn_a) - v(bn_b)
-  let vtk = v(vt2)
-  echo split_{$vb}_n = $&ip $&in $&vdp $&vdn $&vtk
+  run
+  let i_p = i(vamp)
+  let i_n = i(vamn)
+  let vd = v(bn_a) - v(bn_b)
+  wrdata split_{$vb}_n.dat i_p i_n vt2 vd
 end
 .endc
 .end

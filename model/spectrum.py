@@ -1,0 +1,130 @@
+"""python3 -m model.spectrum SIM_DIR OUT_DIR PNG
+
+A long pseudo-random +/-/0 train through the model, and its power spectral
+density at rf_out against the FCC's -41.3 dBm/MHz EIRP. SIM_DIR is a model
+bench run (signoff sim ... model), whose parameters and header are used."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import signal
+
+from measure import DT, F_PRF, MeasureError
+from measure.cli import Figures, note
+from measure.envelope import resample, uniform_grid
+from measure.wrdata import column, read_wrdata
+
+from .bench import HERE, BenchError, compile_model, ngspice, write_deck
+
+SEED = 802154
+PERIODS = 400
+SETTLE = 2                  # slots left out of the record
+ANTENNA_DBI = 0.0
+LIMIT_DBM_MHZ = -41.3
+BAND = (3.1e9, 10.6e9)
+RBW = 1e6
+
+
+def symbols(periods=PERIODS, seed=SEED):
+    """Two settling slots, the warm-up +, then equiprobable +, - and 0."""
+    rng = np.random.default_rng(seed)
+    return ["x", "x", "w"] + list(rng.choice(["+", "-", "0"], size=periods - 3))
+
+
+def stimulus(tokens):
+    """en and pol as PWL sources behind the harness's 50 ohm, set up at each falling edge."""
+    levels = {"x": (0, 0), "w": (1, 1), "+": (1, 1), "-": (1, 0), "0": (0, 0)}
+
+    def pwl(values):
+        points = [f"0 {{{values[0]}*vddl}}"]
+        for k in range(1, len(values)):
+            if values[k] != values[k - 1]:
+                at = f"t0+({k}-0.5)*tper"
+                points.append(f"{{{at}-50p}} {{{values[k - 1]}*vddl}} {{{at}+50p}} {{{values[k]}*vddl}}")
+        return "\n+ ".join(points)
+
+    en = [levels[t][0] for t in tokens]
+    pol = [levels[t][1] for t in tokens]
+    return (f"* Written by model/spectrum.py, seed {SEED}\n.param nslots={len(tokens)}\n"
+            f"ven en_s 0 pwl({pwl(en)})\nvpol pol_s 0 pwl({pwl(pol)})\n")
+
+
+def psd_dbm_mhz(t, v, r_load=50.0, rbw=RBW):
+    """(f, PSD in dBm/MHz into r_load) of v(t) on a uniform grid: a Hann
+    periodogram of the whole record averaged over rbw."""
+    fs = 1.0 / (t[1] - t[0])
+    f, p = signal.periodogram(v, fs=fs, window="hann", scaling="density")
+    df = f[1] - f[0]
+    if df > rbw:
+        raise MeasureError(f"record of {(t[-1] - t[0]) * 1e6:.3g} us is too short for {rbw / 1e6:g} MHz")
+    n = max(1, int(round(rbw / df)))
+    kernel = np.ones(n) / n
+    p_avg = np.convolve(p, kernel, mode="same")
+    with np.errstate(divide="ignore"):
+        return f, 10 * np.log10(p_avg / r_load * rbw / 1e-3)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    sim_dir, out_dir, png = Path(argv[0]), Path(argv[1]), Path(argv[2])
+    try:
+        model_inc = next(sim_dir.glob("spec/model/*/abipulse_model.inc"))
+        header = model_inc.parent / "header.spice"
+        out_dir.mkdir(parents=True, exist_ok=True)
+        (out_dir / "abipulse_model.inc").write_text(model_inc.read_text())
+        tokens = symbols()
+        (out_dir / "stim_spectrum.inc").write_text(stimulus(tokens))
+        compile_model(out_dir)
+        ngspice(write_deck("spectrum.sp", out_dir, header.resolve()), out_dir)
+
+        data = read_wrdata(out_dir / "model_spectrum.dat")
+        t = data["time"]
+        start = 2e-9 + (SETTLE - 0.5) / F_PRF
+        grid = uniform_grid(start, t[-1], 4 * DT)
+        v = resample(t, column(data, "rf_out"), grid)
+        f, psd = psd_dbm_mhz(grid, v)
+        band = (f >= BAND[0]) & (f <= BAND[1])
+        eirp = psd + ANTENNA_DBI
+        k = int(np.argmax(np.where(band, eirp, -np.inf)))
+        margin = LIMIT_DBM_MHZ - eirp[k]
+
+        out = Figures()
+        out.add("psd_peak_dbm_mhz", float(psd[k]))
+        out.add("psd_peak_mhz", float(f[k] / 1e6))
+        out.add("margin_db", float(margin))
+        out.add("periods", len(tokens))
+        out.emit()
+        note(f"model.spectrum: seed {SEED}, {len(tokens)} PRF periods, antenna {ANTENNA_DBI:g} dBi, "
+             f"{BAND[0] / 1e9:g} to {BAND[1] / 1e9:g} GHz")
+        plot(f, eirp, png, margin, sim_dir.name)
+    except (BenchError, MeasureError, OSError, StopIteration) as exc:
+        print(f"model.spectrum: error: {exc!r}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def plot(f, eirp, png, margin, run):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
+    show = (f > 1e9) & (f < 8e9)
+    ax.plot(f[show] / 1e9, eirp[show], lw=0.8, label="model, rf_out into 50 ohm, 0 dBi")
+    ax.hlines(LIMIT_DBM_MHZ, BAND[0] / 1e9, 8, colors="r", label="FCC -41.3 dBm/MHz EIRP")
+    ax.set_xlabel("GHz")
+    ax.set_ylabel("dBm/MHz")
+    ax.set_ylim(-100, -30)
+    ax.set_title(f"PSD, {PERIODS} PRF periods of +/-/0, margin {margin:.1f} dB", fontsize=9)
+    ax.legend(fontsize=7, loc="lower center")
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(png)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
