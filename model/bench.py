@@ -17,6 +17,7 @@ import numpy as np
 
 from measure import F_LO, MeasureError
 from measure.cli import Figures, note
+from measure.envelope import resample, uniform_grid
 from measure.wrdata import column, read_wrdata
 
 from . import fit
@@ -131,14 +132,21 @@ def read_sweep(path):
 # ---------------------------------------------------------------- blocks
 
 def ramp(run_dir, header, netlist):
-    """trigen's measures, and the triangle's shape fitted to the second r(t)."""
-    names = ["ramp_r_rest", "ramp_r_peak", "ramp_slope_up", "ramp_slope_down", "ramp_voff_p", "ramp_voff_n"]
-    text = ngspice(write_deck("ramp.sp", run_dir, header, netlist), run_dir)
-    out = echoed(text, names, "ramp.sp")
-    data = read_wrdata(Path(run_dir) / "ramp_r.dat")
-    t = data["time"] * 1e9
-    second = (t > 10.0) & (t < 17.5)
-    out["shape"] = fit.ramp_shape(t[second], column(data, "r")[second], out["ramp_r_rest"])
+    """Rest, top and offsets of the second triangle, and its fitted shape,
+    from r(t) averaged over one LO period."""
+    ngspice(write_deck("ramp.sp", run_dir, header, netlist), run_dir)
+    data = read_wrdata(Path(run_dir) / "ramp.dat")
+    grid = uniform_grid(max(data["time"][0], 9.0e-9), min(data["time"][-1], 17.4e-9))
+    smooth = {}
+    for name in ("r", "vp", "vn"):
+        t_avg, avg = fit.lo_average(grid, resample(data["time"], column(data, name), grid))
+        smooth[name] = avg
+    rest = float(np.mean(smooth["r"][t_avg < 10.0e-9]))
+    k = int(np.argmax(smooth["r"]))
+    out = {"ramp_r_rest": rest, "ramp_r_peak": float(smooth["r"][k]),
+           "ramp_voff_p": float(smooth["vp"][k]), "ramp_voff_n": float(smooth["vn"][k])}
+    after = t_avg > 10.0e-9
+    out["shape"] = fit.ramp_shape(t_avg[after] * 1e9, smooth["r"][after], rest)
     return out
 
 
@@ -265,7 +273,7 @@ def body():
     out.add("chip_sigma_ns", chip["sigma_ns"])
     out.add("chip_run_s", chip_s)
 
-    for name in ("r_rest", "r_peak", "slope_up", "slope_down", "voff_p", "voff_n"):
+    for name in ("r_rest", "r_peak", "voff_p", "voff_n"):
         out.add(f"ramp_{name}", rp[f"ramp_{name}"])
     for name in ("slope_up", "slope_down", "r_turn", "r_top", "w_top", "rms"):
         out.add(f"ramp_fit_{name}", rp["shape"][name])

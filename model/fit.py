@@ -27,6 +27,16 @@ def tone(t, x, start, cycles):
     return complex(2.0 / n * np.sum(xk * np.exp(-2j * np.pi * F_LO * tk))), float(np.mean(xk))
 
 
+def lo_average(t, x):
+    """x averaged over one LO period on the uniform grid t (DT steps), which
+    takes out the LO's ripple; (times of the averages, averages)."""
+    if t.size <= SAMPLES_PER_LO or abs((t[1] - t[0]) / DT - 1) > 1e-6:
+        raise MeasureError("LO average: needs a DT grid longer than one LO period")
+    csum = np.concatenate([[0.0], np.cumsum(x)])
+    avg = (csum[SAMPLES_PER_LO:] - csum[:-SAMPLES_PER_LO]) / SAMPLES_PER_LO
+    return t[:avg.size] + (SAMPLES_PER_LO - 1) / 2 * DT, avg
+
+
 def settled_tone(t, x, cycles):
     """tone() over the last `cycles` LO periods; its two halves must agree
     within SETTLE_PCT of the whole."""

@@ -1,7 +1,8 @@
-ramp: trigen's triangle for the model, with the mixer and driver as loads
-* The trigen_ramp block bench, which also writes r(t) for the model's fit
-* of the triangle. clk_a rises at 2 ns and 10.013 ns; the figures come from
-* the second triangle.
+ramp: trigen's triangle for the model, with the mixer and driver as loads and the LO on
+* A copy of the trigen_ramp block bench with the LO running (0 dBm per side
+* from 50 ohm) and g_pos on, as in a + pulse: the LO reaches the pair bases
+* and the a bases' ripple moves the top of the triangle. clk_a rises at
+* 2 ns and 10.013 ns; model.bench reads the second triangle from ramp.dat.
 * vdd: the corner's, set by signoff
 vvdd vsup 0 {vdd}
 lvdd vsup vdd_b 1n
@@ -14,14 +15,19 @@ xdrv vdd 0 out_p ib_drv rf_out driver
 rgpos g_pos vdd 1k
 rgneg g_neg 0 1k
 rgoff g_off 0 1k
-rlop lo_p 0 50
-rlon lo_n 0 50
+vlop lop_s 0 sin(0 0.632 3993.6e6 0 0 0)
+rlop lop_s lo_p 50
+vlon lon_s 0 sin(0 0.632 3993.6e6 0 0 180)
+rlon lon_s lo_n 50
+cw_pad_lop lo_p 0 80f
+cw_pad_lon lo_n 0 80f
+cw_pad_rf rf_out 0 80f
 rload rf_out 0 50
 .include ../circuit/inductor.sp
 .include ../circuit/mixer.sp
-* 2kT/q at the simulated temperature, for the measures only
+* 2kT/q at the simulated temperature, for the reading only
 bvt vt2n 0 v=2*1.380649e-23*(temper+273.15)/1.602176634e-19
-.tran 5p 19n
+.tran 2p 17.5n 0 2p
 
 .control
 set num_threads=1
@@ -30,28 +36,8 @@ set wr_vecnames
 save v(bp_a) v(bp_b) v(bn_a) v(bn_b) v(vt2n)
 run
 let r = (v(bp_a) - v(bn_b))/v(vt2n)
-wrdata ramp_r.dat r
-meas tran r_rest avg r from=9n to=10n
-meas tran r_peak max r from=10n to=18n
-meas tran tpk when r='r_peak-0.001' rise=1 from=10n
-meas tran t3 when r=-3 rise=1 from=10n
-meas tran t1 when r=-1 rise=1 from=10n
-meas tran t1f when r=-1 fall=1 from=10n
-meas tran t3f when r=-3 fall=1 from=10n
-meas tran vpb find v(bp_b) at=tpk
-meas tran vpa find v(bp_a) at=tpk
-meas tran vna find v(bn_a) at=tpk
-meas tran vnb find v(bn_b) at=tpk
-let vtk = v(vt2n)[0]
-let slope_up = 2/((t1 - t3)*1e9)
-let slope_down = 2/((t3f - t1f)*1e9)
-let voff_p = (vpa - vpb)/vtk - r_peak
-let voff_n = (vnb - vna)/vtk + r_peak
-echo ramp_r_rest = $&r_rest
-echo ramp_r_peak = $&r_peak
-echo ramp_slope_up = $&slope_up
-echo ramp_slope_down = $&slope_down
-echo ramp_voff_p = $&voff_p
-echo ramp_voff_n = $&voff_n
+let vp = (v(bp_a) - v(bp_b))/v(vt2n) - r
+let vn = (v(bn_b) - v(bn_a))/v(vt2n) + r
+wrdata ramp.dat r vp vn
 .endc
 .end
