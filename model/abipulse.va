@@ -56,7 +56,7 @@ module abipulse(vdd, vddl, vss, lo_p, lo_n, prf_clk, pol, en, rst_n, rf_out);
     parameter real tau_hold = 1e-3;     // register leak, only so that DC is defined
 
     real vt2, vddl_v, clk_step, rise, turn, u, rst, d_en, d_pol;
-    real q_en, sign, i_lo, i_tail_p, i_tail_n, y_p, y_n, fall, r;
+    real q_en, sign, i_lo, i_tail_p, i_tail_n, y_p, y_n, fall, r, bend;
     real g0, r0;
 
     analog begin
@@ -78,9 +78,10 @@ module abipulse(vdd, vddl, vss, lo_p, lo_n, prf_clk, pol, en, rst_n, rf_out);
 
         // ramp direction: bistable, set by the edge, reset at the turn level
         // theta above 1/2 leaves rest (up = 0) as the only DC solution.
-        u = V(up);
+        // clamped so that a wild Newton step meets no cubic or ramp rate without bound
+        u = min(max(V(up), -0.2), 1.2);
         turn = 0.5 * (1 + tanh((V(ramp) - r_turn) / w_turn));
-        I(up) <+ g0 * 1e-9 * (ddt(u)
+        I(up) <+ g0 * 1e-9 * (ddt(V(up))
             + (16 * u * (u - theta) * (u - 1) + 10 * turn * u) / tau_up
             - k_set * rise * (1 - u));
 
@@ -91,7 +92,11 @@ module abipulse(vdd, vddl, vss, lo_p, lo_n, prf_clk, pol, en, rst_n, rf_out);
             + 1e-4 * (V(ramp) - r_rest));
 
         // soft ceiling: r = smooth min(ramp, r_top)
-        r = r_top - w_top * ln(1 + exp((r_top - V(ramp)) / w_top));
+        bend = (r_top - V(ramp)) / w_top;
+        if (bend > 30)
+            r = V(ramp);
+        else
+            r = r_top - w_top * ln(1 + exp(bend));
 
         // symbol register: en and pol sampled on the rising edge
         I(en_q) <+ g0 * 1e-9 * (ddt(V(en_q)) - k_set * rise * (d_en - V(en_q))

@@ -152,7 +152,7 @@ def ramp(run_dir, header, netlist):
 
 def core(run_dir, header, netlist):
     """Tail DC and LO currents, the LO inputs' admittance, and the pair law."""
-    ngspice(write_deck("core.sp", run_dir, header, netlist), run_dir)
+    text = ngspice(write_deck("core.sp", run_dir, header, netlist), run_dir)
     data = read_wrdata(Path(run_dir) / "core_tails.dat")
     t = data["time"]
     lo_p, lo_n = column(data, "lo_p"), column(data, "lo_n")
@@ -169,21 +169,34 @@ def core(run_dir, header, netlist):
         raise BenchError(f"core: tail currents out of range (I_B {out['i_b']:.4g} A, i_lo {out['i_lo']:.4g} A)")
     out["g_lo"] = out["i_lo"] / out["v_lo"]
 
-    for pair, sign in (("p", 1), ("n", -1)):
-        points, offsets = [], []
-        for level in ("2.1", "7.8"):
-            tails = read_wrdata(Path(run_dir) / f"split_{level}_both.dat")
-            alone = read_wrdata(Path(run_dir) / f"split_{level}_{pair}.dat")
-            line = "i_p" if pair == "p" else "i_n"
-            tail_lo, tail_dc = fit.settled_tone(tails["time"], column(tails, line), TAIL_CYCLES)
-            a_lo, _ = fit.settled_tone(alone["time"], column(alone, "i_p"), TAIL_CYCLES)
-            points.append((tail_dc, abs(tail_lo), abs(a_lo) / abs(tail_lo)))
-            offsets.append(sign * float(np.mean(column(alone, "vd") / column(alone, "vt2"))))
-        vt2 = float(np.mean(column(alone, "vt2")))
-        ree, voff = fit.pair_law_lo(points, vt2, sign)
-        out[f"ree_{pair}"], out[f"voff_fit_{pair}"] = ree, voff
-        out[f"voff_bases_{pair}"] = float(np.mean(offsets))
-        (out[f"i_low_{pair}"], _, out[f"share_low_{pair}"]), (out[f"i_high_{pair}"], _, out[f"share_high_{pair}"]) = points
+    ops = {}
+    for line in text.splitlines():
+        m = re.match(r"^\s*split_(\S+)_(both|p|n)\s*=\s*(.*)$", line)
+        if m:
+            try:
+                values = [float(v) for v in m.group(3).split()]
+            except ValueError:
+                raise BenchError(f"core.sp: garbled split line {line.strip()!r}") from None
+            if len(values) != 5 or not all(math.isfinite(v) for v in values):
+                raise BenchError(f"core.sp: garbled split line {line.strip()!r}")
+            ops[(m.group(1), m.group(2))] = values
+    levels = sorted({k[0] for k in ops}, key=float)
+    if len(levels) != 2 or len(ops) != 6:
+        raise BenchError(f"core.sp: {len(ops)} split operating points, not 6 at two currents")
+    points = {"p": [], "n": []}
+    for level in levels:
+        i_tail_p, i_tail_n = ops[(level, "both")][:2]
+        ip_p, _, vdp, _, vt2 = ops[(level, "p")]
+        ip_n, _, _, vdn, _ = ops[(level, "n")]
+        points["p"].append((i_tail_p, fit.split_of(ip_p, i_tail_p), vdp / vt2))
+        points["n"].append((i_tail_n, fit.split_of(ip_n, i_tail_n), vdn / vt2))
+    for pair in "pn":
+        (i1, y1, vd1), (i2, y2, vd2) = points[pair]
+        ree, shift = fit.pair_law_at_bases(i1, y1, vd1, i2, y2, vd2, vt2)
+        out[f"ree_{pair}"], out[f"dv_{pair}"] = ree, shift
+        out[f"y_low_{pair}"], out[f"y_high_{pair}"] = y1, y2
+        out[f"i_low_{pair}"], out[f"i_high_{pair}"] = i1, i2
+        out[f"vd_low_{pair}"], out[f"vd_high_{pair}"] = vd1, vd2
     return out
 
 
@@ -210,7 +223,7 @@ def model_parameters(rp, cp, lp):
         "slope_up": rp["shape"]["slope_up"], "slope_down": rp["shape"]["slope_down"],
         "r_rest": rp["ramp_r_rest"], "r_turn": rp["shape"]["r_turn"],
         "r_top": rp["shape"]["r_top"], "w_top": rp["shape"]["w_top"],
-        "voff_p": rp["ramp_voff_p"], "voff_n": rp["ramp_voff_n"],
+        "voff_p": rp["ramp_voff_p"] + cp["dv_p"], "voff_n": rp["ramp_voff_n"] - cp["dv_n"],
         "ree_p": cp["ree_p"], "ree_n": cp["ree_n"],
         "i_b": cp["i_b"], "g_lo": cp["g_lo"], "g_term": cp["g_term"], "c_term": cp["c_term"],
         "r_tank_p": lp["tank_p"]["r"], "l_tank_p": lp["tank_p"]["l"], "c_tank_p": lp["tank_p"]["c"],
@@ -284,12 +297,15 @@ def body():
     out.add("lo_g_ms", cp["g_lo"] * 1e3)
     out.add("lo_term_ohm", 1 / cp["g_term"])
     out.add("lo_term_ff", cp["c_term"] * 1e15)
+    out.add("model_voff_p", params["voff_p"])
+    out.add("model_voff_n", params["voff_n"])
     for pair in "pn":
         out.add(f"pair_{pair}_ree_ohm", cp[f"ree_{pair}"])
-        out.add(f"pair_{pair}_voff_fit", cp[f"voff_fit_{pair}"])
-        out.add(f"pair_{pair}_voff_bases", cp[f"voff_bases_{pair}"])
-        out.add(f"pair_{pair}_share_low", cp[f"share_low_{pair}"])
-        out.add(f"pair_{pair}_share_high", cp[f"share_high_{pair}"])
+        out.add(f"pair_{pair}_dv", cp[f"dv_{pair}"])
+        out.add(f"pair_{pair}_y_low", cp[f"y_low_{pair}"])
+        out.add(f"pair_{pair}_y_high", cp[f"y_high_{pair}"])
+        out.add(f"pair_{pair}_vd_low", cp[f"vd_low_{pair}"])
+        out.add(f"pair_{pair}_vd_high", cp[f"vd_high_{pair}"])
         out.add(f"pair_{pair}_i_low_ma", cp[f"i_low_{pair}"] * 1e3)
         out.add(f"pair_{pair}_i_high_ma", cp[f"i_high_{pair}"] * 1e3)
     for side in "pn":

@@ -3,9 +3,9 @@ core: mixer_core's tail currents and pair splits for the model
 * sits a level below top (vdd - 30 mV) in units of 2kT/q (dpa, dpb, dna,
 * dnb), behind the impedances of trigen's base stage. First a transient
 * with the LO on and each pair switched fully (P to out_p, N to out_n,
-* g_pos on), so that each line carries one tail. Then, at a third of the LO
-* and two tail currents (vibm), the same and each pair alone at r = 0 with
-* the other switched off.
+* g_pos on), so that each line carries one tail. Then operating points with
+* the LO off at two tail currents (vibm): both pairs switched, and each pair
+* alone at r = 0 with the other switched off.
 * vdd: the corner's, set by signoff
 .param vlo=0.632 vibm=5 dpa=0 dpb=12 dna=12 dnb=0
 .param tlo={1/3993.6e6} tsettle=6n ncyc=16
@@ -84,15 +84,15 @@ rload rf_out 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vamp) i(vamn) v(lo_p) v(lo_n) v(lop_s) v(vt2) v(bp_a) v(bp_b) v(bn_a) v(bn_b)
+save i(vamp) i(vamn) v(lo_p) v(lo_n) v(lop_s) v(vt2)
 run
 let i_p = i(vamp)
 let i_n = i(vamn)
 let lo_src = v(lop_s)
 wrdata core_tails.dat i_p i_n lo_p lo_n lo_src vt2
 
-* splits at a third of the LO
-alterparam vlo=0.211
+* splits, LO off
+alterparam vlo=0
 foreach vb 2.1 7.8
   alterparam vibm = $vb
   alterparam dpa=0
@@ -100,26 +100,33 @@ foreach vb 2.1 7.8
   alterparam dna=12
   alterparam dnb=0
   reset
-  run
-  let i_p = i(vamp)
-  let i_n = i(vamn)
-  wrdata split_{$vb}_both.dat i_p i_n vt2
+  op
+  let ip = i(vamp)
+  let in = i(vamn)
+  let vdp = v(bp_a) - v(bp_b)
+  let vdn = v(bn_a) - v(bn_b)
+  let vtk = v(vt2)
+  echo split_{$vb}_both = $&ip $&in $&vdp $&vdn $&vtk
   alterparam dpb=1.0
   reset
-  run
-  let i_p = i(vamp)
-  let i_n = i(vamn)
-  let vd = v(bp_a) - v(bp_b)
-  wrdata split_{$vb}_p.dat i_p i_n vt2 vd
+  op
+  let ip = i(vamp)
+  let in = i(vamn)
+  let vdp = v(bp_a) - v(bp_b)
+  let vdn = v(bn_a) - v(bn_b)
+  let vtk = v(vt2)
+  echo split_{$vb}_p = $&ip $&in $&vdp $&vdn $&vtk
   alterparam dpa=12
   alterparam dpb=0
   alterparam dna=1.0
   reset
-  run
-  let i_p = i(vamp)
-  let i_n = i(vamn)
-  let vd = v(bn_a) - v(bn_b)
-  wrdata split_{$vb}_n.dat i_p i_n vt2 vd
+  op
+  let ip = i(vamp)
+  let in = i(vamn)
+  let vdp = v(bp_a) - v(bp_b)
+  let vdn = v(bn_a) - v(bn_b)
+  let vtk = v(vt2)
+  echo split_{$vb}_n = $&ip $&in $&vdp $&vdn $&vtk
 end
 .endc
 .end

@@ -107,10 +107,11 @@ def ramp_shape(t, r, rest):
 
 # ---------------------------------------------------------------- pair law
 
-def pair_law(i1, y1, i2, y2, vt2):
-    """(R_ee, Voff) from one pair's split y at two tail currents with the
-    same base offset:  vt2 atanh(y) + I R_ee y = Voff vt2  at both points.
-    vt2 is 2kT/q. Voff takes the sign of y (negative for pair N)."""
+def pair_law(i1, y1, i2, y2, vt2, step=0.0):
+    """(R_ee, Voff) from one pair's split y at two tail currents:
+    vt2 atanh(y) + I R_ee y = Voff vt2 at the first point and
+    (Voff + step) vt2 at the second. vt2 is 2kT/q. Voff takes the sign of y
+    (negative for pair N)."""
     for name, v in (("i1", i1), ("i2", i2), ("vt2", vt2)):
         if not (math.isfinite(v) and v > 0):
             raise MeasureError(f"pair law: {name} = {v} is not a positive number")
@@ -120,56 +121,23 @@ def pair_law(i1, y1, i2, y2, vt2):
     den = i1 * y1 - i2 * y2
     if abs(den) < 1e-3 * max(abs(i1 * y1), abs(i2 * y2)):
         raise MeasureError("pair law: the two points do not separate R_ee (same I y)")
-    ree = vt2 * (math.atanh(y2) - math.atanh(y1)) / den
+    ree = vt2 * (math.atanh(y2) - math.atanh(y1) - step) / den
     voff = math.atanh(y1) + i1 * ree * y1 / vt2
     if ree < 0:
         raise MeasureError(f"pair law: negative R_ee {ree:.4g} ohm (split grows with current)")
     return ree, voff
 
 
-PHASES = 64
-
-
-def pair_split(vd, current, ree, vt2):
-    """y of the pair law vt2 atanh(y) + I R_ee y = vd (vd in volts), for an
-    array of tail currents; solved for atanh(y) by bisection."""
-    current = np.maximum(np.asarray(current, dtype=float), 0.0)
-    lo, hi = np.full(current.shape, -40.0), np.full(current.shape, 40.0)
-    for _ in range(80):
-        x = 0.5 * (lo + hi)
-        above = vt2 * x + current * ree * np.tanh(x) > vd
-        hi, lo = np.where(above, x, hi), np.where(above, lo, x)
-    return np.tanh(0.5 * (lo + hi))
-
-
-def lo_share(i_dc, i_lo, ree, voff, vt2):
-    """The a collector's LO over the tail's LO for a tail I_B + i_lo cos(wt)
-    at base offset voff (units of vt2), by the pair law over one LO cycle."""
-    phase = 2 * np.pi * np.arange(PHASES) / PHASES
-    tail = i_dc + i_lo * np.cos(phase)
-    a = 0.5 * tail * (1 + pair_split(voff * vt2, tail, ree, vt2))
-    return float(np.abs(2 * np.mean(a * np.exp(-1j * phase))) / i_lo)
-
-
-def pair_law_lo(points, vt2, sign=1):
-    """(R_ee, Voff) that give each point's (I_B, i_lo, share) by lo_share().
-    sign = -1 for pair N, whose offset is -Voff."""
-    if len(points) != 2:
-        raise MeasureError("pair law: needs exactly two tail currents")
-    for i_dc, i_lo, share in points:
-        if not (i_dc > 0 and 0 < i_lo < i_dc and 0 < share < 1):
-            raise MeasureError(f"pair law: point I_B {i_dc}, i_lo {i_lo}, share {share} is out of range")
-    if not vt2 > 0:
-        raise MeasureError("pair law: 2kT/q is not positive")
-
-    def misfit(p):
-        return [lo_share(i_dc, i_lo, abs(p[0]), sign * p[1], vt2) - share for i_dc, i_lo, share in points]
-
-    res = optimize.least_squares(misfit, [4.0, 1.0], x_scale=[1.0, 0.1], xtol=1e-12, ftol=1e-12)
-    ree, voff = abs(res.x[0]), res.x[1]
-    if not res.success or max(abs(m) for m in res.fun) > 1e-4:
-        raise MeasureError(f"pair law: no R_ee and Voff give both shares (misfit {max(abs(m) for m in res.fun):.3g})")
-    return ree, voff
+def pair_law_at_bases(i1, y1, vd1, i2, y2, vd2, vt2):
+    """(R_ee, dv) from one pair's split y at two tail currents, with the
+    offset vd measured at its bases (units of vt2) at each:
+    vt2 atanh(y) + I R_ee y = (vd + dv) vt2  at both points. dv is the
+    pair's own offset, beyond what its bases carry."""
+    for name, v in (("vd1", vd1), ("vd2", vd2)):
+        if not math.isfinite(v):
+            raise MeasureError(f"pair law: {name} = {v} is not a number")
+    ree, shift = pair_law(i1, y1, i2, y2, vt2, vd2 - vd1)
+    return ree, shift - vd1
 
 
 def split_of(line_current, tail_current):

@@ -51,19 +51,30 @@ def stimulus(tokens):
             f"ven en_s 0 pwl({pwl(en)})\nvpol pol_s 0 pwl({pwl(pol)})\n")
 
 
-def psd_dbm_mhz(t, v, r_load=50.0, rbw=RBW):
-    """(f, PSD in dBm/MHz into r_load) of v(t) on a uniform grid: a Hann
-    periodogram of the whole record averaged over rbw."""
-    fs = 1.0 / (t[1] - t[0])
-    f, p = signal.periodogram(v, fs=fs, window="hann", scaling="density")
-    df = f[1] - f[0]
-    if df > rbw:
-        raise MeasureError(f"record of {(t[-1] - t[0]) * 1e6:.3g} us is too short for {rbw / 1e6:g} MHz")
-    n = max(1, int(round(rbw / df)))
-    kernel = np.ones(n) / n
-    p_avg = np.convolve(p, kernel, mode="same")
+def psd_dbm_mhz(v, dt, period, segment=8, r_load=50.0, rbw=RBW):
+    """(f, dBm in rbw into r_load) of a PRF-periodic random train v on a
+    uniform grid of step dt, `period` samples a PRF period. The part common
+    to every period (lines at the PRF's harmonics) is read exactly by the
+    mean period; the rest (the continuous spectrum) by Welch's average over
+    `segment` periods with a Hann window, on the PRF-harmonic grid. Each
+    line lands in one rbw."""
+    n = v.size // period
+    if n < 4 * segment:
+        raise MeasureError(f"{n} PRF periods are too few for {segment}-period segments")
+    rows = v[:n * period].reshape(n, period)
+    mean = rows.mean(axis=0)
+    rest = (rows - mean).ravel()
+    f, density = signal.welch(rest, fs=1.0 / dt, window="hann", nperseg=segment * period,
+                              noverlap=segment * period // 2, scaling="density")
+    lines = np.abs(np.fft.rfft(mean)) * 2 / period
+    line_w = lines ** 2 / 2 / r_load
+    line_w[0] = 0.0
+    total = density / r_load * rbw
+    harmonic = np.rint(f * dt * period).astype(int)
+    on_line = np.abs(f - harmonic / (dt * period)) < rbw / 2
+    total[on_line] += line_w[harmonic[on_line]]
     with np.errstate(divide="ignore"):
-        return f, 10 * np.log10(p_avg / r_load * rbw / 1e-3)
+        return f, 10 * np.log10(total / 1e-3)
 
 
 def main(argv=None):
@@ -71,7 +82,7 @@ def main(argv=None):
     if len(argv) != 3:
         print(__doc__, file=sys.stderr)
         return 2
-    sim_dir, out_dir, png = Path(argv[0]), Path(argv[1]), Path(argv[2])
+    sim_dir, out_dir, png = Path(argv[0]), Path(argv[1]).resolve(), Path(argv[2])
     try:
         model_inc = next(sim_dir.glob("spec/model/*/abipulse_model.inc"))
         header = model_inc.parent / "header.spice"
@@ -84,10 +95,10 @@ def main(argv=None):
 
         data = read_wrdata(out_dir / "model_spectrum.dat")
         t = data["time"]
-        start = 2e-9 + (SETTLE - 0.5) / F_PRF
+        start = 2e-9 + SETTLE / F_PRF
         grid = uniform_grid(start, t[-1], 4 * DT)
         v = resample(t, column(data, "rf_out"), grid)
-        f, psd = psd_dbm_mhz(grid, v)
+        f, psd = psd_dbm_mhz(v, 4 * DT, int(round(1 / (F_PRF * 4 * DT))))
         band = (f >= BAND[0]) & (f <= BAND[1])
         eirp = psd + ANTENNA_DBI
         k = int(np.argmax(np.where(band, eirp, -np.inf)))
@@ -113,9 +124,9 @@ def plot(f, eirp, png, margin, run):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
-    show = (f > 1e9) & (f < 8e9)
+    show = (f > 1e9) & (f < 11e9)
     ax.plot(f[show] / 1e9, eirp[show], lw=0.8, label="model, rf_out into 50 ohm, 0 dBi")
-    ax.hlines(LIMIT_DBM_MHZ, BAND[0] / 1e9, 8, colors="r", label="FCC -41.3 dBm/MHz EIRP")
+    ax.hlines(LIMIT_DBM_MHZ, BAND[0] / 1e9, BAND[1] / 1e9, colors="r", label="FCC -41.3 dBm/MHz EIRP")
     ax.set_xlabel("GHz")
     ax.set_ylabel("dBm/MHz")
     ax.set_ylim(-100, -30)

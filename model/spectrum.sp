@@ -5,6 +5,9 @@ spectrum: a long pseudo-random +/-/0 train through the Verilog-A abipulse
 .include ../benches/harness.inc
 .include abipulse_model.inc
 
+* Breakpoints of the long clock train come within rounding of each other
+* after about 150 periods, which stopped the run with a timestep too small.
+.option minbreak=1e-13
 .tran 4p {t0+(nslots+0.1)*tper} 0 4p
 
 .control

@@ -34,10 +34,18 @@ def test_tone_fails_while_settling_and_outside_the_data():
 # ---------------------------------------------------------------- pair law
 
 def split(vd, current, ree):
-    return float(fit.pair_split(vd, np.array([current]), ree, VT2)[0])
+    """y of VT2 atanh(y) + I R_ee y = vd, by bisection on atanh(y)."""
+    lo, hi = -40.0, 40.0
+    for _ in range(200):
+        x = 0.5 * (lo + hi)
+        if VT2 * x + current * ree * math.tanh(x) > vd:
+            hi = x
+        else:
+            lo = x
+    return math.tanh(0.5 * (lo + hi))
 
 
-def test_pair_split_solves_the_law():
+def test_the_synthetic_split_solves_the_law():
     y = split(1.0 * VT2, 3e-3, 5.0)
     assert VT2 * math.atanh(y) + 3e-3 * 5.0 * y == pytest.approx(1.0 * VT2, rel=1e-9)
     assert split(1.0 * VT2, 3e-3, 0.0) == pytest.approx(math.tanh(1.0), rel=1e-9)
@@ -66,24 +74,23 @@ def test_pair_law_rejects_bad_points(args):
         fit.pair_law(*args, VT2)
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_pair_law_lo_recovers_ree_and_voff(sign):
-    ree, voff = 6.0, 0.98
-    points = [(i, 0.3 * i, fit.lo_share(i, 0.3 * i, ree, sign * voff, VT2)) for i in (1.2e-3, 4.8e-3)]
-    got = fit.pair_law_lo(points[::sign], VT2, sign)
-    assert got[0] == pytest.approx(ree, rel=1e-4) and got[1] == pytest.approx(voff, rel=1e-4)
+@pytest.mark.parametrize("order", [1, -1])
+def test_pair_law_at_bases_recovers_ree_and_the_own_offset(order):
+    # bases carry 0.98 and 0.91 (units of 2kT/q) at the two currents; the pair adds -0.02
+    points = [(1.2e-3, 0.98), (4.8e-3, 0.91)][::order]
+    (i1, vd1), (i2, vd2) = points
+    y1, y2 = split((vd1 - 0.02) * VT2, i1, 4.5), split((vd2 - 0.02) * VT2, i2, 4.5)
+    ree, dv = fit.pair_law_at_bases(i1, y1, vd1, i2, y2, vd2, VT2)
+    assert ree == pytest.approx(4.5, rel=1e-6)
+    assert dv == pytest.approx(-0.02, abs=1e-9)
 
 
-def test_lo_share_is_tanh_without_ree_and_small_lo():
-    # the a share of a small LO is (1 + tanh(Voff)) / 2 when R_ee = 0
-    assert fit.lo_share(3e-3, 1e-6, 0.0, 1.0, VT2) == pytest.approx((1 + math.tanh(1.0)) / 2, rel=1e-6)
-
-
-def test_pair_law_lo_rejects_bad_points():
+def test_pair_law_at_bases_for_pair_n_and_bad_offsets():
+    y1, y2 = split((-1.0 + 0.06) * VT2, 1.2e-3, 4.2), split((-1.02 + 0.06) * VT2, 4.8e-3, 4.2)
+    ree, dv = fit.pair_law_at_bases(1.2e-3, y1, -1.0, 4.8e-3, y2, -1.02, VT2)
+    assert ree == pytest.approx(4.2, rel=1e-6) and dv == pytest.approx(0.06, abs=1e-9)
     with pytest.raises(MeasureError):
-        fit.pair_law_lo([(1e-3, 2e-3, 0.8), (5e-3, 1e-3, 0.7)], VT2)
-    with pytest.raises(MeasureError):
-        fit.pair_law_lo([(1e-3, 0.3e-3, 0.8)], VT2)
+        fit.pair_law_at_bases(1.2e-3, y1, float("nan"), 4.8e-3, y2, -1.02, VT2)
 
 
 # ---------------------------------------------------------------- tanks and driver
