@@ -48,16 +48,21 @@ def environment(name):
 
 # ---------------------------------------------------------------- decks
 
-def write_deck(template, run_dir, header, netlist=None):
+def write_deck(template, run_dir, header, netlist=None, params=None):
     """The template's title, then the header (and netlist), then its body;
-    includes that climb out of model/ are made absolute."""
+    includes of the project's files are made absolute, and params (a dict)
+    are set after the template's own .param lines."""
     lines = (HERE / template).read_text().splitlines()
     out = [lines[0], f".include {header}"]
     if netlist:
         out.append(f".include {netlist}")
     for line in lines[1:]:
-        m = re.match(r"^(\.include\s+)(\.\./\S+)\s*$", line, re.I)
-        out.append(f"{m.group(1)}{(HERE / m.group(2)).resolve()}" if m else line)
+        m = re.match(r"^(\.include\s+)(\S+)\s*$", line, re.I)
+        if m and (HERE / m.group(2)).is_file():
+            line = f"{m.group(1)}{(HERE / m.group(2)).resolve()}"
+        if params and line.strip().lower() == ".control":
+            out.append(".param " + " ".join(f"{k}={v:.9g}" for k, v in params.items()))
+        out.append(line)
     path = Path(run_dir) / template
     path.write_text("\n".join(out) + "\n")
     return path
@@ -200,9 +205,11 @@ def core(run_dir, header, netlist):
     return out
 
 
-def loads(run_dir, header, netlist):
-    """Tanks' R, L, C, the driver's gain and the loads' DR-5 figures."""
-    ngspice(write_deck("loads.sp", run_dir, header, netlist), run_dir)
+def loads(run_dir, header, netlist, rp):
+    """Tanks' R, L, C, the driver's gain and the loads' DR-5 figures, with
+    the pair bases where trigen puts them at the top of the triangle."""
+    top = {"dpa": -rp["ramp_r_peak"], "dpb": rp["ramp_voff_p"], "dna": rp["ramp_voff_n"] - rp["ramp_r_peak"], "dnb": 0.0}
+    ngspice(write_deck("loads.sp", run_dir, header, netlist, top), run_dir)
     p = read_sweep(Path(run_dir) / "loads.dat")
     f_p = f_n = p["frequency"]
     z_p = column(p, "zp_re") + 1j * column(p, "zp_im")
@@ -258,7 +265,7 @@ def body():
 
     rp = ramp(run_dir, header, netlist)
     cp = core(run_dir, header, netlist)
-    lp = loads(run_dir, header, netlist)
+    lp = loads(run_dir, header, netlist, rp)
     params = model_parameters(rp, cp, lp)
 
     compile_model(run_dir)
