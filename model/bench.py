@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import F_LO, MeasureError
-from measure.cli import Figures, note
+from measure.cli import Figures
 from measure.envelope import resample, uniform_grid
 from measure.wrdata import column, read_wrdata
 
@@ -83,27 +83,6 @@ def ngspice(deck, run_dir):
     return text
 
 
-def echoed(text, names, source):
-    """{name: value} of the `name = value` lines of a log; each name exactly once."""
-    found = {}
-    for line in text.splitlines():
-        m = FIGURE.match(line)
-        if m and m.group(1) in names:
-            if m.group(1) in found:
-                raise BenchError(f"{source}: {m.group(1)} printed twice")
-            try:
-                value = float(m.group(2))
-            except ValueError:
-                raise BenchError(f"{source}: {m.group(1)} is {m.group(2)!r}, not a number") from None
-            if not math.isfinite(value):
-                raise BenchError(f"{source}: {m.group(1)} is not finite")
-            found[m.group(1)] = value
-    missing = [n for n in names if n not in found]
-    if missing:
-        raise BenchError(f"{source}: no value for {', '.join(missing)} (a failed measure)")
-    return found
-
-
 def measure_pulse(path, pattern):
     """The pulse bench's own measurement of one train."""
     done = subprocess.run([sys.executable, "-m", "measure.pulse", "--pattern", pattern, str(path)],
@@ -117,6 +96,25 @@ def measure_pulse(path, pattern):
             raise BenchError(f"measure.pulse on {path.name}: unparsed line {line!r}")
         figures[m.group(1)] = float(m.group(2))
     return figures
+
+
+def split_lines(text):
+    """{(level, config): [i(vamp), i(vamn), vd_p, vd_n, 2kT/q]} of core.sp's
+    six split operating points (two levels, configs both, p and n)."""
+    ops = {}
+    for line in text.splitlines():
+        m = re.match(r"^\s*split_(\S+)_(both|p|n)\s*=\s*(.*)$", line)
+        if m:
+            try:
+                values = [float(v) for v in m.group(3).split()]
+            except ValueError:
+                raise BenchError(f"core.sp: garbled split line {line.strip()!r}") from None
+            if len(values) != 5 or not all(math.isfinite(v) for v in values) or m.group(1, 2) in ops:
+                raise BenchError(f"core.sp: garbled or repeated split line {line.strip()!r}")
+            ops[m.group(1, 2)] = values
+    if len({k[0] for k in ops}) != 2 or len(ops) != 6:
+        raise BenchError(f"core.sp: {len(ops)} split operating points, not 6 at two currents")
+    return ops
 
 
 def read_sweep(path):
@@ -174,20 +172,8 @@ def core(run_dir, header, netlist):
         raise BenchError(f"core: tail currents out of range (I_B {out['i_b']:.4g} A, i_lo {out['i_lo']:.4g} A)")
     out["g_lo"] = out["i_lo"] / out["v_lo"]
 
-    ops = {}
-    for line in text.splitlines():
-        m = re.match(r"^\s*split_(\S+)_(both|p|n)\s*=\s*(.*)$", line)
-        if m:
-            try:
-                values = [float(v) for v in m.group(3).split()]
-            except ValueError:
-                raise BenchError(f"core.sp: garbled split line {line.strip()!r}") from None
-            if len(values) != 5 or not all(math.isfinite(v) for v in values):
-                raise BenchError(f"core.sp: garbled split line {line.strip()!r}")
-            ops[(m.group(1), m.group(2))] = values
+    ops = split_lines(text)
     levels = sorted({k[0] for k in ops}, key=float)
-    if len(levels) != 2 or len(ops) != 6:
-        raise BenchError(f"core.sp: {len(ops)} split operating points, not 6 at two currents")
     points = {"p": [], "n": []}
     for level in levels:
         i_tail_p, i_tail_n = ops[(level, "both")][:2]

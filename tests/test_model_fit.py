@@ -163,15 +163,37 @@ def test_ramp_shape_rejects_two_triangles_and_flat_input():
 
 # ---------------------------------------------------------------- bench readers
 
-def test_echoed_reads_each_name_once_and_fails_on_a_missing_one():
-    text = "ramp_r_rest = -4.72\nnoise\nramp_r_peak = -0.5\n"
-    assert bench.echoed(text, ["ramp_r_rest", "ramp_r_peak"], "log") == {"ramp_r_rest": -4.72, "ramp_r_peak": -0.5}
-    with pytest.raises(bench.BenchError, match="ramp_slope_up"):
-        bench.echoed(text, ["ramp_r_rest", "ramp_slope_up"], "log")
-    with pytest.raises(bench.BenchError, match="twice"):
-        bench.echoed(text + "ramp_r_peak = -0.4\n", ["ramp_r_peak"], "log")
+def split_text(skip=None, garble=None):
+    lines = []
+    for level in ("2.1", "7.8"):
+        for config in ("both", "p", "n"):
+            if (level, config) == skip:
+                continue
+            values = "1e-3 1.1e-3 0.05 -0.05 0.0517"
+            if (level, config) == garble:
+                values = "1e-3 x 0.05 -0.05 0.0517"
+            lines.append(f"split_{level}_{config} = {values}")
+    return "noise\n" + "\n".join(lines) + "\n"
+
+
+def test_split_lines_read_six_points_and_fail_on_missing_or_garbled_ones():
+    ops = bench.split_lines(split_text())
+    assert len(ops) == 6 and ops[("7.8", "n")] == [1e-3, 1.1e-3, 0.05, -0.05, 0.0517]
     with pytest.raises(bench.BenchError):
-        bench.echoed("ramp_r_peak = nan\n", ["ramp_r_peak"], "log")
+        bench.split_lines(split_text(skip=("2.1", "p")))
+    with pytest.raises(bench.BenchError):
+        bench.split_lines(split_text(garble=("7.8", "both")))
+    with pytest.raises(bench.BenchError):
+        bench.split_lines(split_text() + "split_2.1_p = 1 2 3 4 5\n")
+
+
+def test_lo_average_takes_out_the_lo_and_keeps_the_slope():
+    t = fit.DT * np.arange(20 * 256)
+    x = 3.0 * t / t[-1] + 0.2 * np.cos(2 * np.pi * F_LO * t)
+    t_avg, avg = fit.lo_average(t, x)
+    assert np.max(np.abs(avg - 3.0 * t_avg / t[-1])) < 1e-9
+    with pytest.raises(MeasureError):
+        fit.lo_average(t[::2], x[::2])
 
 
 def test_read_sweep_fails_on_garbled_or_missing_files(tmp_path):
