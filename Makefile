@@ -13,6 +13,9 @@
 #                  crossings/corners.toml, two runs at a time (outside CI)
 #   make logic     pulse_ctrl's bench against its model and its reset test (Icarus)
 #   make flow      pulse_ctrl through the stock ORFS flow, slack and violations
+#   make model     build/model/abipulse.osdi from model/abipulse.va (OpenVAF)
+#   make model-spectrum  the model bench at typical, then a long +/-/0 train
+#                  through the model and its spectrum (doc/model_spectrum.png)
 
 PYTHON ?= python3
 export TMPDIR := /tmp
@@ -24,10 +27,10 @@ KLAYOUT_ENV = PDK_ROOT=$(PDK_ROOT) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech
 
 # bench name : slot pattern (x settling, w warm-up +, + - 0 the symbols)
 STIMS = pulse:x,x,w,+,+,-,-,0,+,0,- match:x,x,w,+,-,+,-,0,+,0,- \
-        lo_off:x,x,0,0,0,0 stress:x,x,w,+,-,0
+        lo_off:x,x,0,0,0,0 stress:x,x,w,+,-,0 model:x,w,+,-
 
 .PHONY: setup typical test check-generated ctrl stim layout extract layout-png crossings crossing-runs \
-        logic flow
+        logic flow model model-spectrum
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -107,3 +110,14 @@ logic:
 
 flow:
 	flow/run.sh
+
+# ---- model ----
+model: build/model/abipulse.osdi
+
+build/model/abipulse.osdi: model/abipulse.va
+	@mkdir -p build/model
+	openvaf model/abipulse.va -o $@
+
+model-spectrum: setup extract model
+	signoff sim signoff/abipulse.toml model --corner tt --out build/model/sim
+	$(PYTHON) -m model.spectrum build/model/sim build/model/spectrum doc/model_spectrum.png
