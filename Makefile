@@ -1,21 +1,4 @@
-# abipulse: the main job, the tests and the generated views.
-#   make setup     the Python packages that the measurements import
-#   make typical   the whole circuit at the typical corner: signoff's pulse
-#                  bench, then its results table
-#   make test      the measurement tests, and every generated file compared
-#                  with a fresh copy from its generator
-#   make ctrl      circuit/ctrl.sp from rtl/pulse_ctrl.sv (Yosys onto sg13g2_stdcell)
-#   make stim      benches/stim_*.inc from their patterns
-#   make layout    build/layout/mixer_core.gds from layout/mixer_core.py
-#   make extract   its extraction, each MOS's fingers merged (the benches' netlist)
-#   make layout-png  doc/mixer_core_layout.png from the same script
-#   make crossings each block's shortest bench at the four crossings of
-#                  crossings/corners.toml, two runs at a time (outside CI)
-#   make logic     pulse_ctrl's bench against its model and its reset test (Icarus)
-#   make flow      pulse_ctrl through the stock ORFS flow, slack and violations
-#   make model     build/model/abipulse.osdi from model/abipulse.va (OpenVAF)
-#   make model-spectrum  the model bench at typical, then a long +/-/0 train
-#                  through the model and its spectrum (doc/model_spectrum.png)
+# abipulse: `make typical` is the main job and `make test` the tests; README lists the rest
 
 PYTHON ?= python3
 export TMPDIR := /tmp
