@@ -198,6 +198,62 @@ worst of 2.41 %, this leaves the binding 5 % row with margin, but not
 the 2.5 % stretch row. The dump's and the driver's self-heating were not
 run on their own.
 
+## Behavioural model
+
+model/abipulse.va is the IP as its equations, in Verilog-A for OpenVAF with
+no events: the triangle is an integrator whose direction is a bistable
+state set by prf_clk's rising edge and reset at the turn, each pair solves
+2VT atanh(y) + I R_ee y = (r +- Voff) 2VT, the tails carry I_B +- i_lo as
+the registered symbol says, the tanks are R, L and C, and the driver is a
+gain into C1 and L2. The model bench takes every parameter from block
+simulations at the same corner (trigen's ramp, the core's tail currents
+and splits at two tail currents, an .ac run of the loads and driver), runs
+the model, and compares its peak with a short whole-circuit transient on
+transistors. doc/model.md gives the equations, the fits and the attempts
+behind the agreement.
+
+The model reads 6 to 8.5 % high on the peak with the transistors' width.
+We think the rest is the pairs' 4 GHz split through the 1 kohm a-base
+impedance, which a quasi-static pair law cannot hold. The model's own peak
+at slow is a project row (model_peak_slow, at least 80 mV), so that a slip
+in a block that both views share, such as an LO tap drawn at half its
+resistance, fails CI even though the agreement row would not see it.
+
+The long record runs on the model only (`make model-spectrum`): 400 PRF
+periods of random +, - and 0 (seed 802154) at typical, with a 0 dBi
+antenna, peak at -46.4 dBm/MHz at 3947 MHz, 5.1 dB under the FCC limit of
+-41.3 dBm/MHz EIRP (commit 7e63529). The model's 8 % excess is about
+0.7 dB of that.
+
+![PSD of the model's output, 400 periods of random +, - and 0](model_spectrum.png)
+
+## Control logic
+
+pulse_ctrl (rtl/pulse_ctrl.sv) registers {en, pol} at each rising edge of
+prf_clk into one-hot s_pos, s_neg and s_off, each from its own flip-flop,
+and rst_n holds the off state. circuit/ctrl.sp is the same RTL mapped onto
+the kit's standard cells (`make ctrl`), which the analog benches use. The
+logic bench (tb/pulse_ctrl_tb.sv, Icarus) checks the RTL against its own
+model over directed cases and 10,000 random periods, and the reset test
+(tb/pulse_ctrl_reset_tb.sv) counts every unknown output bit from power-up.
+flow/run.sh takes the block through the stock OpenROAD flow at the slow
+and fast Liberty corners with a 5 % derate. The outputs must arrive
+0.5 ns after the clock edge, so that steer settles within 1.2 ns at slow.
+A clock tree cost 0.25 ns of that, so the flow's tree is taken out and the
+clock port drives the three flip-flops, as in circuit/ctrl.sp. doc/logic.md
+gives the settings and the attempts.
+
+## Layout of the core
+
+![mixer_core layout](mixer_core_layout.png)
+
+The core is 120 x 92 um (11,106 um2). Pairs P and N form one
+common-centroid quad, the six switches stand in one row mirrored about the
+centre line, and the LO mirror is a cross quad about a Metal1 star return,
+each output's return 3.46 mohm by the layout script's own geometry
+(doc/mixer_core.md). Extraction is capacitance only, and each MOS's
+fingers are merged back into one device for the whole-circuit benches.
+
 ## Testbenches
 
 Every bench is a plain ngspice deck in benches/ that signoff runs at each
