@@ -11,6 +11,9 @@
 #   make layout-png  doc/mixer_core_layout.png from the same script
 #   make crossings each block's shortest bench at the four crossings of
 #                  crossings/corners.toml, two runs at a time (outside CI)
+#   make budget    the pre-trim +/- mismatch split by device group, match and
+#                  core benches on the schematic core, seeds 1 to 10 (outside CI)
+#   make budget-check  the budget's all-on runs against the plain match bench
 
 PYTHON ?= python3
 export TMPDIR := /tmp
@@ -24,7 +27,8 @@ KLAYOUT_ENV = PDK_ROOT=$(PDK_ROOT) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech
 STIMS = pulse:x,x,w,+,+,-,-,0,+,0,- match:x,x,w,+,-,+,-,0,+,0,- \
         lo_off:x,x,0,0,0,0 stress:x,x,w,+,-,0
 
-.PHONY: setup typical test check-generated ctrl stim layout extract layout-png crossings crossing-runs
+.PHONY: setup typical test check-generated ctrl stim layout extract layout-png crossings crossing-runs \
+        budget budget-check
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -86,3 +90,29 @@ $(CROSS_DIR)/%.log:
 	run=$*; case=$${run%%.*}; rest=$${run#*.}; \
 	signoff sim crossings/$${rest%%.*}.toml $${rest#*.} --corner $$case $(CROSS_VIEW) --samples 0 -j 1 \
 	  --out $(CROSS_DIR)/$$run > $@.part 2>&1; echo $$? > $(CROSS_DIR)/$$run.rc; mv $@.part $@
+
+# ---- error budget ----
+# Each sample runs its bench once per mismatch configuration (tools/budget.py),
+# two samples at a time; the summary is build/budget/summary.md.
+BUDGET_DIR = build/budget
+BUDGET_CORNERS ?= tt
+BUDGET_SAMPLES ?= 10
+
+budget: setup
+	rm -rf $(BUDGET_DIR) && mkdir -p $(BUDGET_DIR)
+	for c in $(BUDGET_CORNERS); do \
+	  signoff sim crossings/budget.toml budget_core --schematic --corner $$c --samples $(BUDGET_SAMPLES) -j 2 \
+	    --out $(BUDGET_DIR)/core_$$c > $(BUDGET_DIR)/core_$$c.log 2>&1 || { tail -5 $(BUDGET_DIR)/core_$$c.log; exit 1; }; \
+	  signoff sim crossings/budget.toml budget --schematic --corner $$c --samples $(BUDGET_SAMPLES) -j 2 \
+	    --out $(BUDGET_DIR)/match_$$c > $(BUDGET_DIR)/match_$$c.log 2>&1 || { tail -5 $(BUDGET_DIR)/match_$$c.log; exit 1; }; \
+	done
+	$(PYTHON) tools/budget.py summary match $(BUDGET_DIR)/match_*/spec/budget > $(BUDGET_DIR)/summary.md
+	$(PYTHON) tools/budget.py summary core $(BUDGET_DIR)/core_*/spec/budget_core >> $(BUDGET_DIR)/summary.md
+	cat $(BUDGET_DIR)/summary.md
+
+# Seeds 1 and 2 of the plain match bench (four phases) against phase 0 of budget's all-on runs
+budget-check: setup
+	rm -rf $(BUDGET_DIR)/plain
+	signoff sim signoff/abipulse.toml match --schematic --corner tt --samples 2 -j 2 --out $(BUDGET_DIR)/plain \
+	  > $(BUDGET_DIR)/plain.log 2>&1 || { tail -5 $(BUDGET_DIR)/plain.log; exit 1; }
+	$(PYTHON) tools/budget.py compare $(BUDGET_DIR)/plain/spec/match $(BUDGET_DIR)/match_tt/spec/budget

@@ -1,0 +1,78 @@
+"""tools/budget.py: device groups, mm_ok and draw keepers on the mixer's own netlists."""
+
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import budget  # noqa: E402
+
+TOP = "xmix vdd 0 lo_p lo_n ib_mix bp_a bp_b bn_a bn_b g_pos g_neg g_off out_p out_n mixer"
+SIZES = {"mirror": 6, "pairs": 4, "switches": 6, "dump": 2, "lo": 8}
+
+
+def mixer_lines(drop=None):
+    lines = budget.logical_lines((ROOT / "circuit/mixer_core.sp").read_text())
+    lines += budget.flatten(ROOT / "circuit/mixer.sp", title=False) + [TOP]
+    return [line for line in lines if not drop or line.split()[0] != drop]
+
+
+def test_groups_and_the_rest():
+    found = budget.devices(mixer_lines())
+    sizes = {g: sum(1 for _, _, gg in found if gg == g) for g in (*SIZES, budget.REST)}
+    # the rest: the loads' rppd and cmim, the neutralisation cmim and the six dummies
+    assert sizes == {**SIZES, budget.REST: 12}
+    assert ("xmix.xcore.xmn", "sg13_lv_nmos", "mirror") in found
+    assert ("xmix.xccn", "cap_cmim", "lo") in found
+    assert budget.probe("xmix.xcore.xqpa", "npn13g2") == "@q.xmix.xcore.xqpa.qnpn13g2[area]"
+
+
+@pytest.mark.parametrize("group", list(SIZES))
+def test_one_group_on(group):
+    lines = mixer_lines()
+    out = budget.configure(lines, {group})
+    found = budget.devices(lines)
+    off = [p.split(".")[-1] for p, _, g in found if g != group]
+    on = [p.split(".")[-1] for p, _, g in found if g == group]
+    assert len(out) == len(lines) + len(off)
+    for i, line in enumerate(out):
+        name = line.split()[0]
+        if name in off:
+            assert line.endswith(" mm_ok=0")
+            keeper = out[i + 1].split()
+            assert keeper[0] == f"{name}_draw"
+            nodes = len(budget.instance(line)[1])
+            assert keeper[1:1 + nodes] == ["0"] * nodes and keeper[1 + nodes] == budget.instance(line)[2]
+            assert "mm_ok=0" not in keeper
+            if keeper[1 + nodes].lower() == "npn13g2":
+                assert [w for w in keeper if w.startswith("selft")] == ["selft=0"]
+        elif name in on:
+            assert "mm_ok" not in line and not out[i + 1].startswith(f"{name}_draw")
+
+
+def test_all_on_leaves_the_netlist_alone():
+    lines = mixer_lines()
+    assert budget.configure(lines, budget.CONFIGS["all"]) == lines
+    none = budget.configure(lines, set())
+    assert sum(line.endswith("mm_ok=0") for line in none) == sum(SIZES.values()) + 12
+
+
+def test_a_missing_group_member_fails():
+    with pytest.raises(budget.BudgetError, match="xmn"):
+        budget.devices(mixer_lines(drop="xmn"))
+
+
+def test_an_unknown_kit_device_or_subcircuit_fails():
+    with pytest.raises(budget.BudgetError, match="no probe"):
+        budget.devices(mixer_lines() + ["xr9 a b 0 rsil w=1u l=1u"])
+    with pytest.raises(budget.BudgetError, match="no subcircuit"):
+        budget.devices(mixer_lines() + ["xu1 a b nothing_here"])
+
+
+def test_mm_ok_already_set_fails():
+    lines = [line + " mm_ok=1" if line.startswith("xrtp1 ") else line for line in mixer_lines()]
+    with pytest.raises(budget.BudgetError, match="mm_ok"):
+        budget.configure(lines, {"pairs"})
