@@ -48,6 +48,7 @@ BENCHES = {
 
 
 UNITS = {"amp": "pct", "skew": "ps"}
+SHOWN = {"amp": "%", "skew": "ps"}
 
 
 class BudgetError(Exception):
@@ -331,7 +332,7 @@ def summarise(folders, bench):
         split, closed = budget(stats, groups), budget(stats, [*groups, REST])
         names = [n for n in UNITS if n in stats["all"]]
         seeds = sorted(s["seed"] for s in samples)
-        head = " | ".join(f"{n} sigma ({UNITS[n]}) | {n} worst abs ({UNITS[n]}) | {n} share" for n in names)
+        head = " | ".join(f"{n} sigma ({SHOWN[n]}) | {n} worst abs ({SHOWN[n]}) | {n} share" for n in names)
         lines += [f"## {bench} at {corner}, seeds {', '.join(map(str, seeds))}", "",
                   f"| mismatch on | {head} |", "|---" * (1 + 3 * len(names)) + "|"]
         for config in CONFIGS:
@@ -343,7 +344,7 @@ def summarise(folders, bench):
             lines.append(f"| {config} | " + " | ".join(cells) + " |")
         lines.append("")
         for n in names:
-            lines.append(f"{n}: RSS of {', '.join(groups)} {split[n]['rss']:.3f} {UNITS[n]}, with the rest "
+            lines.append(f"{n}: RSS of {', '.join(groups)} {split[n]['rss']:.3f} {SHOWN[n]}, with the rest "
                          f"{closed[n]['rss']:.3f}, all on {stats['all'][n]['sigma']:.3f}; nominal (none on) "
                          f"{stats['none'][n]['mean']:.3f}, all-on mean {stats['all'][n]['mean']:.3f}.")
         lines += ["", f"Draws compared: {sum(s['draws_compared'] for s in samples)}, all in line. Simulation time per "

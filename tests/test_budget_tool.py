@@ -1,4 +1,4 @@
-"""tools/budget.py: device groups, mm_ok and draw keepers on the mixer's own netlists."""
+"""tools/budget.py: device groups, mm_ok and draw keepers on the mixer's own netlists, and the summary."""
 
 import os
 import sys
@@ -76,3 +76,33 @@ def test_mm_ok_already_set_fails():
     lines = [line + " mm_ok=1" if line.startswith("xrtp1 ") else line for line in mixer_lines()]
     with pytest.raises(budget.BudgetError, match="mm_ok"):
         budget.configure(lines, {"pairs"})
+
+
+def sample_file(folder, seed, amp, configs=None):
+    place = folder / f"tt_sample_{seed}"
+    place.mkdir()
+    configs = configs or budget.CONFIGS
+    one = {"bench": "core", "corner": "tt", "seed": seed, "draws_compared": 8, "seconds": {c: 1.0 for c in configs},
+           "configs": {c: {"window_centre": {"amp": amp.get(c, 0.5)}} for c in configs}}
+    (place / "budget.json").write_text(__import__("json").dumps(one))
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_summary_of_known_samples(tmp_path, order):
+    for seed, amp in zip(order, ({"all": 1.0, "mirror": 1.0, "lo": 0.0}, {"all": -1.0, "mirror": 0.0, "lo": 1.0})):
+        sample_file(tmp_path, seed, amp)
+    text = budget.summarise([tmp_path], "core")
+    # all: +1 and -1, sigma sqrt(2); mirror and lo: 1 and 0, sigma sqrt(1/2), a quarter of the variance each
+    assert "| all | 1.414 | 1.000 | 1.00 |" in text
+    assert "| mirror | 0.707 | 1.000 | 0.25 |" in text
+    assert "| lo | 0.707 | 1.000 | 0.25 |" in text
+    assert "| pairs | 0.000 | 0.500 | 0.00 |" in text
+
+
+def test_summary_with_a_configuration_missing_fails(tmp_path):
+    sample_file(tmp_path, 1, {"all": 1.0})
+    sample_file(tmp_path, 2, {"all": 2.0}, configs=[c for c in budget.CONFIGS if c != "lo"])
+    with pytest.raises(budget.BudgetError, match="lo"):
+        budget.summarise([tmp_path], "core")
+    with pytest.raises(budget.BudgetError, match="no sample"):
+        budget.summarise([tmp_path], "match")
