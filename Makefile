@@ -13,7 +13,7 @@ STIMS = pulse:x,x,w,+,+,-,-,0,+,0,- match:x,x,w,+,-,+,-,0,+,0,- \
         lo_off:x,x,0,0,0,0 stress:x,x,w,+,-,0 model:x,w,+,-
 
 .PHONY: setup typical test check-generated ctrl stim layout extract layout-png crossings crossing-runs \
-        logic flow model model-spectrum
+        logic flow model model-spectrum budget budget-check
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -104,3 +104,29 @@ build/model/abipulse.osdi: model/abipulse.va
 model-spectrum: setup extract model
 	signoff sim signoff/abipulse.toml model --corner tt --out build/model/sim
 	$(PYTHON) -m model.spectrum build/model/sim build/model/spectrum doc/model_spectrum.png
+
+# ---- error budget ----
+# Each sample runs its bench once per mismatch configuration (tools/budget.py),
+# two samples at a time; the summary is build/budget/summary.md.
+BUDGET_DIR = build/budget
+BUDGET_CORNERS ?= tt
+BUDGET_SAMPLES ?= 10
+
+budget: setup
+	rm -rf $(BUDGET_DIR) && mkdir -p $(BUDGET_DIR)
+	for c in $(BUDGET_CORNERS); do \
+	  signoff sim crossings/budget.toml budget_core --schematic --corner $$c --samples $(BUDGET_SAMPLES) -j 2 \
+	    --out $(BUDGET_DIR)/core_$$c > $(BUDGET_DIR)/core_$$c.log 2>&1 || { tail -5 $(BUDGET_DIR)/core_$$c.log; exit 1; }; \
+	  signoff sim crossings/budget.toml budget --schematic --corner $$c --samples $(BUDGET_SAMPLES) -j 2 \
+	    --out $(BUDGET_DIR)/match_$$c > $(BUDGET_DIR)/match_$$c.log 2>&1 || { tail -5 $(BUDGET_DIR)/match_$$c.log; exit 1; }; \
+	done
+	$(PYTHON) tools/budget.py summary match $(BUDGET_DIR)/match_*/spec/budget > $(BUDGET_DIR)/summary.md
+	$(PYTHON) tools/budget.py summary core $(BUDGET_DIR)/core_*/spec/budget_core >> $(BUDGET_DIR)/summary.md
+	cat $(BUDGET_DIR)/summary.md
+
+# Seeds 1 and 2 of the plain match bench (four phases) against phase 0 of budget's all-on runs
+budget-check: setup
+	rm -rf $(BUDGET_DIR)/plain
+	signoff sim signoff/abipulse.toml match --schematic --corner tt --samples 2 -j 2 --out $(BUDGET_DIR)/plain \
+	  > $(BUDGET_DIR)/plain.log 2>&1 || { tail -5 $(BUDGET_DIR)/plain.log; exit 1; }
+	$(PYTHON) tools/budget.py compare $(BUDGET_DIR)/plain/spec/match $(BUDGET_DIR)/match_tt/spec/budget
