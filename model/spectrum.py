@@ -15,6 +15,7 @@ from measure import DT, F_PRF, MeasureError
 from measure.cli import Figures, note
 from measure.envelope import resample, uniform_grid
 from measure.wrdata import column, read_wrdata
+from tools.gen_stim import LEVELS, pwl
 
 from .bench import HERE, BenchError, compile_model, ngspice, write_deck
 
@@ -35,18 +36,8 @@ def symbols(periods=PERIODS, seed=SEED):
 
 def stimulus(tokens):
     """en and pol as PWL sources behind the harness's 50 ohm, set up at each falling edge."""
-    levels = {"x": (0, 0), "w": (1, 1), "+": (1, 1), "-": (1, 0), "0": (0, 0)}
-
-    def pwl(values):
-        points = [f"0 {{{values[0]}*vddl}}"]
-        for k in range(1, len(values)):
-            if values[k] != values[k - 1]:
-                at = f"t0+({k}-0.5)*tper"
-                points.append(f"{{{at}-50p}} {{{values[k - 1]}*vddl}} {{{at}+50p}} {{{values[k]}*vddl}}")
-        return "\n+ ".join(points)
-
-    en = [levels[t][0] for t in tokens]
-    pol = [levels[t][1] for t in tokens]
+    en = [LEVELS[t][0] for t in tokens]
+    pol = [LEVELS[t][1] for t in tokens]
     return (f"* Written by model/spectrum.py, seed {SEED}\n.param nslots={len(tokens)}\n"
             f"ven en_s 0 pwl({pwl(en)})\nvpol pol_s 0 pwl({pwl(pol)})\n")
 
