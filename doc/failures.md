@@ -262,3 +262,48 @@ One section per block: what failed, its cause and its fix.
 - **A reset release could meet a clock edge.** The random run could
   release rst_n exactly on a rising edge, a race in a zero-delay
   simulation. Fix: releases come 0.5 to 0.8 periods after an edge.
+
+## model
+
+- **A sharp triangle read 24 % low.** The first model ramped linearly to
+  the measured top, and its pulse came out 20 % narrow, because trigen's
+  transconductor bends over near the top. Fix: the rounded top is fitted
+  to trigen's r(t) as a soft ceiling (17 %).
+- **Tanks driven from one side.** The out_p impedance at the LO read
+  92 ohm instead of 135 ohm, because the a bases' coupling to out_p goes
+  uncancelled without out_n's antiphase swing. Fix: the loads' .ac run
+  drives both collectors with equal currents in antiphase.
+- **Stiff bases in the core's block run.** trigen's 1 kohm a-base
+  impedance changes how the 4 GHz LO current splits in the pairs. Fix:
+  the block runs hold the bases behind trigen's base-stage impedances.
+- **Pair law from each pair's 4 GHz split.** It gave R_ee of 7.8 and
+  3.5 ohm and a pulse 11 % too wide. Fix: the pair law is fitted to DC
+  splits, with the offset read at the bases.
+- **Triangle read with no LO.** Its top came out 0.05 high in r. Fix: it
+  is read with the LO running, averaged over one LO period.
+- **Loads read at r = 0.** The impedance was 1.5 % higher than at the
+  triangle's top. Fix: the loads' run sets the bases at the top, which
+  took typical from 10.9 % to 8.4 %.
+- **The long model run stopped** with "timestep too small" at 975 ns on
+  near-coincident breakpoints of the clock train. Fix: `.option
+  minbreak=1e-13` in the spectrum deck, the direction state clamped and
+  the soft ceiling made safe from overflow.
+- **Spectrum 6 dB high.** A single periodogram's peak is its largest
+  random fluctuation. Fix: the lines from the mean PRF period, the rest
+  from Welch's average.
+- **7 to 8.5 % excess left.** With the LO on and the bases held still,
+  the transistors lose 9.8 % of out_p between r = -0.06 and -0.6, the
+  model 4.8 %. We think the pairs' 4 GHz split through the 1 kohm a bases
+  causes it, which a quasi-static pair law cannot hold. Not fixed; the row
+  is met with 1.5 % to spare.
+
+## self-heating
+
+- **The match bench reads thermal history as +/- mismatch.** With the
+  kit's self-heating on the core's npn13G2 the peak falls by about 2 %
+  over the first pulses of a train at typical, and the bench's worst pair
+  (the third pulse against the fourth) reads 1.15 % nominal, over the
+  project's 1 % row, which is judged with selft=0. Cause: the bench pairs
+  pulses by their immediate predecessor only. Not fixed: a longer warm-up
+  would settle the pairs' temperature before the judged slots
+  (doc/datasheet.md, Self-heating).
