@@ -56,7 +56,7 @@ run. Schematic, extracted core or model is said for every figure.
        high-pass at or below 3 GHz.
      - pulse bench: bw10_mhz at every corner; block bench of the loads and
        driver at both capacitor corners
-     - closed: bw10 574 / 817 / 1122 MHz at slow / typical / fast, 665 MHz at slow_fast_rc (extracted core, CI); the tanks bench prints both tanks' centre, impedance and width and the driver's gain at both capacitor corners (doc/core.md)
+     - closed: bw10 574 / 817 / 1122 MHz at slow / typical / fast, 665 MHz at slow_fast_rc (extracted core, CI); the tanks bench prints both tanks' centre, impedance and width and the driver's gain at both capacitor corners (doc/core.md); the model bench's .ac run of the loads and driver prints the loads' gain, centre and -10 dB width, 110.4 ohm, 3786 MHz, 3716 MHz at slow (wcs C) and 105.7 ohm, 4163 MHz, 4777 MHz at fast (bcs C) (doc/model.md)
    * - DR-6. The mirror left saturation at every LO crest, and I_B was
        PTAT while i_lo was flat.
      - high
@@ -161,8 +161,14 @@ run. Schematic, extracted core or model is said for every figure.
      - The model's pairs solve 2VT atanh(y) + I R_ee y = Voff 2VT; every
        parameter from a block simulation of another quantity.
      - model bench (row model_agreement); the circuit fault that moves
-       the model's peak
-     - open: the model is not built (signoff/pending)
+       the model's peak (lo_tap_half, project row model_peak_slow)
+     - closed: peak_error_pct 8.38 / 8.39 / 7.43 % at slow / typical /
+       fast and 6.27 % at slow_fast_rc, model against the whole circuit
+       on the extracted core (``signoff sim model --corner C``,
+       doc/model.md); the LO taps' 16.5 ohm legs at half their resistance
+       take the model's own peak at slow from 106.0 to 59.8 mV (row
+       model_peak_slow caught) while the transistors fall from 97.8 to
+       56.4 mV and the agreement stays at 6.0 %
    * - DR-19. An extracted core can double each whole-circuit transient and
        CI's time.
      - medium
