@@ -105,6 +105,28 @@ def budget(stats, groups, whole="all"):
     return out
 
 
+def closure(records, parts, whole="all", nominal="none"):
+    """{figure: RMS over the seeds of (whole - nominal) - sum over parts of
+    (part - nominal)}, each the mean of the pairs: how far the groups' own
+    shifts fall from adding up to the whole's in every seed."""
+    spread(records)
+    missing = [name for name in (whole, nominal, *parts) if name not in records]
+    if missing:
+        raise MeasureError(f"no figures for {', '.join(missing)}")
+
+    def mean(config, seed, name):
+        return statistics.fmean(v[name] for v in records[config][seed].values())
+
+    seeds = sorted(records[whole])
+    names = sorted(next(iter(next(iter(records[whole].values())).values())))
+    out = {}
+    for name in names:
+        rest = [mean(whole, s, name) - mean(nominal, s, name)
+                - sum(mean(p, s, name) - mean(nominal, s, name) for p in parts) for s in seeds]
+        out[name] = math.sqrt(statistics.fmean(r * r for r in rest))
+    return out
+
+
 # ---------------------------------------------------------------- command
 
 def main(argv=None):

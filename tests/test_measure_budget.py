@@ -7,7 +7,7 @@ import pytest
 import synth
 from helpers import case, case_file, case_path, run, write
 from measure import MeasureError
-from measure.budget import amp_diff_pct, budget, spread
+from measure.budget import amp_diff_pct, budget, closure, spread
 
 PATTERN = "x,w,+,-,+,-,0,+,0,-"
 PAIRS = ("after_minus_p4_m3", "after_minus_p4_m5", "after_zero_p7_m9")
@@ -122,3 +122,15 @@ def test_budget_without_spread_or_group_fails():
         budget({"all": {"amp": {"sigma": 0.0}}, "g1": {"amp": {"sigma": 1.0}}}, ["g1"])
     with pytest.raises(MeasureError):
         budget({"all": {"amp": {"sigma": 1.0}}}, ["g1"])
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_closure_of_shifts_that_add_and_that_do_not(swap):
+    # g1 and g2 shift by +1 / +2 and -1 / +1 from the nominal 0.5; all adds them up exactly in seed 1, 0.3 over in seed 2
+    values = {"none": {1: 0.5, 2: 0.5}, "g1": {1: 1.5, 2: 2.5}, "g2": {1: -0.5, 2: 1.5}, "all": {1: 0.5, 2: 3.8}}
+    parts = ["g2", "g1"] if swap else ["g1", "g2"]
+    out = closure(records(values), parts)
+    assert out["amp"] == pytest.approx(math.sqrt((0 + 0.3 ** 2) / 2))
+    assert out["skew"] == pytest.approx(10 * out["amp"])
+    with pytest.raises(MeasureError):
+        closure(records({k: v for k, v in values.items() if k != "none"}), parts)

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
-from measure.budget import budget, signed_pairs, spread  # noqa: E402
+from measure.budget import budget, closure, signed_pairs, spread  # noqa: E402
 
 # ---- device groups by subcircuit and instance ----
 GROUPS = {
@@ -330,6 +330,7 @@ def summarise(folders, bench):
         stats = spread(records)
         groups = [*GROUPS]
         split, closed = budget(stats, groups), budget(stats, [*groups, REST])
+        left = closure(records, [*groups, REST])
         names = [n for n in UNITS if n in stats["all"]]
         seeds = sorted(s["seed"] for s in samples)
         head = " | ".join(f"{n} sigma ({SHOWN[n]}) | {n} worst abs ({SHOWN[n]}) | {n} share" for n in names)
@@ -346,7 +347,8 @@ def summarise(folders, bench):
         for n in names:
             lines.append(f"{n}: RSS of {', '.join(groups)} {split[n]['rss']:.3f} {SHOWN[n]}, with the rest "
                          f"{closed[n]['rss']:.3f}, all on {stats['all'][n]['sigma']:.3f}; nominal (none on) "
-                         f"{stats['none'][n]['mean']:.3f}, all-on mean {stats['all'][n]['mean']:.3f}.")
+                         f"{stats['none'][n]['mean']:.3f}, all-on mean {stats['all'][n]['mean']:.3f}; all-on shift less "
+                         f"the sum of the six groups' shifts, RMS over the seeds {left[n]:.3f}.")
         lines += ["", f"Draws compared: {sum(s['draws_compared'] for s in samples)}, all in line. Simulation time per "
                   f"configuration: {sum(sum(s['seconds'].values()) for s in samples) / len(samples) / len(CONFIGS):.0f} s.", ""]
     return "\n".join(lines)
