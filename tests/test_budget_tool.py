@@ -1,6 +1,6 @@
 """tools/budget.py: device groups, mm_ok and draw keepers on the mixer's own netlists, and the summary."""
 
-import os
+import json
 import sys
 from pathlib import Path
 
@@ -84,7 +84,7 @@ def sample_file(folder, seed, amp, configs=None):
     configs = configs or budget.CONFIGS
     one = {"bench": "core", "corner": "tt", "seed": seed, "draws_compared": 8, "seconds": {c: 1.0 for c in configs},
            "configs": {c: {"window_centre": {"amp": amp.get(c, 0.5)}} for c in configs}}
-    (place / "budget.json").write_text(__import__("json").dumps(one))
+    (place / "budget.json").write_text(json.dumps(one))
 
 
 @pytest.mark.parametrize("order", [(1, 2), (2, 1)])
