@@ -24,9 +24,9 @@ the switches. It does not act (below).
 
 All figures in this section are from the schematic core (every block on
 its schematic), typical corner (tt, 1.5 V, 27 C), signoff's mismatch
-samples 1 to 8, from one `make budget` run on commit 6a6860d (its
-summary, build/budget/summary.md, printed by tools/budget.py). Samples 9
-and 10 were still running at the time of writing.
+samples 1 to 10, from one `make budget` run of the code of commit 6a6860d
+(its summary, build/budget/summary.md, printed by tools/budget.py). The
+run took 119 minutes, two samples at a time.
 
 ### Match bench, LO phase 0
 
@@ -34,21 +34,21 @@ The signed +/- figures, each seed's value the mean of the three pairs:
 
 | Mismatch on | amp_diff sigma (%) | amp worst abs (%) | amp share | skew_diff sigma (ps) | skew worst abs (ps) | skew share |
 |---|---|---|---|---|---|---|
-| all (as in CI) | 0.182 | 0.399 | 1.00 | 1.411 | 4.722 | 1.00 |
+| all (as in CI) | 0.187 | 0.399 | 1.00 | 1.397 | 4.722 | 1.00 |
 | none (nominal) | 0 | 0.064 | | 0 | 3.927 | |
-| mirror | 0.070 | 0.168 | 0.15 | 0.158 | 4.120 | 0.01 |
-| pairs | 0.022 | 0.128 | 0.02 | 0.134 | 4.165 | 0.01 |
-| switches | 0.034 | 0.114 | 0.04 | 0.010 | 3.932 | 0.00 |
-| dump | 0.001 | 0.068 | 0.00 | 0.026 | 4.004 | 0.00 |
-| lo | 0.068 | 0.157 | 0.14 | 0.006 | 3.944 | 0.00 |
-| rest | 0.116 | 0.274 | 0.41 | 1.596 | 4.673 | 1.28 |
+| mirror | 0.065 | 0.168 | 0.12 | 0.141 | 4.120 | 0.01 |
+| pairs | 0.022 | 0.128 | 0.01 | 0.135 | 4.165 | 0.01 |
+| switches | 0.034 | 0.114 | 0.03 | 0.015 | 3.944 | 0.00 |
+| dump | 0.001 | 0.068 | 0.00 | 0.024 | 4.004 | 0.00 |
+| lo | 0.061 | 0.157 | 0.11 | 0.006 | 3.944 | 0.00 |
+| rest | 0.109 | 0.274 | 0.34 | 1.501 | 4.673 | 1.15 |
 
 | Sum | amp_diff sigma (%) | skew_diff sigma (ps) |
 |---|---|---|
-| RSS of mirror, pairs, switches, dump, lo | 0.106 | 0.209 |
-| RSS of those and the rest | 0.158 | 1.610 |
-| all on | 0.182 | 1.411 |
-| all-on shift less the sum of the six groups' shifts, RMS over the seeds | 0.076 | 0.717 |
+| RSS of mirror, pairs, switches, dump, lo | 0.098 | 0.197 |
+| RSS of those and the rest | 0.147 | 1.514 |
+| all on | 0.187 | 1.397 |
+| all-on shift less the sum of the six groups' shifts, RMS over the seeds | 0.078 | 0.647 |
 
 The nominal run (none on) reads +0.013 % and +1.28 ps as pair means, and
 0.055, -0.064 and 0.049 % by pair. Its worst |skew_diff|, 3.93 ps, is the
@@ -57,29 +57,29 @@ is the turn's ring and the steering's own asymmetry at this phase, and the
 worst skew of every core group is this pair's.
 
 In the core the mirror and the LO network carry most of the amplitude
-spread, as DR-17 predicted: 0.070 and 0.068 % of sigma, 85 % of the
+spread, as DR-17 predicted: 0.065 and 0.061 % of sigma, 83 % of the
 variance of the five core groups together. The switches follow at 0.034 %
 and the pairs at 0.022 %. Through the factor of 1.47 of architecture
-section 12, the five groups' 0.106 % is a sigma of 0.072 % in the LO+/LO-
+section 12, the five groups' 0.098 % is a sigma of 0.067 % in the LO+/LO-
 gain ratio, far inside the 0.65 % that architecture section 9 allows for
-the project's 2 % goal (mirror 0.048 % against its 0.45 %, LO network
-0.046 % against 0.35 %, switches 0.023 % against 0.2 %).
+the project's 2 % goal (mirror 0.044 % against its 0.45 %, LO network
+0.041 % against 0.35 %, switches 0.023 % against 0.2 %).
 
 On the whole circuit at one LO phase, though, the largest single share is
-the rest (41 % of the amplitude variance, and the whole skew spread). Its
+the rest (34 % of the amplitude variance, and the whole skew spread). Its
 draws are mostly in trigen, and they move the whole pulse train: the
 centroid of slot 5 sits from 43 ps earlier to 106 ps later than nominal
 over seeds 1 to 6, and the peaks of both signs move by up to 10 %. That
 changes the LO phase at the triangle's turn by up to 150 degrees, and the
 nominal +/- figures depend on that phase (the reason why the match bench
 runs four phases). We have not split the rest further. The groups do not
-add up exactly seed by seed (0.076 % RMS left over in amplitude, 0.72 ps
+add up exactly seed by seed (0.078 % RMS left over in amplitude, 0.65 ps
 in skew), which we read as the rest's shift of timing and peak acting on
-the core groups' own shifts. With eight seeds, the sigmas themselves are
-known to about 25 %.
+the core groups' own shifts. With ten seeds, the sigmas themselves are
+known to about 24 %.
 
 The core groups hardly move the centroid: together 0.21 ps of sigma
-against the rest's 1.6 ps, as architecture section 9 expects (the
+against the rest's 1.5 ps, as architecture section 9 expects (the
 triangle is symmetric in time, so epsilon moves no centroid to first
 order). The dump acts on neither figure, so it can be budgeted with the
 switches or left out.
@@ -103,8 +103,10 @@ bench's own passives.
 | lo | 0.124 | 0.214 | 0.24 |
 | rest | 0.001 | 0.040 | 0.00 |
 
-The RSS of the six groups is 0.256 % against 0.253 % all on, so the split
-closes here. The all-on sigma and worst equal the schematic figures of the
+The RSS of the six groups is 0.256 % against 0.253 % all on, so the
+variances close here. Seed by seed the shifts add up less well (0.066 %
+RMS left over, most of it in seed 6, where the mirror alone gives +0.37 %,
+the switches alone -0.13 % and all devices +0.14 %). The all-on sigma and worst equal the schematic figures of the
 core bench in doc/core.md (0.253 % and 0.592 %), which is a second check
 that the all-on path reproduces the plain bench. On the core alone the
 mirror leads clearly, and the pairs, whose offsets act alike on both
