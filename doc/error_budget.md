@@ -24,9 +24,10 @@ the switches. It does not act (below).
 
 All figures in this section are from the schematic core (every block on
 its schematic), typical corner (tt, 1.5 V, 27 C), signoff's mismatch
-samples 1 to 10, from one `make budget` run of the code of commit 6a6860d
-(its summary, build/budget/summary.md, printed by tools/budget.py). The
-run took 119 minutes, two samples at a time.
+samples 1 to 10, from one `make budget` run started on commit 5314e34
+(its summary, build/budget/summary.md, printed by tools/budget.py of
+commit 6a6860d, whose changes touch only the summary). The run took 119
+minutes, two samples at a time.
 
 ### Match bench, LO phase 0
 
