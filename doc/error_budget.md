@@ -3,7 +3,7 @@
 The +/- amplitude mismatch and the centroid skew are split here between
 the device groups that the design review (DR-14, DR-17) names. Each group
 has its kit mismatch switched on alone, with every other device of the
-whole circuit at its nominal draw, and the spread over the same seeds is
+whole circuit at its nominal values, and the spread over the same seeds is
 compared with the spread when every device draws (as in CI).
 
 | Group | Devices | Block |
