@@ -70,7 +70,7 @@ run. Schematic, extracted core or model is said for every figure.
        order); amplitude budget per device group.
      - match bench, 10 seeds at three corners (rows amp_mismatch,
        centroid_skew); error budget by device group
-     - closed for the rows: centroid_skew 8.15 ps and amp_mismatch 2.41 % worst of 30 draws (extracted core, CI); the error budget by device group is not built (signoff/pending: dr14_error_budget)
+     - closed for the rows: centroid_skew 8.15 ps and amp_mismatch 2.41 % worst of 30 draws (extracted core, CI); the error budget by device group (``make budget``, schematic core, tt, seeds 1 to 10, match bench at LO phase 0 and core bench; doc/error_budget.md) puts the core's groups at 0.098 % of amplitude sigma and 0.20 ps of skew sigma together, against 0.187 % and 1.40 ps with every device on; the rest of the circuit, mostly trigen, carries the largest share of the amplitude spread (0.109 %) and nearly all of the skew spread (1.50 ps); slow and fast were not run
    * - DR-8. The output LC narrows and detunes at slow (cmim and junctions
        at wcs).
      - medium
@@ -154,7 +154,7 @@ run. Schematic, extracted core or model is said for every figure.
        script from its geometry; the LO network as a fourth group of the
        error budget.
      - ``make layout`` (printed returns); error budget by device group
-     - closed: each mirror output's return is 3.46 mohm (4.24 mohm with the high-end Metal1 sheet), equal by construction (``make layout`` prints them); the error budget by device group is not built (signoff/pending: dr14_error_budget)
+     - closed: each mirror output's return is 3.46 mohm (4.24 mohm with the high-end Metal1 sheet), equal by construction (``make layout`` prints them); in the error budget (schematic core, tt, seeds 1 to 10) the mirror and the LO network carry 83 % of the core groups' amplitude variance on the match bench (0.065 and 0.061 % of sigma) and 94 % on the core bench (0.211 and 0.124 %), as predicted (doc/error_budget.md)
    * - DR-18. An ideal-tanh model reads 27 % high, and a model fitted to
        the compared peak cannot fail.
      - high

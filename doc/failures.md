@@ -307,3 +307,16 @@ One section per block: what failed, its cause and its fix.
   pulses by their immediate predecessor only. Not fixed: a longer warm-up
   would settle the pairs' temperature before the judged slots
   (doc/datasheet.md, Self-heating).
+
+## error budget
+
+- **mm_ok=0 shifted every later device's draw.** With mm_ok=0 a kit device
+  skips its random call, so in a test deck the next npn13G2 took the
+  switched-off one's area draw. Fix: tools/budget.py follows each
+  switched-off device with a copy of itself on ground that takes the same
+  draws, and every sample compares one drawn parameter of each device
+  with the all-on and nominal runs.
+- **Keepers of another type did not line up.** One small cmim per draw
+  was tried as a cheaper keeper, and the draws no longer matched the
+  all-on run. Fix: each keeper is of its device's own type, at about 70 %
+  more run time.
