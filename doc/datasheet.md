@@ -138,6 +138,56 @@ with pol = 1 at the LO phase in use.
 
 ## Results
 
+## Matching and the pre-trim error budget
+
+A + pulse goes as g+ a_P - g- a_N and a - pulse as g- a_P - g+ a_N, where
+g+ and g- are the gains of the LO+ and LO- paths and a_P, a_N the pairs'
+a-side shares. With the split 0.84 : 0.16 the +/- mismatch is 1.47 times
+the relative difference of g+ and g-. Pair offsets and tail differences
+move both signs alike and cancel to first order, so the mirror outputs,
+their degeneration and return, and the LO taps set the mismatch. The
+drawn core therefore puts MP and MN about one star return with equal
+3.46 mohm returns, and the pairs in one common-centroid quad.
+
+The budget below switches the kit's mismatch on in one device group at a
+time (mm_ok=0 on every other device of the circuit), over the same seeds
+as CI, and compares the groups with the run where every device draws
+(`make budget`, schematic core, typical corner, seeds 1 to 10; the match
+bench at LO phase 0 and the core bench). Each figure is the sigma over the
+seeds of the signed +/- difference, the mean of the match bench's three
+pairs. doc/error_budget.md has the method and the worst values.
+
+| Mismatch on | match amplitude sigma | share | match skew sigma | share | core bench amplitude sigma | share |
+|---|---|---|---|---|---|---|
+| every device (as in CI) | 0.187 % | 1.00 | 1.40 ps | 1.00 | 0.253 % | 1.00 |
+| tail mirrors (MP, MN, MR and their rppd) | 0.065 % | 0.12 | 0.14 ps | 0.01 | 0.211 % | 0.70 |
+| pairs | 0.022 % | 0.01 | 0.14 ps | 0.01 | 0.009 % | 0.00 |
+| switches | 0.034 % | 0.03 | 0.02 ps | 0.00 | 0.075 % | 0.09 |
+| dump | 0.001 % | 0.00 | 0.02 ps | 0.00 | 0.000 % | 0.00 |
+| LO network (taps, coupling cmim, gate bias) | 0.061 % | 0.11 | 0.01 ps | 0.00 | 0.124 % | 0.24 |
+| the rest (trigen, steer, ctrl, driver, loads, decoupling) | 0.109 % | 0.34 | 1.50 ps | 1.15 | 0.001 % | 0.00 |
+| root-sum-square of the four groups and the dump | 0.098 % | | 0.20 ps | | | |
+| root-sum-square of every group | 0.147 % | | 1.51 ps | | 0.256 % | |
+
+Within the core the mirrors and the LO network dominate, as expected: 83 %
+of the core groups' amplitude variance on the match bench and 94 % on the
+core bench. The pairs' offsets cancel between the signs (0.009 % on the
+core bench), and the switches act only through the 4 GHz division at the
+tail nodes. Together the core groups are a sigma of 0.067 % in the
+LO+/LO- gain ratio, far inside the 0.65 % that the budget allows.
+
+On the whole circuit the largest single share is the rest, mostly
+trigen. Its draws move the whole pulse train in time (by -43 to +106 ps
+over seeds 1 to 6) and its peak, which changes the LO phase at the
+triangle's turn, and the nominal +/- figures depend on that phase. That
+is why the match bench runs four LO phases, and why the whole circuit's
+worst mismatch (2.41 % over 30 draws on the extracted core, CI) is far
+above the core bench's (0.64 %). The groups close to within 0.08 % and
+0.65 ps seed by seed on the match bench. With ten seeds each sigma is
+known to about 25 %, and slow, fast and the other LO phases were not run.
+A trim of the gain ratio would take out the core's part, and the phase
+dependence would remain.
+
 ## Carrier between pulses
 
 While abipulse transmits, the tails carry the LO all the time, and the
