@@ -34,18 +34,17 @@ and the dump) is drawn and extracted.
 ## Results
 
 Every figure below is from one run: `.ci/run` on a clean clone of commit
-01cfcdf on 2026-12-23 with an empty HOME (`signoff run` whole on
-signoff/abipulse.toml and signoff/mixer_core.toml). The whole-circuit
-rows simulate the **extracted core** (Magic's capacitance extraction of
-the drawn mixer_core, each MOS's fingers merged back into one device)
-with every other block on its schematic; signoff's own table calls these
-"met on the schematic" because the other blocks are. Corners: typical (tt,
-1.5 V, 27 C), slow (ss, wcs R, C and HBT, 1.425 V, -20 C, vddl 1.08 V),
-fast (ff, bcs, 1.575 V, 85 C, vddl 1.32 V), and the crossing slow_fast_rc
-(ss MOS, wcs HBT, bcs R and C, 1.425 V, -20 C), which the project keeps
-as a corner of its own (doc/crossings.md). The verdicts were SIGNOFF OPEN
-for abipulse (every row that failed is one whose parts are not built and
-stands in signoff/pending) and SIGNOFF PASS for mixer_core.
+8585657 with an empty HOME (`signoff run` whole on signoff/abipulse.toml
+and signoff/mixer_core.toml), whose verdicts were SIGNOFF PASS for both.
+The whole-circuit rows simulate the **extracted core** (Magic's
+capacitance extraction of the drawn mixer_core, each MOS's fingers merged
+back into one device) with every other block on its schematic; signoff's
+own table calls these "met on the schematic" because the other blocks
+are. Corners: slow (ss, wcs R, C and HBT, 1.425 V, -20 C, vddl 1.08 V),
+typical (tt, 1.5 V, 27 C), fast (ff, bcs, 1.575 V, 85 C, vddl 1.32 V),
+and the crossing slow_fast_rc (ss MOS, wcs HBT, bcs R and C, 1.425 V,
+-20 C), which the project keeps as a corner of its own
+(doc/crossings.md).
 
 | Row (limit) | slow | typical | fast | slow_fast_rc | Status |
 |---|---|---|---|---|---|
@@ -62,30 +61,28 @@ stands in signoff/pending) and SIGNOFF PASS for mixer_core.
 | startup: failed starts over 10 ns, 1 us, 100 us ramps (0) | 0 | 0 | 0 | 0 | met |
 | ptat_loop: peak loop gain of the PTAT core (-3 dB) | -9.66 dB | -9.76 dB | -10.91 dB | -9.61 dB | met |
 | ctat_loop: phase margin of the Vbe-over-R loop (45 degrees) | 67.8 | 63.4 | 58.2 | 63.2 | met |
+| model_agreement: Verilog-A model against the transistors on the peak (10 %) | 8.38 % | 8.39 % | 7.43 % | 6.27 % | met |
+| model_peak_slow (project row): the model's own peak at slow (80 mV) | 106.0 mV | | | | met |
 | turn_ring_nominal (project row): nominal +/- mismatch, worst of 4 LO phases, typical (1 %) | | 0.35 % | | | met |
 | core_amp_mismatch (mixer_core alone, Magic's netlist as it is): worst of 10 seeds (5 %) | 0.35 % | 0.39 % | 0.64 % | | met |
-| mixer_core DRC, LVS, extraction; layout fault caught | | | | | pass |
-| model_agreement, logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | | | | not built (pending) |
+| logic_bench, logic_reset: failures, unknown outputs (0) | | 0, 0 | | | met (RTL, Icarus) |
+| setup_slack, hold_slack (0 ns), route_violations (0): routed pulse_ctrl, slow and fast Liberty, 5 % derate | | 0.043 ns, 0.097 ns, 0 | | | met |
+| mixer_core DRC, LVS, extraction | | | | | pass |
+| planted faults: start-up source unconnected, star return cut, LO taps at half their resistance, pulse_ctrl's resets all 0 | | | | | all four caught |
 
-Other figures of the same run (pulse bench, slow / typical / fast):
-sigma of the Gaussian fit 0.86 / 0.59 / 0.43 ns, zero slots -33.2 /
--34.5 / -30.7 dB under the pulses, mirror headroom 113 / 203 / 282 mV
-(72 mV at slow_fast_rc), least tail current over an LO cycle 0.92 / 1.28
-/ 1.78 mA. The largest collector current per emitter finger is 1.16 mA
-(fast), against ICMAX 3.5 mA. Both planted faults were caught: trigen's
-start-up source left unconnected (startup row) and the core's star return
-cut short of the reference (LVS). The core is 120 x 92 um (11,106 um2).
+The datasheet (doc/datasheet.md) explains the design and gives the other
+figures of the same run, the error budget by device group, the carrier
+between pulses, the self-heating runs, the model and its spectrum, and the
+logic. The +/- mismatch over seeds comes out at 2.4 % at slow and fast,
+close to the 2.5 % stretch row, while the core alone stays under 0.7 %:
+the error budget (`make budget`, schematic, typical) finds the largest
+share in trigen's draws, which move the pulse in time against the LO.
 
-Note that the +/- mismatch over seeds comes out at 2.4 % at slow and fast,
-close to the 2.5 % stretch row, while the core alone stays under 0.7 %.
-The difference comes from outside the core and is not yet split by device
-group (signoff/pending: dr14_error_budget).
-
-One whole-circuit transient (the pulse bench, 11 PRF slots, typical) takes
-87 s on one thread on the extracted core (78 s on the schematic). The CI
-run took 42 minutes on 8 cores, of which its first 15 minutes shared two
-cores with a `make crossings` run. doc/pulse_tt.png shows the typical
-pulse train of that run (extracted core):
+One whole-circuit transient (the pulse bench, 11 PRF slots, typical)
+takes 87 s on one thread on the extracted core. The CI run took 59
+minutes on 8 cores, with two of them busy with the error budget's runs
+for its first 40 minutes. doc/pulse_tt.png shows the typical pulse train
+(extracted core, CI of 01cfcdf, the same figures):
 
 ![typical pulse train](doc/pulse_tt.png)
 
@@ -115,14 +112,17 @@ a fresh copy from its generator):
 
     make test
 
-CI (`.ci/run`) installs what these use, runs `make test`, draws and
-extracts the core (`make extract`), then runs `signoff run` whole on
-signoff/abipulse.toml (every row at every corner and seed, the planted
-fault) and signoff/mixer_core.toml (DRC, LVS, extraction, the core's own
-row over 10 seeds, the layout fault), and prints `signoff/pending`.
-`make crossings` runs each block's shortest bench at the four crossings
-of the supply, temperature and passive corners (doc/crossings.md), outside
-CI.
+CI (`.ci/run`) checks for the tools, runs `make test`, draws and extracts
+the core (`make extract`), then runs `signoff run` whole on
+signoff/abipulse.toml (every row at every corner and seed, including the
+model bench, the logic's bench and reset test and the OpenROAD flow, and
+the planted faults) and signoff/mixer_core.toml (DRC, LVS, extraction,
+the core's own row over 10 seeds, the layout fault), and prints
+`signoff/pending`. Outside CI: `make crossings` runs each block's shortest
+bench at the four crossings of the supply, temperature and passive
+corners (doc/crossings.md), `make budget` the error budget by device group
+(doc/error_budget.md), and `make model-spectrum` the model's long record
+and its spectrum (doc/model.md).
 
 ## What is here
 
@@ -137,19 +137,21 @@ CI.
 | layout/mixer_core.py | the drawn core, KLayout with the kit's PCells (`make layout`; doc/mixer_core.md) |
 | tools/merge_fingers.py | the extracted core with each MOS's fingers merged, which the whole-circuit benches simulate (`make extract`) |
 | rtl/pulse_ctrl.sv, circuit/ctrl.sp | the control logic, and its netlist in sg13g2 cells (generated: `make ctrl`) |
+| tb/ | the logic's self-checking bench and its reset test (Icarus, `make logic`; doc/logic.md) |
+| flow/ | pulse_ctrl through the stock OpenROAD flow (`make flow`; doc/logic.md) |
+| model/ | the Verilog-A model, its bench and block decks, and the long record's spectrum (doc/model.md) |
+| tools/budget.py, measure/budget.py, crossings/budget.toml | the error budget by device group, outside CI (`make budget`; doc/error_budget.md) |
 | benches/ | plain ngspice decks: pulse, match, lo_off, stress, startup, ptat_loop, ctat_loop (rows); core (mixer_core's own row, doc/core.md); trigen_ramp, steer_xfade, tanks (block benches) |
-| crossings/ | the four crossing corners and the configurations that add them, for `make crossings` outside CI (doc/crossings.md) |
+| crossings/ | the four crossing corners and the configurations that add them, for `make crossings` outside CI (doc/crossings.md), and the error budget's configuration |
 | measure/ | the measurements (Python), with their tests in tests/ |
 | signoff/ | the two configurations (abipulse, kind models; mixer_core, kind analog), the locked limits' copies, the pending list |
-| doc/ | the review table (design_review.rst), design failures, the blocks' runs (trigen, steer, core, mixer_core layout), the margin at slow, the crossings, the measurements |
+| doc/ | the datasheet (datasheet.md), the review table (design_review.rst), design failures, the blocks' runs (trigen, steer, core, mixer_core layout), the margin at slow, the crossings, the measurements, the model, the logic, the error budget |
 
 ## Open items
 
-Everything not met or not built is in `signoff/pending`, which CI prints.
-Not built yet: the Verilog-A model and its bench (row model_agreement), the
-logic's own bench, reset test and flow (rows logic_bench, logic_reset,
-setup_slack, hold_slack, route_violations), two planted faults (a circuit
-fault that moves a figure of the model, a logic fault) and the error
-budget by device group. Self-heating is left out of every row's figure
-(selft=0 on every npn13G2), and steer's crossfade is shorter than the
-plan's. doc/design_review.rst lists every review finding with its status.
+Everything not met is in `signoff/pending`, which CI prints: steer's
+crossfade is shorter than the plan's (the rows it serves are met), and
+trigen's turn comes early at one crossing outside the corners, where the
+whole circuit still meets every row. Self-heating is left out of every
+row's figure (selft=0 on every npn13G2); the datasheet records the runs
+with it. doc/design_review.rst lists every review finding with its status.

@@ -138,6 +138,63 @@ with pol = 1 at the LO phase in use.
 
 ## Results
 
+Every figure in this table is from one run, `.ci/run` on a clean clone of
+commit 8585657 with an empty HOME (`signoff run` whole on
+signoff/abipulse.toml and signoff/mixer_core.toml; both SIGNOFF PASS).
+The whole-circuit rows simulate the extracted core (Magic's capacitance
+extraction of the drawn mixer_core, each MOS's fingers merged back into
+one device) with every other block on its schematic. Corners: slow (ss,
+wcs R, C and HBT, 1.425 V, -20 C, vddl 1.08 V), typical (tt, 1.5 V, 27 C),
+fast (ff, bcs, 1.575 V, 85 C, vddl 1.32 V), and slow_fast_rc (ss MOS, wcs
+HBT, bcs R and C, 1.425 V, -20 C).
+
+| Row (limit) | View | slow | typical | fast | slow_fast_rc |
+|---|---|---|---|---|---|
+| function: symbols wrong in + + - - 0 + 0 - (0) | extracted core | 0 | 0 | 0 | 0 |
+| amp_mismatch: +/- peak mismatch, worst of 10 seeds and 4 LO phases (5 %, stretch 2.5 %) | extracted core | 2.39 % | 0.96 % | 2.41 % | |
+| centroid_skew, worst of 10 seeds and 4 LO phases (20 ps) | extracted core | 8.15 ps | 6.04 ps | 7.62 ps | |
+| lo_leak_off: LO at rf_out in the off state, worst of 10 seeds (-45 dBm) | extracted core | -78.2 dBm | -75.5 dBm | -73.5 dBm | |
+| bw10: -10 dB bandwidth (500 MHz) | extracted core | 574 MHz | 817 MHz | 1122 MHz | 665 MHz |
+| peak_out: peak into 50 ohm (80 mV, at slow) | extracted core | 97.5 mV | 99.9 mV | 88.0 mV | 84.6 mV |
+| power: both supplies, transmitting (30 mW, at typical) | extracted core | 16.8 mW | 21.5 mW | 27.5 mW | 19.9 mW |
+| gauss_corr: correlation with a Gaussian (stretch 0.98, at typical) | extracted core | 0.9987 | 0.9995 | 0.9991 | 0.9968 |
+| vce_max: largest npn13G2 Vce at 1.575 V (1.4 V) | extracted core | 1.217 V | 1.222 V | 1.233 V | 1.236 V |
+| startup: failed starts (0) | schematic (trigen) | 0 | 0 | 0 | 0 |
+| ptat_loop: peak loop gain (-3 dB) | schematic (trigen) | -9.66 dB | -9.76 dB | -10.91 dB | -9.61 dB |
+| ctat_loop: phase margin (45 degrees) | schematic (trigen) | 67.8 | 63.4 | 58.2 | 63.2 |
+| model_agreement: model against transistors on the peak (10 %) | model, extracted core | 8.38 % | 8.39 % | 7.43 % | 6.27 % |
+| model_peak_slow (project row, 80 mV) | model | 106.0 mV | 108.1 mV | 94.2 mV | 90.1 mV |
+| turn_ring_nominal (project row, 1 %, at typical) | extracted core | | 0.35 % | | |
+| core_amp_mismatch: the core alone, worst of 10 seeds (5 %) | extracted core | 0.35 % | 0.39 % | 0.64 % | |
+| logic_bench failures, logic_reset unknown outputs (0, 0) | RTL | | 0, 0 | | |
+| setup_slack, hold_slack (0 ns), route_violations (0) | routed logic, slow and fast Liberty, 5 % derate | | 0.043 ns, 0.097 ns, 0 | | |
+
+mixer_core's own configuration also passes DRC, LVS and extraction, and
+each of the four planted faults was caught: trigen's start-up source left
+unconnected (startup), the core's star return cut short (LVS), the LO
+taps' 16.5 ohm legs at half their resistance (model_peak_slow, 59.8 mV),
+and every register of pulse_ctrl reset to 0 (logic_bench, 1212 failures).
+
+Other figures of the same run:
+
+| Figure | slow | typical | fast | slow_fast_rc |
+|---|---|---|---|---|
+| sigma of the best-fit Gaussian | 0.86 ns | 0.59 ns | 0.43 ns | 0.74 ns |
+| 0 slots under the pulses (zero_slot_db) | -33.2 dB | -34.5 dB | -30.7 dB | -30.5 dB |
+| carrier between pulses (carrier_mv) | 0.91 mV | 0.40 mV | 0.19 mV | 1.15 mV |
+| mirror headroom | 113 mV | 203 mV | 282 mV | 72 mV |
+| least tail current over an LO cycle | 0.92 mA | 1.28 mA | 1.78 mA | 1.31 mA |
+| model bw10 / sigma | 572 MHz / 0.86 ns | 826 MHz / 0.59 ns | 1161 MHz / 0.42 ns | 670 MHz / 0.74 ns |
+| loads: gain at 3993.6 MHz, centre, -10 dB width (model bench) | 110.4 ohm, 3786 MHz, 3716 MHz | 112.7 ohm, 3960 MHz, 4176 MHz | 105.7 ohm, 4163 MHz, 4777 MHz | 94.2 ohm, 4099 MHz, 5124 MHz |
+
+The largest collector current per emitter finger is 1.16 mA (the driver's
+follower), against ICMAX 3.5 mA. The core is 120 x 92 um.
+
+![the + pulse's envelope against its Gaussian, typical](envelope_gauss.png)
+
+![a + and a - pulse overlaid, the - with its sign flipped, typical](pulse_pm.png)
+
+
 ## Matching and the pre-trim error budget
 
 A + pulse goes as g+ a_P - g- a_N and a - pulse as g- a_P - g+ a_N, where
@@ -174,7 +231,7 @@ of the core groups' amplitude variance on the match bench and 94 % on the
 core bench. The pairs' offsets cancel between the signs (0.009 % on the
 core bench), and the switches act only through the 4 GHz division at the
 tail nodes. Together the core groups are a sigma of 0.067 % in the
-LO+/LO- gain ratio, far inside the 0.65 % that the budget allows.
+LO+/LO- gain ratio, far inside the 0.65 % that the plan's matching budget gives it.
 
 On the whole circuit the largest single share is the rest, mostly
 trigen. Its draws move the whole pulse train in time (by -43 to +106 ps
@@ -194,10 +251,9 @@ While abipulse transmits, the tails carry the LO all the time, and the
 pairs at rest leave a small carrier at rf_out between pulses. The pulse
 bench reads it as carrier_mv, the mean envelope from 6.5 to 7.5 ns after
 each + or - edge, after the pulse has died and before the next edge's
-steering. In the pulse bench's records (extracted core) it is 0.91 mV at
-slow, 0.39 mV at typical and 0.20 mV at fast (CI of f0d9ce3, read from its
-records with the present measure.pulse). As a steady tone into 50 ohm,
-0.91 mV is -50.8 dBm. It is a line at 3993.6 MHz under the pulses'
+steering. It is 0.91 mV at slow, 0.40 mV at typical, 0.19 mV at fast and
+1.15 mV at slow_fast_rc (extracted core, CI of 8585657). As a steady tone
+into 50 ohm, 0.91 mV is -50.8 dBm and 1.15 mV is -48.8 dBm. It is a line at 3993.6 MHz under the pulses'
 spectrum, and it stops in the off state, where the tails go to the dump
 (lo_leak_off).
 
