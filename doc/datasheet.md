@@ -24,7 +24,8 @@ on the way up and once on the way down and comes out as a near-Gaussian
 pulse in time. At rest both pairs send all of their current to out_n,
 where the LO halves cancel. A negative pulse swaps the LO between the
 tails, which turns the phase of the carrier by 180 degrees and leaves the
-envelope alone. No pulse sends both tails' current into a dump device.
+envelope alone. For no pulse (en = 0) both tails' current goes into a dump
+device.
 
 The pair law in silicon is not an ideal tanh. About 8.8 mV of the 51.7 mV
 offset drops in the emitter and base resistance, so each pair splits its
