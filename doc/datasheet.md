@@ -254,9 +254,9 @@ bench reads it as carrier_mv, the mean envelope from 6.5 to 7.5 ns after
 each + or - edge, after the pulse has died and before the next edge's
 steering. It is 0.91 mV at slow, 0.40 mV at typical, 0.19 mV at fast and
 1.15 mV at slow_fast_rc (extracted core, CI of 8585657). As a steady tone
-into 50 ohm, 0.91 mV is -50.8 dBm and 1.15 mV is -48.8 dBm. It is a line at 3993.6 MHz under the pulses'
-spectrum, and it stops in the off state, where the tails go to the dump
-(lo_leak_off).
+into 50 ohm, 0.91 mV is -50.8 dBm and 1.15 mV is -48.8 dBm. It is a line
+at 3993.6 MHz under the pulses' spectrum, and it stops in the off state,
+where the tails go to the dump (lo_leak_off).
 
 ## Self-heating
 
@@ -265,8 +265,9 @@ self-heating node stalls the simulator at zero current, where the pairs
 sit between pulses. The estimate: the kit gives an Nx = 8 device a thermal
 resistance of 3.26 K/mW x (4/8)^0.9 = 1.75 K/mW and a capacitance of
 3.1 pJ/K, a time constant of 5.4 ns. At rest each pair's b device carries
-its whole tail, I_B = 2.8, 3.1 and 3.5 mA at slow, typical and fast, at
-about 0.9 V, which is 2.6 to 3.3 mW and a rise of 4.6 to 5.7 K. The a
+its whole tail, I_B = 2.8, 3.2 and 3.8 mA at slow, typical and fast (the
+model bench's block runs), at about 0.9 V, which is 2.5 to 3.4 mW and a
+rise of 4.4 to 6.0 K. The a
 device conducts only during the pulse, about an eighth of the period, and
 rises by about 0.5 K. While transmitting, the b devices therefore run
 about 5 K hotter than the a devices, within two or three periods of the
