@@ -121,7 +121,7 @@ run. Schematic, extracted core or model is said for every figure.
      - medium
      - Whole-circuit transients timed; faults aimed at short benches.
      - the closing note's CI wall time
-     - closed for this stage: CI 42 minutes on 8 cores (the first 15 shared two cores with make crossings), against a 60-minute ceiling
+     - closed: CI 44 minutes on 8 cores with the model bench at four corners, the logic's bench and flow and four planted faults (run of a8e482c, alone on the machine), against a 60-minute ceiling
    * - Also noted: timing margin at slow.
      - low
      - None needed.
@@ -175,7 +175,7 @@ run. Schematic, extracted core or model is said for every figure.
      - One extracted transient timed before the rows moved onto it;
        faults aimed at short benches.
      - timed pulse run on the extracted core; CI wall time
-     - closed: a pulse run at tt took 206 s on Magic's netlist finger by finger, so the whole-circuit benches simulate it with each MOS's fingers merged (87 s, 78 s on the schematic); CI 42 minutes
+     - closed: a pulse run at tt took 206 s on Magic's netlist finger by finger, so the whole-circuit benches simulate it with each MOS's fingers merged (87 s, 78 s on the schematic); CI 44 minutes; the faults aim at the startup, model (slow only), logic and lvs checks and take 196 s together
    * - DR-20. The Vbe-over-R loop had its second pole at the crossover
        (about 26 degrees of phase margin).
      - high

@@ -36,6 +36,9 @@ and the dump) is drawn and extracted.
 Every figure below is from one run: `.ci/run` on a clean clone of commit
 8585657 with an empty HOME (`signoff run` whole on signoff/abipulse.toml
 and signoff/mixer_core.toml), whose verdicts were SIGNOFF PASS for both.
+The same command on a clean clone of a8e482c, which changed documents and
+the error budget's tools, gave the same verdicts and every figure the
+same.
 The whole-circuit rows simulate the **extracted core** (Magic's
 capacitance extraction of the drawn mixer_core, each MOS's fingers merged
 back into one device) with every other block on its schematic; signoff's
@@ -79,9 +82,10 @@ the error budget (`make budget`, schematic, typical) finds the largest
 share in trigen's draws, which move the pulse in time against the LO.
 
 One whole-circuit transient (the pulse bench, 11 PRF slots, typical)
-takes 87 s on one thread on the extracted core. The CI run took 59
-minutes on 8 cores, with two of them busy with the error budget's runs
-for its first 40 minutes. doc/pulse_tt.png shows the typical pulse train
+takes 87 s on one thread on the extracted core. CI took 44 minutes on
+8 cores (the run of a8e482c, alone on the machine); the run of 8585657
+took 59 minutes with two cores busy with the error budget's runs for its
+first 40 minutes. doc/pulse_tt.png shows the typical pulse train
 (extracted core, CI of 01cfcdf, the same figures):
 
 ![typical pulse train](doc/pulse_tt.png)

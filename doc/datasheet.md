@@ -142,6 +142,7 @@ with pol = 1 at the LO phase in use.
 Every figure in this table is from one run, `.ci/run` on a clean clone of
 commit 8585657 with an empty HOME (`signoff run` whole on
 signoff/abipulse.toml and signoff/mixer_core.toml; both SIGNOFF PASS).
+The CI run of a8e482c gave every figure the same.
 The whole-circuit rows simulate the extracted core (Magic's capacitance
 extraction of the drawn mixer_core, each MOS's fingers merged back into
 one device) with every other block on its schematic. Corners: slow (ss,
