@@ -1,33 +1,46 @@
-"""python3 -m measure.match --pattern x,w,+,-,+,-,0,+,0,- FILE [FILE ...]
+"""python3 -m measure.match --pattern x,x,w,+,-,+,-,0,+,-,0,- FILE [FILE ...]
 
-Matching of + and - pulses with like predecessors (architecture section 10,
-DR-9): the worst amplitude mismatch and centroid skew over every pair in
-every file (the files are one circuit at several LO-to-prf_clk phases)."""
+Matching of + and - pulses of like predecessor and recent history: the
+worst amplitude mismatch, centroid skew and sign-independent part over
+every pair in every file (the files are one circuit at several LO-to-prf_clk
+phases)."""
 
-from . import MeasureError
+import numpy as np
+
+from . import DT, MeasureError
 from .cli import Figures, figure, note, parser, run
-from .envelope import largest, parse_pattern
+from .envelope import largest, least, parse_pattern
 from .train import read_train
 from .wrdata import read_wrdata
 
 HELP = """\
 pairs: a + whose predecessor is p is paired with every - whose predecessor
 is the mirror of p (+ after - with - after +; + after + with - after -;
-+ after 0 with - after 0). Predecessors come from the pattern; w counts as
-+, and a slot after x or at the first edge is not paired.
++ after 0 with - after 0) and whose three slots before it are on and off
+exactly where the +'s are (on: w, + or -; off: x or 0). Predecessors and
+history come from the pattern; w counts as +, and a slot after x or within
+three slots of the first edge is not paired.
 figures (each `name = number` on stdout):
   symbol_errors      judged slots wrong in all files, as measure.pulse counts
   amp_mismatch_pct   worst |A+ - A-| / ((A+ + A-)/2) * 100, A = max|e|
   centroid_skew_ps   worst |c+ - c-|, c = energy centroid from the slot's edge
-  f<i>_<class>_p<k>_m<j>_amp_pct, ..._skew_ps
+  sign_common_pct    worst max|e+(t) + e-(t)| / 2 over the pair's main lobe,
+                     t from each slot's own edge, against (A+ + A-)/2, in %
+  sign_common_ns     time from the edge of the worst pair's largest common part
+  peak_min_mv        least max|e| of every judged + and - slot in every file
+  f<i>_<class>_p<k>_m<j>_amp_pct, ..._skew_ps, ..._common_pct
                      each pair: file i, + at slot k, - at slot j, class
                      after_minus, after_plus or after_zero (the + pulse's
                      predecessor)
+The main lobe is the contiguous span around the peak of (|e+| + |e-|) / 2
+where it stays at or above 10 % of its maximum.
 Exits 1 without the matching figures if a paired pulse is a symbol error
 (wrong sign, or under half the mean peak)."""
 
 MIRROR = {"+": "-", "-": "+", "0": "0"}
 CLASS = {"+": "after_plus", "-": "after_minus", "0": "after_zero"}
+HISTORY = 3             # slots before a pulse whose on/off state must agree
+MAIN_LOBE = 0.10        # of the pair's mean |e| at its peak
 
 
 def predecessor(tokens, k):
@@ -38,21 +51,62 @@ def predecessor(tokens, k):
     return "+" if p == "w" else (p if p in "+-0" else None)
 
 
+def history(tokens, k):
+    """On (True) or off of each of the HISTORY slots before k, or None when
+    they reach before the first edge."""
+    if k < HISTORY:
+        return None
+    return tuple(tok in "w+-" for tok in tokens[k - HISTORY:k])
+
+
 def pairs(tokens):
-    """[(class, k_plus, k_minus)]: every + with every - of like predecessor."""
+    """[(class, k_plus, k_minus)]: every + with every - of like predecessor
+    and history."""
     out = []
     for kp, tok in enumerate(tokens):
         pp = predecessor(tokens, kp)
-        if tok != "+" or pp is None:
+        if tok != "+" or pp is None or history(tokens, kp) is None:
             continue
         for km, tm in enumerate(tokens):
-            if tm == "-" and predecessor(tokens, km) == MIRROR[pp]:
+            if (tm == "-" and predecessor(tokens, km) == MIRROR[pp]
+                    and history(tokens, km) == history(tokens, kp)):
                 out.append((CLASS[pp], kp, km))
     return out
 
 
 def amp_mismatch_pct(a_plus, a_minus):
     return abs(a_plus - a_minus) / ((a_plus + a_minus) / 2) * 100
+
+
+def from_edge(train, k, tau):
+    """The envelope of slot k at times tau after its own edge."""
+    t = train.slots[k].edge + tau
+    return np.interp(t, train.t_env, train.e.real) + 1j * np.interp(t, train.t_env, train.e.imag)
+
+
+def main_lobe(level, fraction=MAIN_LOBE):
+    """Slice of the contiguous run around level's maximum where level stays
+    at or above fraction of that maximum."""
+    k = int(np.argmax(level))
+    if not level[k] > 0:
+        raise MeasureError("pair has no envelope: no main lobe")
+    below = level < fraction * level[k]
+    before = np.flatnonzero(below[:k])
+    after = np.flatnonzero(below[k:])
+    return slice(before[-1] + 1 if before.size else 0, k + after[0] if after.size else level.size)
+
+
+def sign_common(train, kp, km):
+    """(max |c| over the main lobe against (A+ + A-)/2 in %, its time from
+    the edge in s), c = (e+ + e-) / 2 on one grid of time from each edge."""
+    span = min(train.slots[k].stop - train.slots[k].edge for k in (kp, km))
+    tau = DT * np.arange(int(np.floor(span / DT)))
+    plus, minus = from_edge(train, kp, tau), from_edge(train, km, tau)
+    lobe = main_lobe((np.abs(plus) + np.abs(minus)) / 2)
+    common = np.abs(plus[lobe] + minus[lobe]) / 2
+    i = int(np.argmax(common))
+    mean_peak = (train.pulses[kp].peak + train.pulses[km].peak) / 2
+    return common[i] / mean_peak * 100, float(tau[lobe][i])
 
 
 def main(argv=None):
@@ -67,7 +121,7 @@ def body(argv):
 
     plan = pairs(parse_pattern(args.pattern))
     if not plan:
-        raise MeasureError("pattern: no + and - with like predecessors to pair")
+        raise MeasureError("pattern: no + and - of like predecessor and history to pair")
     paired = {k for _, kp, km in plan for k in (kp, km)}
 
     trains = [read_train(read_wrdata(f), args.pattern, f) for f in args.files]
@@ -82,20 +136,28 @@ def body(argv):
         figure("symbol_errors", errors)
         raise MeasureError(f"paired pulse(s) read wrong: {', '.join(bad)}; no mismatch figure")
 
-    amp, skew = {}, {}
+    amp, skew, common, common_at, peaks = {}, {}, {}, {}, {}
     for i, train in enumerate(trains):
+        for k in train.judged("+-"):
+            peaks[(i, k)] = train.pulses[k].peak
         for cls, kp, km in plan:
             p, m = train.pulses[kp], train.pulses[km]
             name = f"f{i}_{cls}_p{kp}_m{km}"
             amp[name] = amp_mismatch_pct(p.peak, m.peak)
             skew[name] = abs(p.centroid - m.centroid) * 1e12
+            common[name], common_at[name] = sign_common(train, kp, km)
+    worst_common, worst_common_pct = largest(common)
     out = Figures()
     out.add("symbol_errors", errors)
     out.add("amp_mismatch_pct", largest(amp)[1])
     out.add("centroid_skew_ps", largest(skew)[1])
+    out.add("sign_common_pct", worst_common_pct)
+    out.add("sign_common_ns", common_at[worst_common] * 1e9)
+    out.add("peak_min_mv", least(peaks)[1] * 1e3)
     for name in amp:
         out.add(f"{name}_amp_pct", amp[name])
         out.add(f"{name}_skew_ps", skew[name])
+        out.add(f"{name}_common_pct", common[name])
     out.emit()
 
 

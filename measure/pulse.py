@@ -26,9 +26,13 @@ figures (each `name = number` on stdout):
   carrier_mv          largest mean |e| from 6.5 to 7.5 ns after the edge of a
                       judged + or - slot: the LO that the steered tails leak
                       to rf_out once the pulse has died, before the next edge
+  edge_glitch_mv      largest |e| in the first 0.5 ns after the edge of any
+                      slot that is not x (w, +, - and 0): what the prf_clk
+                      edge itself puts on rf_out ahead of the pulse
   ref_peak_mv         peak of the warm-up pulse (the phase reference), mV
   p<k>_...            per slot k (0 = first edge): peak_mv for judged slots;
-                      sign, phase_deg, centroid_ps, carrier_mv, sigma_ns,
+                      edge_glitch_mv for every slot that is not x; sign,
+                      phase_deg, centroid_ps, carrier_mv, sigma_ns,
                       bw10_mhz and gauss_corr for + and - slots
 Columns ptot, hr_p/hr_n and it_p/it_n are optional: when a file lacks them
 their figure is not printed. rf_out and prf_clk are required.
@@ -38,6 +42,7 @@ The envelope is e = boxcar(2 rf_out exp(-j 2 pi f_LO t)) over ONE LO period."""
 # between pulses: the triangle is back at rest by 5.3 ns after the edge at
 # slow, and the next edge's steering starts after 8 ns
 CARRIER_WINDOW = (6.5e-9, 7.5e-9)
+EDGE_WINDOW = 0.5e-9
 
 
 def carrier(train, indices):
@@ -51,6 +56,18 @@ def carrier(train, indices):
                                f"no window for the carrier between pulses")
         m = (train.t_env >= lo) & (train.t_env < hi)
         found[k] = float(np.mean(np.abs(train.e[m])))
+    return found
+
+
+def edge_glitch(train, indices):
+    """{slot: max |e| over the EDGE_WINDOW after its edge} for the given slots."""
+    found = {}
+    for k in indices:
+        s = train.slots[k]
+        m = (train.t_env >= s.edge) & (train.t_env < s.edge + EDGE_WINDOW)
+        if not np.any(m):
+            raise MeasureError(f"slot {k} holds no envelope samples after its edge")
+        found[k] = float(np.max(np.abs(train.e[m])))
     return found
 
 
@@ -100,8 +117,12 @@ def body(argv):
             out.add(name, least({c: float(np.min(train.columns[c][judged_pm])) for c in cols})[1] * scale)
     between = carrier(train, pm)
     out.add("carrier_mv", largest(between)[1] * 1e3)
+    glitch = edge_glitch(train, [s.index for s in train.slots if s.token != "x"])
+    out.add("edge_glitch_mv", largest(glitch)[1] * 1e3)
     out.add("ref_peak_mv", abs(train.ref) * 1e3)
 
+    for k in glitch:
+        out.add(f"p{k}_edge_glitch_mv", glitch[k] * 1e3)
     for k in train.judged("+-0"):
         p = train.pulses[k]
         out.add(f"p{k}_peak_mv", p.peak * 1e3)

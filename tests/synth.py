@@ -1,7 +1,8 @@
 """Synthetic bench outputs for the measure tests: a prf_clk with 100 ps
-edges and rf_out carrying Gaussian-enveloped 3993.6 MHz pulses, sampled at
-non-uniform times as a transient simulator would, from the parameters of a
-case file in tests/cases/ (see tests/cases/generate.py)."""
+edges and rf_out carrying Gaussian-enveloped 3993.6 MHz pulses (each with
+optional bursts that do not follow its sign), sampled at non-uniform times
+as a transient simulator would, from the parameters of a case file in
+tests/cases/ (see tests/cases/generate.py)."""
 
 import numpy as np
 
@@ -56,6 +57,13 @@ def envelope(tau, pulse):
     return a
 
 
+def common_part(tau, part):
+    """One Gaussian burst that keeps its own carrier phase whatever the
+    pulse's sign: (real envelope, phase in rad) at times tau from the edge."""
+    a = part["amp_mv"] * 1e-3 * np.exp(-0.5 * ((tau - part["centre_ns"] * NS) / (part["sigma_ns"] * NS)) ** 2)
+    return a, np.radians(part["phase_deg"])
+
+
 def column_wave(t, edges, spec):
     """A slow column: `base`, a constant level per slot (`levels`: {slot: V}),
     and triangular dips to `to` of half-width `width_ns` at `at_ns` in a slot."""
@@ -79,6 +87,9 @@ def signal(sig):
     for p in sig["pulses"]:
         rf += p.get("sign", 1) * envelope(t - edges[p["slot"]], p) * np.cos(
             2 * np.pi * F_LO * t + phi + np.radians(p.get("extra_phase_deg", 0.0)))
+        for part in p.get("common", []):
+            a, extra = common_part(t - edges[p["slot"]], part)
+            rf += a * np.cos(2 * np.pi * F_LO * t + phi + extra)
     cols = {"time": t, "rf_out": rf,
             "prf_clk": clock(t, edges, sig.get("duty", 0.5), sig.get("vddl", 1.2))}
     for name, spec in sig.get("columns", {}).items():

@@ -9,8 +9,8 @@ from helpers import case, case_file, case_path, run, write
 from measure import MeasureError
 from measure.budget import amp_diff_pct, budget, closure, spread
 
-PATTERN = "x,w,+,-,+,-,0,+,0,-"
-PAIRS = ("after_minus_p4_m3", "after_minus_p4_m5", "after_zero_p7_m9")
+PATTERN = "x,x,w,+,-,+,-,0,+,-,0,-"
+PAIRS = ("after_minus_p5_m6", "after_zero_p8_m11")
 
 
 def signed(name, key):
@@ -29,19 +29,18 @@ def test_signed_amplitude_in_both_orders(key, sign):
     c = case("match_amp_orders")
     f = signed("match_amp_orders", key)
     tol = c["tolerance"]["amp_pct"]
-    assert f["after_zero_p7_m9_amp_diff_pct"] == pytest.approx(sign * c["expect"][key], abs=tol)
-    for pair in PAIRS[:2]:
-        assert f[f"{pair}_amp_diff_pct"] == pytest.approx(0, abs=tol)
-    assert f["amp_diff_pct"] == pytest.approx(sign * c["expect"][key] / 3, abs=tol)
+    assert f["after_zero_p8_m11_amp_diff_pct"] == pytest.approx(sign * c["expect"][key], abs=tol)
+    assert f[f"{PAIRS[0]}_amp_diff_pct"] == pytest.approx(0, abs=tol)
+    assert f["amp_diff_pct"] == pytest.approx(sign * c["expect"][key] / 2, abs=tol)
     assert f["symbol_errors"] == 0
 
 
 def test_signed_amplitude_of_a_low_minus():
     c = case("match_amp_orders")
     f = signed("match_amp_orders", "worst_first")
-    # the - after a + (slot 3) is the low one, so the + leads
-    assert f["after_minus_p4_m3_amp_diff_pct"] == pytest.approx(c["expect"]["worst_first"], abs=c["tolerance"]["amp_pct"])
-    assert f["after_zero_p7_m9_amp_diff_pct"] > 0
+    # the - after a + (slot 6) is the low one, so the + leads
+    assert f["after_minus_p5_m6_amp_diff_pct"] == pytest.approx(c["expect"]["worst_first"], abs=c["tolerance"]["amp_pct"])
+    assert f["after_zero_p8_m11_amp_diff_pct"] > 0
 
 
 @pytest.mark.parametrize("key, sign", [("plus_late", 1), ("plus_early", -1)])
@@ -49,8 +48,8 @@ def test_signed_skew_in_both_orders(key, sign):
     c = case("match_skew_orders")
     f = signed("match_skew_orders", key)
     tol = c["tolerance"]["skew_ps"]
-    assert f["after_zero_p7_m9_skew_diff_ps"] == pytest.approx(sign * c["expect"][key], abs=tol)
-    assert f["after_minus_p4_m3_skew_diff_ps"] == pytest.approx(0, abs=tol)
+    assert f["after_zero_p8_m11_skew_diff_ps"] == pytest.approx(sign * c["expect"][key], abs=tol)
+    assert f["after_minus_p5_m6_skew_diff_ps"] == pytest.approx(0, abs=tol)
 
 
 def test_missing_or_garbled_record_fails():
@@ -61,9 +60,9 @@ def test_missing_or_garbled_record_fails():
 
 def test_paired_pulse_with_the_wrong_sign_fails():
     sig = dict(case("match_amp_orders")["files"]["plus_high"])
-    sig["pulses"] = [dict(p, sign=1) if p["slot"] == 9 else p for p in sig["pulses"]]
+    sig["pulses"] = [dict(p, sign=1) if p["slot"] == 11 else p for p in sig["pulses"]]
     code, f, err = run("budget", ["--pattern", PATTERN, write(synth.signal(sig), "budget_wrong_sign.wrdata")])
-    assert code == 1 and f == {} and "9" in err
+    assert code == 1 and f == {} and "11" in err
 
 
 # ---- spread over seeds ----

@@ -1,22 +1,39 @@
-"""measure.match: pairing by predecessor, worst pair in every order, signs."""
+"""measure.match: pairing by predecessor and history, worst pair in every order, signs,
+the sign-independent part and the least peak."""
 
+import numpy as np
 import pytest
 
 import synth
 from helpers import case, case_file, run, write
 from measure.envelope import parse_pattern
-from measure.match import amp_mismatch_pct, pairs
+from measure.match import amp_mismatch_pct, main_lobe, pairs
 
-PATTERN = "x,w,+,-,+,-,0,+,0,-"
+PATTERN = "x,x,w,+,-,+,-,0,+,-,0,-"
+OLD_PATTERN = "x,x,w,+,-,+,-,0,+,0,-"
 
 
-def test_pairs_have_like_predecessors():
-    assert pairs(parse_pattern(PATTERN)) == [
-        ("after_minus", 4, 3), ("after_minus", 4, 5), ("after_zero", 7, 9)]
-    # the first + follows the warm-up +: it pairs only with a - after a -
-    assert pairs(parse_pattern("x,w,+,-,-")) == [("after_plus", 2, 4)]
-    # a slot after x is not paired
-    assert pairs(parse_pattern("w,x,+,-,+")) == [("after_minus", 4, 3)]
+def test_pairs_have_like_predecessors_and_history():
+    assert pairs(parse_pattern(PATTERN)) == [("after_minus", 5, 6), ("after_zero", 8, 11)]
+    # the old pattern: the - of slot 4 follows x, w, + (off, on, on) against
+    # w, +, - before the + of slot 5, and the after_zero pair differs in slot 7
+    assert pairs(parse_pattern(OLD_PATTERN)) == [("after_minus", 5, 6)]
+    assert pairs(parse_pattern("x,w,+,-,+,-,0,+,0,-")) == [("after_minus", 4, 5)]
+    # the + of slot 2 has no history before the first edge
+    assert pairs(parse_pattern("x,w,+,-,-")) == []
+    # the + of slot 5 follows x; the - of slot 6 has x among its three slots
+    # before it where the + of slot 7 has a +, and the - of slot 3 has not
+    assert pairs(parse_pattern("x,w,+,-,x,+,-,+")) == [("after_minus", 7, 3)]
+    # history counts x and 0 alike as off
+    assert pairs(parse_pattern("x,x,w,0,0,+,-,x,0,-")) == [("after_zero", 5, 9)]
+
+
+def test_pattern_without_like_history_fails():
+    # + after 0 and - after 0, but with on, off before the + against on, on before the -
+    pattern = "x,x,w,0,+,+,0,-"
+    assert pairs(parse_pattern(pattern)) == []
+    code, f, err = run("match", ["--pattern", pattern, case_file("gaussian")])
+    assert code == 1 and f == {} and "history" in err
 
 
 @pytest.mark.parametrize("a, b", [(126.0, 120.0), (120.0, 126.0), (100.0, 110.0), (110.0, 100.0)])
@@ -33,6 +50,7 @@ def match(name, *keys):
                                                ("centroid_skew_ps", "match_skew_orders", "skew_ps")])
 def test_worst_pair_in_every_order(figure, name, tol):
     c = case(name)
+    assert c["pattern"] == PATTERN
     want, tol = c["expect"], c["tolerance"][tol]
     suffix = "_amp_pct" if figure == "amp_mismatch_pct" else "_skew_ps"
     for key in c["files"]:
@@ -41,7 +59,7 @@ def test_worst_pair_in_every_order(figure, name, tol):
         assert f["symbol_errors"] == 0
         assert f[figure] == pytest.approx(want[key], abs=tol), key
         pair_figures = {n: v for n, v in f.items() if n.startswith("f") and n.endswith(suffix)}
-        assert len(pair_figures) == 3 and f[figure] == max(pair_figures.values())
+        assert len(pair_figures) == 2 and f[figure] == max(pair_figures.values())
         if key.startswith("worst_"):
             assert f[f"f0_{want[key + '_pair']}{suffix}"] == f[figure]
     # several files: the worst of all, whichever file holds it
@@ -49,34 +67,155 @@ def test_worst_pair_in_every_order(figure, name, tol):
         code, f, err = match(name, *keys)
         assert code == 0, err
         assert f[figure] == pytest.approx(max(want[k] for k in keys), abs=tol)
-        assert len([n for n in f if n.startswith("f") and n.endswith(suffix)]) == 6
+        assert len([n for n in f if n.startswith("f") and n.endswith(suffix)]) == 4
 
+
+# ---- the sign-independent part ----
+
+@pytest.mark.parametrize("key", ["phase_30", "phase_200"])
+def test_common_part_at_two_lo_phases(key):
+    c = case("match_common")
+    want, tol = c["expect"], c["tolerance"]
+    code, f, err = match("match_common", key)
+    assert code == 0, err
+    assert f["sign_common_pct"] == pytest.approx(want["common_pct"], rel=tol["pct_rel"])
+    assert f["sign_common_ns"] == pytest.approx(want["common_ns"], abs=tol["ns"])
+    for pair in ("after_minus_p5_m6", "after_zero_p8_m11"):
+        assert f[f"f0_{pair}_common_pct"] == pytest.approx(want["common_pct"], rel=tol["pct_rel"])
+    # the pulses themselves match: the common part is all there is
+    assert f["amp_mismatch_pct"] < 0.1
+
+
+@pytest.mark.parametrize("key", ["worst_first", "worst_last"])
+def test_common_part_worst_pair_in_both_orders(key):
+    c = case("match_common")
+    want, tol = c["expect"], c["tolerance"]
+    code, f, err = match("match_common", key)
+    assert code == 0, err
+    worst = f"f0_{want[key + '_pair']}_common_pct"
+    other = next(n for n in f if n.endswith("_common_pct") and n.startswith("f0_") and n != worst)
+    assert f["sign_common_pct"] == f[worst] == pytest.approx(want["common_pct"], rel=tol["pct_rel"])
+    assert f[other] == pytest.approx(want["small_pct"], rel=tol["pct_rel"])
+    assert f["sign_common_ns"] == pytest.approx(want["common_ns"], abs=tol["ns"])
+
+
+def test_common_part_worst_over_files_in_both_orders():
+    c = case("match_common")
+    want, tol = c["expect"], c["tolerance"]
+    for keys, worst_file in ((("worst_first", "none"), 0), (("none", "worst_last"), 1)):
+        code, f, err = match("match_common", *keys)
+        assert code == 0, err
+        assert f["sign_common_pct"] == pytest.approx(want["common_pct"], rel=tol["pct_rel"])
+        assert max((v, n) for n, v in f.items() if n.endswith("_common_pct") and n.startswith("f"))[1] \
+            .startswith(f"f{worst_file}_")
+
+
+def test_common_part_outside_the_main_lobe_does_not_count():
+    c = case("match_common")
+    want, tol = c["expect"], c["tolerance"]
+    code, f, err = match("match_common", "outside_lobe")
+    assert code == 0, err
+    # the 15 mV burst at 0.7 ns would read 11 % if it counted
+    assert f["sign_common_pct"] == pytest.approx(want["common_pct"], rel=tol["pct_rel"])
+    assert f["sign_common_ns"] == pytest.approx(want["common_ns"], abs=tol["ns"])
+    code, f, err = match("match_common", "none")
+    assert code == 0, err
+    assert f["sign_common_pct"] < want["none_max_pct"]
+
+
+def test_amplitude_mismatch_alone_is_half_common():
+    # e+ = 1.05 g, e- = -g: c = 0.025 g, against a mean peak of 1.025 g
+    c = case("match_amp_orders")
+    for key in c["files"]:
+        code, f, err = match("match_amp_orders", key)
+        assert code == 0, err
+        for pair in ("after_minus_p5_m6", "after_zero_p8_m11"):
+            assert f[f"f0_{pair}_common_pct"] == pytest.approx(f[f"f0_{pair}_amp_pct"] / 2, abs=0.01)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_main_lobe_is_contiguous_around_the_peak(flip):
+    level = np.array([0.0, 0.5, 0.2, 0.05, 0.3, 1.0, 0.4, 0.1, 0.09, 0.6])
+    if flip:
+        level = level[::-1]
+    lobe = main_lobe(level)
+    assert list(level[lobe]) == ([0.3, 1.0, 0.4, 0.1] if not flip else [0.1, 0.4, 1.0, 0.3])
+    # a lobe that runs to either end of the span stops there
+    assert main_lobe(np.array([1.0, 0.5, 0.01])) == slice(0, 2)
+    assert main_lobe(np.array([0.01, 0.5, 1.0])) == slice(1, 3)
+
+
+def test_case_main_lobe_holds_the_common_part_and_not_the_burst():
+    want = case("match_common")["expect"]
+    start, stop = want["lobe_ns"]
+    assert start < want["common_ns"] < stop and 0.7 + 4 * 0.12 < start
+
+
+# ---- the least peak ----
+
+@pytest.mark.parametrize("key", ["worst_first", "worst_last"])
+def test_least_peak_in_a_pair_in_both_orders(key):
+    c = case("match_amp_orders")
+    code, f, err = match("match_amp_orders", key)
+    assert code == 0, err
+    assert f["peak_min_mv"] == pytest.approx(c["expect"]["peak_min_mv"][key], rel=c["tolerance"]["peak_rel"])
+
+
+def test_least_peak_over_unpaired_slots_and_files_in_both_orders():
+    c = case("match_peak_orders")
+    want, tol = c["expect"]["peak_min_mv"], c["tolerance"]["peak_rel"]
+    for keys in (("low_early",), ("low_late",), ("low_early", "low_late"), ("low_late", "low_early")):
+        code, f, err = match("match_peak_orders", *keys)
+        assert code == 0, err
+        assert f["peak_min_mv"] == pytest.approx(want, rel=tol), keys
+    code, f, err = match("match_amp_orders", "plus_low")
+    assert f["peak_min_mv"] == pytest.approx(c["expect"]["peak_min_mv"] * 114 / 96, rel=tol)
+
+
+# ---- errors ----
 
 def test_paired_pulse_read_with_the_wrong_sign_fails():
     c = case("match_amp_orders")
     sig = dict(c["files"]["plus_high"])
-    sig["pulses"] = [dict(p, sign=1) if p["slot"] == 9 else p for p in sig["pulses"]]
+    sig["pulses"] = [dict(p, sign=1) if p["slot"] == 11 else p for p in sig["pulses"]]
     code, f, err = run("match", ["--pattern", PATTERN, case_file("match_amp_orders", "plus_high"),
                                  write(synth.signal(sig), "match_wrong_sign.wrdata")])
-    assert code == 1 and f == {"symbol_errors": 1} and "file 1 slot 9" in err
+    assert code == 1 and f == {"symbol_errors": 1} and "file 1 slot 11" in err
 
 
 def test_missing_paired_pulse_fails():
     c = case("match_amp_orders")
     sig = dict(c["files"]["plus_low"])
-    sig["pulses"] = [p for p in sig["pulses"] if p["slot"] != 4]
+    sig["pulses"] = [p for p in sig["pulses"] if p["slot"] != 5]
     code, f, err = run("match", ["--pattern", PATTERN, write(synth.signal(sig), "match_missing.wrdata")])
-    assert code == 1 and f == {"symbol_errors": 1} and "slot 4" in err and "under half" in err
+    assert code == 1 and f == {"symbol_errors": 1} and "slot 5" in err and "under half" in err
 
 
 def test_unpaired_error_is_counted_and_figures_still_printed():
     c = case("match_amp_orders")
     sig = dict(c["files"]["plus_low"])
-    sig["pulses"] = [dict(p, sign=-1) if p["slot"] == 2 else p for p in sig["pulses"]]   # slot 2 is unpaired
+    sig["pulses"] = [dict(p, sign=-1) if p["slot"] == 3 else p for p in sig["pulses"]]   # slot 3 is unpaired
     code, f, err = run("match", ["--pattern", PATTERN, write(synth.signal(sig), "match_unpaired.wrdata")])
     assert code == 0, err
     assert f["symbol_errors"] == 1
     assert f["amp_mismatch_pct"] == pytest.approx(c["expect"]["plus_low"], abs=c["tolerance"]["amp_pct"])
+
+
+@pytest.mark.parametrize("bad", ["garbled.wrdata", "truncated.wrdata", "no_such_file.wrdata"])
+def test_garbled_or_truncated_file_fails_with_no_figure(bad):
+    from helpers import case_path
+    good = case_file("match_common", "phase_30")
+    for files in ([case_path(bad)], [good, case_path(bad)]):
+        code, f, err = run("match", ["--pattern", PATTERN] + files)
+        assert code == 1 and f == {}, (bad, err)
+
+
+def test_file_cut_inside_a_pair_fails_with_no_figure():
+    c = case("match_common")
+    sig = dict(c["files"]["phase_30"], slots=10, tail_ns=2.0)     # ends 2 ns into slot 10
+    sig["pulses"] = [p for p in sig["pulses"] if p["slot"] < 10]
+    code, f, err = run("match", ["--pattern", PATTERN, write(synth.signal(sig), "match_short.wrdata")])
+    assert code == 1 and f == {}, err
 
 
 def test_pattern_without_pairs_fails():

@@ -112,3 +112,46 @@ def test_carrier_needs_a_window_inside_the_slot():
         carrier(train, [0])
     slot.stop = 9.013e-9
     assert carrier(train, [0])[0] == pytest.approx(1e-3)
+
+
+# ---- edge glitch ----
+
+def glitch(key):
+    return run_case("pulse", "edge_glitch", key)
+
+
+@pytest.mark.parametrize("key", ["large_first", "large_last"])
+def test_edge_glitch_picks_the_largest_burst_in_both_orders(key):
+    c = case("edge_glitch")
+    want, tol = c["expect"], c["tolerance"]["mv_rel"]
+    code, f, err = glitch(key)
+    assert code == 0, err
+    assert f["symbol_errors"] == 0
+    large = want["large_slot"][key]
+    assert f["edge_glitch_mv"] == f[f"p{large}_edge_glitch_mv"]
+    assert f["edge_glitch_mv"] == pytest.approx(want["edge_glitch_mv"], rel=tol)
+    # every other slot that is not x reads the 1.5 mV burst, pulse or not;
+    # the 6 mV bursts of the x slots are not read at all
+    others = [k for k, tok in enumerate(c["pattern"].split(",")) if tok != "x" and k != large]
+    assert len(others) == 6
+    for k in others:
+        assert f[f"p{k}_edge_glitch_mv"] == pytest.approx(want["other_mv"], rel=tol), k
+    assert "p0_edge_glitch_mv" not in f and "p1_edge_glitch_mv" not in f
+
+
+def test_edge_glitch_of_pulses_alone_is_their_own_small_tail():
+    c = case("edge_glitch")
+    code, f, err = glitch("pulses_only")
+    assert code == 0, err
+    assert f["edge_glitch_mv"] < c["expect"]["pulses_only_max_mv"]
+    assert f["p5_edge_glitch_mv"] < 1e-3 and f["p7_edge_glitch_mv"] < 1e-3
+
+
+def test_edge_glitch_needs_its_window():
+    c = case("edge_glitch")
+    cols = synth.signal(c["files"]["large_last"])
+    # the file stops 0.3 ns after the last edge: the last slot does not fit
+    stop = synth.edges_of(dict(c["files"]["large_last"]))[8] + 0.3e-9
+    cut = {n: v[cols["time"] <= stop] for n, v in cols.items()}
+    code, f, err = run("pulse", ["--pattern", c["pattern"], write(cut, "glitch_cut.wrdata")])
+    assert code == 1 and f == {}, err

@@ -63,7 +63,7 @@ PULSE = ["--pattern", "x,w,+,-"]
     ("pulse", PULSE + [case_path("garbled.wrdata")], "garbled"),
     ("pulse", PULSE + [case_path("truncated.wrdata")], "truncated"),
     ("pulse", PULSE + [case_path("missing_column.wrdata")], "missing column 'prf_clk'"),
-    ("match", ["--pattern", "x,w,+,-,+"] + [case_path("missing_column.wrdata")], "missing column 'prf_clk'"),
+    ("match", ["--pattern", "x,x,w,+,-,+,-"] + [case_path("missing_column.wrdata")], "missing column 'prf_clk'"),
     ("stress", PULSE + [case_path("garbled.wrdata")], "garbled"),
     ("lo_off", [case_path("garbled.wrdata")], "garbled"),
     ("lo_off", [case_path("no_such_file.wrdata")], "No such file"),

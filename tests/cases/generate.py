@@ -20,6 +20,7 @@ ORIGIN = "tests/cases/generate.py"
 T_PRF_NS = 1e3 / 124.8
 BOXCAR_NS = 1e3 / 3993.6            # one LO period: the demodulator's boxcar
 BW10_PER_SIGMA = math.sqrt(math.log(10)) / math.pi   # Hz * s: 0.4830 / sigma
+MATCH_PATTERN = "x,x,w,+,-,+,-,0,+,-,0,-"
 
 
 def gauss(amp_mv, centre_ns=3.1, sigma_ns=0.66):
@@ -165,47 +166,145 @@ def cases():
             "tolerance": {"zero_db": 0.6},
         }
 
-    # match: pairs of like predecessor in x,w,+,-,+,-,0,+,0,- are
-    # after_minus (+4 with -3, +4 with -5) and after_zero (+7 with -9).
-    def train(amps, centres, seed):
-        pulses = [{"slot": 1, "gauss": gauss(120.0)}]
-        for k, tok in enumerate("x,w,+,-,+,-,0,+,0,-".split(",")):
-            if tok in "+-":
-                pulses.append({"slot": k, "sign": 1 if tok == "+" else -1,
-                               "gauss": gauss(amps.get(k, 120.0), centres.get(k, 3.1))})
-        return signal(pulses, slots=10, seed=seed)
+    # match: pairs of like predecessor and history in the bench's pattern
+    # x,x,w,+,-,+,-,0,+,-,0,- are after_minus (+5 with -6) and after_zero
+    # (+8 with -11).
+    pattern = MATCH_PATTERN.split(",")
+
+    def train(amps, centres, seed, common=None, phase_deg=30.0):
+        """common: {slot: [burst, ...]} added to those slots' pulses, unsigned."""
+        common = common or {}
+        pulses = []
+        for k, tok in enumerate(pattern):
+            if tok in "w+-":
+                p = {"slot": k, "sign": -1 if tok == "-" else 1,
+                     "gauss": gauss(amps.get(k, 120.0), centres.get(k, 3.1))}
+                if k in common:
+                    p["common"] = common[k]
+                pulses.append(p)
+        return signal(pulses, slots=len(pattern), seed=seed, phase_deg=phase_deg)
 
     def mismatch(ap, am):
         return abs(ap - am) / ((ap + am) / 2) * 100
 
+    # An amplitude mismatch alone is sign-independent too: (A+ - A-)/2 of
+    # the same Gaussian, so common_pct is half of amp_pct.
     out["match_amp_orders"] = {
-        "about": "amplitude mismatch with A+ > A- and A+ < A-, and the worst pair first or last",
-        "pattern": "x,w,+,-,+,-,0,+,0,-",
+        "about": "amplitude mismatch with A+ > A- and A+ < A-, and the worst pair and least peak first or last",
+        "pattern": MATCH_PATTERN,
         "files": {
-            "plus_high": train({7: 126.0}, {}, 31),           # after_zero: A+ > A-
-            "plus_low": train({7: 114.0}, {}, 32),            # after_zero: A+ < A-
-            "worst_first": train({3: 110.0, 9: 117.0}, {}, 33),
-            "worst_last": train({3: 117.0, 9: 110.0}, {}, 34),
+            "plus_high": train({8: 126.0}, {}, 31),           # after_zero: A+ > A-
+            "plus_low": train({8: 114.0}, {}, 32),            # after_zero: A+ < A-
+            "worst_first": train({6: 110.0, 11: 117.0}, {}, 33),
+            "worst_last": train({6: 117.0, 11: 110.0}, {}, 34),
         },
         "expect": {
             "plus_high": mismatch(126.0, 120.0), "plus_low": mismatch(114.0, 120.0),
             "worst_first": mismatch(120.0, 110.0), "worst_last": mismatch(120.0, 110.0),
-            "worst_first_pair": "after_minus_p4_m3", "worst_last_pair": "after_zero_p7_m9",
+            "worst_first_pair": "after_minus_p5_m6", "worst_last_pair": "after_zero_p8_m11",
+            "peak_min_mv": {key: boxcar_peak(amp, 0.66) for key, amp in
+                            (("plus_high", 120.0), ("plus_low", 114.0), ("worst_first", 110.0),
+                             ("worst_last", 110.0))},
+            "peak_min_slot": {"worst_first": 6, "worst_last": 11},
         },
-        "tolerance": {"amp_pct": 0.05},
+        "tolerance": {"amp_pct": 0.05, "peak_rel": 0.002},
     }
     out["match_skew_orders"] = {
         "about": "centroid skew with c+ later and earlier than c-, and the worst pair first or last",
-        "pattern": "x,w,+,-,+,-,0,+,0,-",
+        "pattern": MATCH_PATTERN,
         "files": {
-            "plus_late": train({}, {7: 3.118}, 41),
-            "plus_early": train({}, {7: 3.082}, 42),
-            "worst_first": train({}, {3: 3.075, 9: 3.09}, 43),
-            "worst_last": train({}, {3: 3.09, 9: 3.075}, 44),
+            "plus_late": train({}, {8: 3.118}, 41),
+            "plus_early": train({}, {8: 3.082}, 42),
+            "worst_first": train({}, {6: 3.075, 11: 3.09}, 43),
+            "worst_last": train({}, {6: 3.09, 11: 3.075}, 44),
         },
         "expect": {"plus_late": 18.0, "plus_early": 18.0, "worst_first": 25.0, "worst_last": 25.0,
-                   "worst_first_pair": "after_minus_p4_m3", "worst_last_pair": "after_zero_p7_m9"},
+                   "worst_first_pair": "after_minus_p5_m6", "worst_last_pair": "after_zero_p8_m11"},
         "tolerance": {"skew_ps": 1.0},
+    }
+
+    # The least peak in an unpaired slot, early (the + of slot 3) or late
+    # (the - of slot 9), in one file of two.
+    out["match_peak_orders"] = {
+        "about": "least peak of every judged + and - slot, in an unpaired slot early or late",
+        "pattern": MATCH_PATTERN,
+        "files": {"low_early": train({3: 96.0, 9: 104.0}, {}, 45),
+                  "low_late": train({3: 104.0, 9: 96.0}, {}, 46)},
+        "expect": {"peak_min_mv": boxcar_peak(96.0, 0.66),
+                   "low_slot": {"low_early": 3, "low_late": 9}},
+        "tolerance": {"peak_rel": 0.002},
+    }
+
+    # A part that does not follow the sign: e+ = g + c, e- = -g + c, with g
+    # the 120 mV Gaussian and c a small Gaussian at 2.4 ns on its own
+    # carrier phase. Through the boxcar both lose their closed-form share.
+    # The main lobe of g (10 % of its top) runs from 3.1 - 1.42 to
+    # 3.1 + 1.42 ns, so a larger burst at 0.7 ns lies outside it, behind a
+    # gap where the mean envelope is under 10 %.
+    def burst(amp_mv, centre_ns, sigma_ns, phase_deg):
+        return {"amp_mv": amp_mv, "centre_ns": centre_ns, "sigma_ns": sigma_ns, "phase_deg": phase_deg}
+
+    main = burst(1.5, 2.4, 0.3, 70.0)
+    small = burst(0.8, 2.4, 0.3, -120.0)
+    outside = burst(15.0, 0.7, 0.12, -40.0)
+    every = {k: [main] for k, tok in enumerate(pattern) if tok in "+-"}
+    top = boxcar_peak(120.0, 0.66)
+    lobe = 0.66 * math.sqrt(2 * math.log(10))
+    out["match_common"] = {
+        "about": "a sign-independent 1.5 mV part at 2.4 ns: two LO phases, the worst pair first or last, "
+                 "and a larger one outside the main lobe",
+        "pattern": MATCH_PATTERN,
+        "files": {
+            "phase_30": train({}, {}, 71, every, phase_deg=30.0),
+            "phase_200": train({}, {}, 72, every, phase_deg=200.0),
+            "worst_first": train({}, {}, 73, {5: [main], 6: [main], 8: [small], 11: [small]}),
+            "worst_last": train({}, {}, 74, {5: [small], 6: [small], 8: [main], 11: [main]}),
+            "outside_lobe": train({}, {}, 75, {k: [main, outside] for k in every}),
+            "none": train({}, {}, 76),
+        },
+        "expect": {
+            "common_pct": boxcar_peak(1.5, 0.3) / top * 100,
+            "small_pct": boxcar_peak(0.8, 0.3) / top * 100,
+            "common_ns": 2.4,
+            "worst_first_pair": "after_minus_p5_m6", "worst_last_pair": "after_zero_p8_m11",
+            "lobe_ns": [3.1 - lobe, 3.1 + lobe],
+            "none_max_pct": 0.01,
+        },
+        "tolerance": {"pct_rel": 0.01, "ns": 0.02},
+    }
+
+    # Edge glitch: a 1.5 mV burst 0.15 ns after every edge, whatever the
+    # slot sends, and a larger one in the first or the last slot that is
+    # not x. The x slots carry a 6 mV one that must not count. The pulses'
+    # own envelope at 0.5 ns is 120 exp(-0.5 (2.6 / 0.66)^2) = 0.05 mV.
+    glitch_pattern = "x,x,w,+,-,0,+,0,-"
+    tokens = glitch_pattern.split(",")
+    clock = burst(1.5, 0.15, 0.15, 50.0)
+    large = burst(2.4, 0.15, 0.15, 50.0)
+    hidden = burst(6.0, 0.15, 0.15, 50.0)
+
+    def glitch_train(big, seed, with_bursts=True):
+        pulses = []
+        for k, tok in enumerate(tokens):
+            p = {"slot": k}
+            if tok in "w+-":
+                p.update(sign=-1 if tok == "-" else 1, gauss=gauss(120.0))
+            if with_bursts:
+                p["common"] = [hidden if tok == "x" else large if k == big else clock]
+            pulses.append(p)
+        return signal(pulses, slots=len(tokens), seed=seed)
+
+    tail = 120.0 * math.exp(-0.5 * (2.6 / 0.66) ** 2)
+    out["edge_glitch"] = {
+        "about": "a 1.5 mV burst 0.15 ns after every edge, a 2.4 mV one in the first or last slot that is not x, "
+                 "6 mV ones in the x slots, and the pulses alone",
+        "pattern": glitch_pattern,
+        "files": {"large_first": glitch_train(2, 81), "large_last": glitch_train(8, 82),
+                  "pulses_only": glitch_train(None, 83, with_bursts=False)},
+        "expect": {"edge_glitch_mv": boxcar_peak(2.4, 0.15), "other_mv": boxcar_peak(1.5, 0.15),
+                   "large_slot": {"large_first": 2, "large_last": 8},
+                   "pulses_only_max_mv": 2 * tail},
+        "tolerance": {"mv_rel": 0.015},
     }
 
     # lo_off: 1.778 mV at f_LO (-45.0 dBm into 50 ohm) under strong tones on
