@@ -17,7 +17,7 @@ HELP = """\
 pairs: a + whose predecessor is p is paired with every - whose predecessor
 is the mirror of p (+ after - with - after +; + after + with - after -;
 + after 0 with - after 0) and whose three slots before it are on and off
-exactly where the +'s are (on: w, + or -; off: x or 0). Predecessors and
+in the same places as the +'s (on: w, + or -; off: x or 0). Predecessors and
 history come from the pattern; w counts as +, and a slot after x or within
 three slots of the first edge is not paired.
 figures (each `name = number` on stdout):

@@ -9,7 +9,7 @@ data, or an undecidable result, and then prints no figure that could not be
 measured (a run that fails part-way prints none).
 
     python3 -m measure.pulse  --pattern x,w,+,+,-,-,0,+,0,- FILE
-    python3 -m measure.match  --pattern x,w,+,-,+,-,0,+,0,- FILE [FILE ...]
+    python3 -m measure.match  --pattern x,x,w,+,-,+,-,0,+,-,0,- FILE [FILE ...]
     python3 -m measure.lo_off [--start T] FILE
     python3 -m measure.stress --pattern x,w,+,-,0 FILE
     python3 -m measure.startup [--window T] FILE [FILE ...]
@@ -99,28 +99,54 @@ keeps it under 0.03 %.
 | supply_mw | mean of ptot over all judged slots (+, -, 0); only with column ptot |
 | mirror_headroom_mv | least of hr_p and hr_n over the judged +/- slots; only with both columns |
 | tail_min_ma | least of it_p and it_n over the judged +/- slots; only with both columns |
+| edge_glitch_mv | largest \|e\| in the first 0.5 ns after the edge of every slot that is not x (w, +, - and 0) |
 | ref_peak_mv | peak of the warm-up pulse |
 | p\<k\>_peak_mv | each judged slot's peak |
+| p\<k\>_edge_glitch_mv | each slot's edge figure, for every slot that is not x |
 | p\<k\>_sign, _phase_deg, _centroid_ps, _sigma_ns, _bw10_mhz, _gauss_corr | each + or - slot |
 
 A column of a pair given without its partner (hr_p without hr_n, it_p
 without it_n) is an error.
 
+edge_glitch_mv reads whatever the envelope holds in its window. The
+prf_clk feed-through sits about 0.15 ns after the edge in every slot. Note
+that in a slot after a 0 or x slot the off-to-on handover reaches into the
+window too (see the fast run below).
+
 ## Figures of measure.match
 
 Pairs: a + whose predecessor is p goes with every - whose predecessor is the
 mirror of p: + after - with - after +, + after + with - after -, + after 0
-with - after 0. Predecessors are read from the pattern; w counts as a +; a
-slot at the first edge or after x is not paired. In x,w,+,-,+,-,0,+,0,- the
-pairs are (+4, -3) and (+4, -5) after_minus, and (+7, -9) after_zero; the
-first + follows the warm-up + and has no - after a - to pair with.
+with - after 0. The three slots before the two pulses must also agree slot
+by slot in being on (w, + or -) or off (x or 0), because with self-heating a
+pulse's amplitude depends on whether the slots before it sent a pulse (a
+thermal time constant of about 5.4 ns against the 8.01 ns period).
+Predecessors and history are read from the pattern; w counts as a +; a slot
+after x, or one whose three slots reach back before the first edge, is not
+paired. The bench's pattern x,x,w,+,-,+,-,0,+,-,0,- gives two pairs:
+(+5, -6) after_minus, both after on, on, on, and (+8, -11) after_zero, both
+after on, on, off. A pattern without such a pair is an error. The older
+pattern x,x,w,+,-,+,-,0,+,0,- keeps only (+5, -6) under this rule.
+
+The sign-independent part of a pair is read on one grid of time t from each
+slot's own rising edge. The LO is locked to prf_clk at 32 times the PRF, so
+the LO phase at every edge is the same and the two envelopes compare
+directly. We take c(t) = (e+(t) + e-(t)) / 2 (both envelopes linearly
+interpolated onto the grid) over the pair's main lobe, which is the
+contiguous span around the peak of (|e+| + |e-|) / 2 where it stays at or
+above 10 % of its maximum. A carrier that follows the sign cancels in c,
+so no LO phase can hide what is left. For example, e+ = 1.05 g and
+e- = -g give c = 0.025 g, half the amplitude mismatch.
 
 | Figure | Definition |
 |---|---|
 | symbol_errors | the sum over all files, counted as measure.pulse does |
 | amp_mismatch_pct | worst over all pairs of all files of abs(A+ - A-) / ((A+ + A-)/2) * 100, A the peak |
 | centroid_skew_ps | worst over the same pairs of abs(c+ - c-), c the energy centroid from its own edge |
-| f\<i\>_\<class\>_p\<k\>_m\<j\>_amp_pct, _skew_ps | each pair: file i, + at slot k, - at slot j; class after_minus, after_plus or after_zero named by the + pulse's predecessor |
+| sign_common_pct | worst over the same pairs of max \|c(t)\| over the main lobe / ((A+ + A-)/2) * 100 |
+| sign_common_ns | t of that largest \|c\| in the worst pair, from the edge |
+| peak_min_mv | least peak of every judged + and - slot in every file, paired or not |
+| f\<i\>_\<class\>_p\<k\>_m\<j\>_amp_pct, _skew_ps, _common_pct | each pair: file i, + at slot k, - at slot j; class after_minus, after_plus or after_zero named by the + pulse's predecessor |
 
 If any paired pulse is a symbol error (wrong sign, or under half the mean
 peak), match prints symbol_errors only and exits 1: a mismatch against a
@@ -160,9 +186,45 @@ with the same DFT as lo_leak_dbm, giving the peak amplitudes A+ and A-.
   over the column vt2 (2kT/q at the simulated temperature), each a mean
   over both windows; ib_mix_ua and ib_drv_ua the same way.
 
+## On the benches
+
+Two runs read sign_common, peak_min and edge_glitch on real records, both
+on commit 830068c with
+the extracted mixer core and every other cell on its schematic, nominal
+devices, one ngspice thread each. They are runs of the measurements, not
+of the design's rows.
+
+`signoff sim signoff/abipulse.toml match --corner tt --samples 0` (5.5
+minutes, four LO phases):
+
+| Figure | Value |
+|---|---|
+| amp_mismatch_pct | 0.350 % (after_minus, LO phase 90) |
+| centroid_skew_ps | 3.0 ps |
+| sign_common_pct | 1.49 % (after_minus, LO phase 90) |
+| sign_common_ns | 2.24 ns |
+| peak_min_mv | 99.3 mV |
+
+Each pair's common part reads 1.16 to 1.49 % at every LO phase, always at
+2.24 to 2.26 ns, on the rising side of a pulse that peaks at about 2.6 ns.
+It is narrow (0.02 to 0.37 mV at 2.0 ns), and the main lobe runs from about
+1.37 to 3.9 ns. The clock feed-through, 1.6 mV at 0.2 ns, lies outside the
+lobe.
+
+`signoff sim signoff/abipulse.toml pulse --corner fast` (1.4 minutes):
+edge_glitch_mv = 5.04 mV, in the warm-up slot 2. In the slots after a
+pulse it is 1.8 to 2.4 mV, about 0.15 to 0.3 ns after the edge, and
+2.5 to 2.6 mV in the 0 slots. In slots 2, 8 and 10, which follow an x or
+a 0 slot, the window's largest |e| sits at its very end (0.499 ns). It is
+4.2 to 5.0 mV there, with the same phase for the + of slot 8 and the - of
+slot 10. We read it as the start of the off-to-on handover rather than the
+pulse. A Gaussian of the pulse's fitted sigma (0.43 ns) about its energy
+centroid (2.13 ns) is about 0.06 mV at 0.5 ns.
+
 ## Tests and what they show
 
-Run: `python3 -m pytest -q tests` in this worktree, 98 tests, about 14 s.
+Run: `python3 -m pytest -q tests`, 205 tests, about 24 s (the whole
+project's tests, of which the rows below are measure's).
 All signals are synthetic (tests/synth.py from the parameters in
 tests/cases/*.json, written by tests/cases/generate.py, with answers worked
 out there in closed form or by plain sums over the analytic envelope); no
@@ -180,9 +242,17 @@ what that run printed.
 | every worst of pulse, first and last (least peak, largest sigma, least bw10, least gauss_corr, largest 0 slot, least hr, least it; deeper dips outside the judged slots ignored) | test_measure_pulse::test_every_worst_in_both_orders | picks the right slot in both orders; supply 20.001 mW against 20.000 |
 | 0 slot with a ring of 7 % and of 13 % | test_zero_slot_ring_under_and_over_ten_percent | 0 and 1 symbol errors; zero_slot_db -23.44 and -18.07 (ring of 7 % and 13 %: -23.10 and -17.72 before the boxcar smooths its onset) |
 | wrong sign and a pulse at a third of its size | test_missing_pulse_and_wrong_sign_are_symbol_errors | 2 symbol errors |
-| match: A+ > A-, A+ < A-, worst pair first or last, over one or two files | test_measure_match::test_worst_pair_in_every_order | 4.877 / 5.130 / 8.695 / 8.696 % against 4.878 / 5.128 / 8.696 / 8.696 % |
+| match: A+ > A-, A+ < A-, worst pair first or last, over one or two files | test_measure_match::test_worst_pair_in_every_order | 4.881 / 5.130 / 8.697 / 8.695 % against 4.878 / 5.128 / 8.696 / 8.696 % |
 | match: c+ later and earlier, worst pair first or last | same | 18.00 / 18.00 / 25.00 / 25.00 ps against 18 / 18 / 25 / 25 |
-| match pairing; a paired pulse wrong or missing exits 1; an unpaired error does not | test_pairs_have_like_predecessors, test_paired_pulse_read_with_the_wrong_sign_fails, test_missing_paired_pulse_fails, test_unpaired_error_is_counted_and_figures_still_printed | as stated |
+| match pairing by predecessor and history, in the bench's pattern, the older one and others; a pattern with no such pair exits 1 | test_pairs_have_like_predecessors_and_history, test_pattern_without_like_history_fails | as stated |
+| a paired pulse wrong or missing exits 1; an unpaired error does not; a garbled, truncated, missing or short file exits 1 | test_paired_pulse_read_with_the_wrong_sign_fails, test_missing_paired_pulse_fails, test_unpaired_error_is_counted_and_figures_still_printed, test_garbled_or_truncated_file_fails_with_no_figure, test_file_cut_inside_a_pair_fails_with_no_figure | as stated, no figure printed on exit 1 |
+| sign_common: e+ = g + c, e- = -g + c, g 120 mV (sigma 0.66 ns at 3.1 ns), c 1.5 mV (sigma 0.3 ns at 2.4 ns, 70 degrees from g), carrier at 30 and 200 degrees | test_common_part_at_two_lo_phases | 1.2246 / 1.2255 % at 2.399 / 2.398 ns against 1.2219 % (both Gaussians' boxcar losses) at 2.4 ns (1 % and 20 ps allowed) |
+| sign_common: 1.5 mV in one pair and 0.8 mV in the other, worst first or last, over one or two files | test_common_part_worst_pair_in_both_orders, ..._worst_over_files_in_both_orders | 1.2245 and 0.6536 % against 1.2219 and 0.6517 % |
+| sign_common: a 15 mV burst at 0.7 ns, outside the main lobe (1.68 to 4.52 ns); no common part at all | test_common_part_outside_the_main_lobe_does_not_count | 1.2247 % (11 % if it counted); 0.0013 % |
+| sign_common of an amplitude mismatch alone is half of it; main lobe contiguous, in both orders | test_amplitude_mismatch_alone_is_half_common, test_main_lobe_is_contiguous_around_the_peak | within 0.01 % |
+| peak_min: the low pulse paired early or late, unpaired early or late, over one or two files | test_least_peak_in_a_pair_in_both_orders, test_least_peak_over_unpaired_slots_and_files_in_both_orders | 109.24 / 109.24 mV against 109.34 (110 mV through the boxcar); 95.33 / 95.34 against 95.43 (0.2 % allowed) |
+| edge_glitch: a 1.5 mV burst (sigma 0.15 ns) 0.15 ns after every edge, a 2.4 mV one in the first or last slot that is not x, 6 mV ones in the x slots | test_measure_pulse::test_edge_glitch_picks_the_largest_burst_in_both_orders | 2.173 / 2.165 mV against 2.148; the other slots 1.352 to 1.360 mV against 1.343 (1.5 % allowed: the 2 f_LO ripple on so short a burst reads about 1 % high); x slots not read |
+| edge_glitch of the pulses alone (their envelope is 0.05 mV at 0.5 ns) | test_edge_glitch_of_pulses_alone_is_their_own_small_tail | 0.061 mV; 0 slots under 0.001 mV |
 | lo_off: 1.778 mV at f_LO under 80 mV at 374.4 MHz, 20 mV at 3868.8 MHz, 50 mV at 2 f_LO and 0.2 V DC | test_measure_lo_off | -45.002 dBm against -45.001 (0.05 dB allowed); the strong tones alone read > 30 dB lower; 2x and 0.5x move it by 6.02 dB |
 | stress: largest Vce in either column; withheld on a symbol error | test_measure_stress | 1.3099 V against 1.31 (1 mV allowed: the raw samples straddle the apex) |
 | missing file, garbled line, missing column, truncated file, nan, time backwards, too few edges, last slot cut, flat clock, bad pattern | test_measure_reader | each exits 1 or raises, printing no figure |
@@ -210,4 +280,10 @@ amplitude-weighted centroid, every least/largest swapped, a 1/N DFT, power
 into 100 ohm, -3 dB for -10 dB, 20 % zero limit, 25 % missing-pulse limit,
 pairing by equal predecessor, mismatch without abs, centroid from absolute
 time, an undelayed envelope time axis, real-part peak, two-period boxcar):
-each made at least one test fail.
+each made at least one test fail. The same was done for sign_common,
+peak_min and edge_glitch: (e+ - e-) for (e+ + e-), no halving, no main lobe, a lobe at
+5 %, the least for the largest pair, the largest peak for the least, the
+history ignored, 0 counted as on, the time taken without the lobe's
+offset, normalised to A+ alone, x slots read for the glitch, a 1 ns window,
+a window before the edge, the real part for |e|, and a common part in the
+synthetic signal that follows the sign.
