@@ -189,10 +189,9 @@ with the same DFT as lo_leak_dbm, giving the peak amplitudes A+ and A-.
 ## On the benches
 
 Two runs read sign_common, peak_min and edge_glitch on real records, both
-on commit 830068c with
-the extracted mixer core and every other cell on its schematic, nominal
-devices, one ngspice thread each. They are runs of the measurements, not
-of the design's rows.
+on commit 830068c with the extracted mixer core and every other cell on its
+schematic, nominal devices, one ngspice thread each. They are runs of the
+measurements, not of the design's rows.
 
 `signoff sim signoff/abipulse.toml match --corner tt --samples 0` (5.5
 minutes, four LO phases):
