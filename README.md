@@ -145,7 +145,7 @@ and its spectrum (doc/model.md).
 | flow/ | pulse_ctrl through the stock OpenROAD flow (`make flow`; doc/logic.md) |
 | model/ | the Verilog-A model, its bench and block decks, and the long record's spectrum (doc/model.md) |
 | tools/budget.py, measure/budget.py, crossings/budget.toml | the error budget by device group, outside CI (`make budget`; doc/error_budget.md) |
-| benches/ | plain ngspice decks: pulse, match, lo_off, stress, startup, ptat_loop, ctat_loop (rows); core (mixer_core's own row, doc/core.md); trigen_ramp, steer_xfade, tanks (block benches) |
+| benches/ | plain ngspice decks: pulse, match, lo_off, stress, startup, ptat_loop, ctat_loop, abase_loop (rows); core (mixer_core's own row, doc/core.md); trigen_ramp, steer_xfade, tanks (block benches) |
 | crossings/ | the four crossing corners and the configurations that add them, for `make crossings` outside CI (doc/crossings.md), and the error budget's configuration |
 | measure/ | the measurements (Python), with their tests in tests/ |
 | signoff/ | the two configurations (abipulse, kind models; mixer_core, kind analog), the locked limits' copies, the pending list |
