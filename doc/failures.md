@@ -41,6 +41,26 @@ One section per block: what failed, its cause and its fix.
   got 2 pF and a quarter of the resistance. Run: `signoff sim
   signoff/abipulse.toml pulse --corner tt`, schematic: peak_mv 56.3 before,
   92.6 after.
+- **Double injection at a pin of the core does not open the a-base
+  loop.** Broken at the core's out_p pin or at its bp_a pin, the loop gain
+  read -30 and -20 dB at typical and moved by less than 4 dB between a
+  0.5 um and a 3.7 um neutralisation cmim. Cause: Cbc, the cmim and the
+  pair's base are one net inside the extracted core, so the whole loop
+  stays on one side of any pin and the probe sees only the paths round the
+  core. Fix: benches/abase_loop.sp drives the a bases and compares their
+  admittance with out_p and out_n free and held at AC ground. Its T follows
+  the cmim, and |1 + T| gives the pulse's loss at a 2.5 um cmim to within
+  2 points. Runs: scratch decks made from the core bench's tt deck,
+  extracted core (doc/margin.md).
+- **A neutralisation trimmed to zero residual loses the crossing's peak.**
+  A 2.5 um cmim leaves -1.0 and -1.7 fF at typical, but the pulse's peak
+  falls by 9 to 10 %, to 76.1 mV at slow_fast_rc against the 80 mV of
+  peak_crossing, for a loop gain only 0.6 dB lower at the worst corner.
+  Cause: the over-neutralisation's positive feedback is part of the peak
+  (Re T about -0.15 at typical). Not kept: the cmim stays at 3.1 um, where
+  the loop row holds with 4.5 dB to spare. Runs: `signoff sim
+  signoff/abipulse.toml pulse --corner C` with the cmim edited in the
+  schematic and the merged extraction (doc/margin.md).
 
 ## mixer_core layout
 

@@ -287,3 +287,97 @@ In the bench's settling slots, while the bias still rises, slow reaches
 
 Not run for this change: the seeded rows, lo_off, the match bench at slow
 and fast, and trigen's own benches (trigen is unchanged).
+
+## The a-base loop
+
+out_p and out_n reach the a bases in three ways: through the a devices'
+Cbc, through the neutralisation cmim from out_n, and through top, which
+moves with vdd. trigen holds each a base through 1 kohm and 90 fF, and the
+pairs turn the bases' swing back into out_p and out_n. The cmim is larger
+than Cbc (the core bench reads -5.55 and -6.30 fF of residual coupling at
+typical), so part of this loop is positive feedback at the carrier.
+benches/abase_loop.sp measures the loop's gain T on the extracted core in
+the core bench's surroundings: bases at r = 0, g_pos on, the mixer's
+terminations, taps and tanks, and the driver into 50 ohm. The project row
+abase_loop holds its largest magnitude from 2 to 8 GHz to -6 dB at every
+corner.
+
+### How the loop is opened
+
+Cbc, the cmim and the pair's base all sit on one net inside the extracted
+core, so no pin of the core lies on the loop alone. We first broke the
+loop by double injection, as ptat_loop does, at the core's out_p pin and at
+its bp_a pin. Both read only the paths round the core: -30 and -20 dB at
+3993.6 MHz at typical, moving by less than 4 dB for cmim sides from 0.5 to
+3.7 um (scratch decks made from the core bench's tt deck, not kept). The
+bench therefore drives each a base from an ideal source, with the base
+stage's impedances still on it, and reads the 2 x 2 admittance of the two
+bases twice, with out_p and out_n free and with both held at AC ground.
+The ratio of the two determinants is the loop's return difference, and T
+is that ratio less one. T = -1 would oscillate, a phase of 0 is negative
+feedback and 180 degrees positive feedback.
+
+### Results
+
+`signoff sim signoff/abipulse.toml abase_loop --corner C`, and `signoff sim
+crossings/abipulse.toml abase_loop --corner C --samples 0 -j 1` for the
+crossings, extracted core, on the core of commit 0e6eb39 (neutralisation
+cmim 3.1 um). Re T and Im T are at 3993.6 MHz.
+
+| Corner | gain_db | gain_lo_db | phase_lo_deg | Re T | Im T |
+|---|---|---|---|---|---|
+| tt | -11.18 | -11.23 | 123.5 | -0.152 | 0.229 |
+| slow | -10.85 | -11.48 | 105.9 | -0.073 | 0.256 |
+| fast | -11.51 | -11.63 | 140.4 | -0.202 | 0.167 |
+| slow_fast_rc | -10.55 | -10.69 | 128.0 | -0.180 | 0.230 |
+| cold_high_supply | -10.73 | -11.35 | 106.5 | | |
+| hot_low_supply | -11.61 | -11.74 | 139.5 | | |
+| fast_slow_rc | -11.62 | -12.22 | 118.2 | | |
+
+The row is met with 4.5 dB to spare at the worst corner (slow_fast_rc).
+The real part of T is the positive feedback that the over-neutralisation
+gives, 7 to 20 % depending on the corner. The imaginary part, about 0.23,
+hardly moves with the cmim, and it sets most of |T|. With vdd and top held
+at AC ground in a scratch copy of the tt deck, |T| fell to -18 dB and T was
+almost purely imaginary, so a good part of the loop runs through the
+supply and top.
+
+### Trimming the cmim
+
+We resized both neutralisation cmim in the schematic and in the merged
+extraction together (the drawn plates and straps unchanged, no new layout)
+and reran the bench at the four corners:
+
+| cmim side (um) | tt | slow | fast | slow_fast_rc |
+|---|---|---|---|---|
+| 1.8 | -12.47 | -12.35 | -12.54 | -10.74 |
+| 2.2 | -12.59 | -12.44 | -12.70 | -11.08 |
+| 2.5 | -12.41 | -12.21 | -12.57 | -11.16 |
+| 2.8 | -11.93 | -11.66 | -12.17 | -10.99 |
+| 3.1 (drawn) | -11.18 | -10.85 | -11.51 | -10.55 |
+| 3.4 | -10.27 | -9.89 | -10.67 | -9.86 |
+
+No size gains more than 0.6 dB at the worst corner. At 2.5 um the residual
+coupling at typical is -0.98 and -1.74 fF (the core bench's .ac run on the
+merged extraction, scratch), but the pulse loses 9 to 10 %
+(`signoff sim signoff/abipulse.toml pulse --corner C`, same edit):
+
+| Figure | cmim 3.1 um | cmim 2.5 um |
+|---|---|---|
+| pulse: peak_mv at tt | 99.91 | 91.01 |
+| pulse: peak_mv at slow (peak_out, 80 mV) | 97.54 | 88.74 |
+| pulse: peak_mv at slow_fast_rc (peak_crossing, 80 mV) | 84.56 | 76.10 |
+| pulse: bw10_mhz at tt | 816.8 | 806.5 |
+| pulse: bw10_mhz at slow | 574.2 | 565.3 |
+
+T accounts for most of this loss. |1 + T| at the carrier rises from 0.879
+to 0.958 at tt (8.2 %), from 0.962 to 1.034 at slow (7.0 %) and from 0.852
+to 0.939 at slow_fast_rc (9.3 %), against the pulse's 8.9, 9.0 and 10.0 %.
+A trim toward zero residual would take peak_crossing under its 80 mV and
+buy the loop row almost nothing, so the cmim stays at 3.1 um and the layout
+is unchanged. DR-27's other measure, a residual within 2 fF, is not met
+(-5.7 and -6.4 fF on the merged extraction at typical).
+
+Not run for this section: `signoff run signoff/mixer_core.toml` (the core
+did not change), the match bench and the seeded rows. The 2.5 um cmim was
+never drawn or extracted.
