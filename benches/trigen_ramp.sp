@@ -35,6 +35,8 @@ meas tran t3 when r=-3 rise=1 from=10n
 meas tran t1 when r=-1 rise=1 from=10n
 meas tran t1f when r=-1 fall=1 from=10n
 meas tran t42 when r=-4.2 fall=1 from=10n
+meas tran td1 when r=-0.3 rise=1 from=10n
+meas tran td2 when r=-0.3 fall=1 from=10n
 meas tran vpb find v(bp_b) at=tpk
 meas tran vpa find v(bp_a) at=tpk
 meas tran vna find v(bn_a) at=tpk
@@ -46,6 +48,7 @@ let t_start_ns = (t3 - edge)*1e9
 let t_top_ns = (tpk - edge)*1e9
 let t_rest_ns = (t42 - edge)*1e9
 let width_r1_ns = (t1f - t1)*1e9
+let dwell_ns = (td2 - td1)*1e9
 let vtk = v(vt2n)[0]
 let voff_p = (vpa - vpb)/vtk - r_peak
 let voff_n = (vnb - vna)/vtk + r_peak
@@ -56,6 +59,7 @@ echo t_start_ns = $&t_start_ns
 echo t_top_ns = $&t_top_ns
 echo t_rest_ns = $&t_rest_ns
 echo width_r1_ns = $&width_r1_ns
+echo dwell_ns = $&dwell_ns
 echo voff_p = $&voff_p
 echo voff_n = $&voff_n
 echo ib_mix_ua = $&ib_mix_ua

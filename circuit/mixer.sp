@@ -10,14 +10,18 @@ xrtp1 lo_p tap_p vss rppd w=20u l=2.31u
 xrtp2 tap_p vss vss rppd w=20u l=1.0u
 * 3 pF coupling (45 um square): 13 ohm at 4 GHz against the gate's 0.3 pF
 xccp tap_p gp cap_cmim w=44.7u l=44.7u
-* gate bias: 5 kohm rppd 0.5 um x 9.35 um from the reference
-xrbp ib_mix gp vss rppd w=0.5u l=9.35u
+* gate bias: 560 ohm rppd 5 um x 9.35 um from the reference. With the 3 pF
+* coupling cmim that is a 1.7 ns time constant. A 5 kohm bias (15 ns) kept
+* each gate's kick from the tail's swing under the last pulses, which go to
+* MP's gate after a + and to MN's after a -: the nominal +/- mismatch read
+* 1.3 % at LO phase 90 with it, 0.2 % with this one (doc/failures.md).
+xrbp ib_mix gp vss rppd w=5u l=9.35u
 
 * ---- LO- termination and tap (the mirror image) ----
 xrtn1 lo_n tap_n vss rppd w=20u l=2.31u
 xrtn2 tap_n vss vss rppd w=20u l=1.0u
 xccn tap_n gn cap_cmim w=44.7u l=44.7u
-xrbn ib_mix gn vss rppd w=0.5u l=9.35u
+xrbn ib_mix gn vss rppd w=5u l=9.35u
 
 * ---- Collector loads ----
 * 2.0 nH (Q = 10: 502 ohm parallel at 4 GHz) || 214 ohm rppd (5 um x 3.85

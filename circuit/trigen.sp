@@ -69,20 +69,13 @@ xmo2 bp_b nb2 vss vss sg13_lv_nmos w=64u l=2u ng=16 as=1.336e-11 ad=1.216e-11 ps
 * copy sits at 0.8 V against the diode's 0.4 V and runs 25 % above its
 * ratio; trimmed so that x falls and rises at the same rate, typical)
 xmrs s nb2 vss vss sg13_lv_nmos w=60u l=2u ng=12 as=1.29e-11 ad=1.14e-11 ps=7.516e-05 pd=6.456e-05
-* detector reference: its own diode nb3 (the det node's swing kicks it, not
-* the tail's or the ramp's gate line); 16 um / 0.5 um = 3.6 I_p = 75 uA
-* in saturation, about 98 uA with drain-induced barrier lowering at
-* det = vdd/2 (the 18 um device of the first cut: 84 and 110 uA)
-xmnf3 nb3 pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05
-xmnd3 nb3 nb3 vss vss sg13_lv_nmos w=4.4u l=0.5u ng=1 as=1.496e-12 ad=1.496e-12 ps=9.48e-06 pd=9.48e-06
-xmth det nb3 vss vss sg13_lv_nmos w=16u l=0.5u ng=4 as=4.24e-12 ad=3.04e-12 ps=2.612e-05 pd=1.752e-05
 * gate lines nb and nb2 held by 1 pF each against the drains' swings
 xcnb nb vss cap_cmim w=25.8u l=25.8u
 xcnb2 nb2 vss cap_cmim w=25.8u l=25.8u
 
 * ==== Ramp ======================================================================
 * C_x: 16 um square cmim, 0.38 pF, plus about 60 fF of bases and drains
-xcx x vss cap_cmim w=16u l=16u
+xcx x vss cap_cmim w=12.8u l=12.8u
 * steering of 2 I_r: onto x while run = 1, else to vdd (both stay saturated).
 * The gates are fed through 5 kohm with about 50 fF (30 fF cmim and the
 * gate): the current moves over about 0.25 ns (one LO period), so x's
@@ -134,38 +127,55 @@ xreb eb t vss rppd w=2u l=6.5u
 xqv2 dq vref t vss npn13G2 Nx=2 selft=0
 
 * ==== Turn detector =============================================================
-* A half-size PMOS copy of qv2's current, (I_T - i)/2, against xmth's
-* 98 uA: det starts to rise while r passes -2; det's own slow rise (a
-* small current difference into its node) and the latch put the top at
-* r = -0.48 typical, -0.29 slow, -0.71 fast (trigen_ramp bench). This
-* delay is longest at slow, where the top then dwells near r = 0 and
-* widens the pulse, so the reference is set for the slow corner's
-* bandwidth: with 18 um (r = -0.18 at slow) bw10 at slow was 524 MHz, with
-* 16 um it is 577 MHz for 2 % less peak (doc/margin.md). The turn is
-* steep in this width: 14 um turned at r = -0.67 typical, 22 um at -0.10.
+* A replica of the transconductor at half its tail: qr1 carries i/2 exactly
+* as qv1a does (same R_e, the same law against qr2 as qv1a against qv2), and
+* sinks it from det against I_f = 3.5 I_p. Near the top i/2 falls
+* exponentially (kT/q of x every 0.1 to 0.15 ns), so once it passes I_f the
+* whole of I_f charges det's few fF: det trips near r = -1.3 and the ramp
+* turns a few kT/q of x later, where r no longer follows x.
+xqr1 det x er vss npn13G2 Nx=1 selft=0
+xrer er tr vss rppd w=2u l=6.5u
+xqr2 dr vref tr vss npn13G2 Nx=1 selft=0
+* tail I_T/2 from nb, 50 um / 0.5 um
+xmtr tr nb vss vss sg13_lv_nmos w=50u l=0.5u ng=10 as=1.1e-11 ad=9.5e-12 ps=6.22e-05 pd=5.19e-05
+* qr2's collector load, as qv2's
+xmpr dr dr vdd vdd sg13_lv_pmos w=50u l=0.3u ng=6 as=1.2e-11 ad=9.5e-12 ps=6.955e-05 pd=5.228e-05
+* I_f from a short-channel PMOS pair fed 2 I_p, so that det carries a small drain
+xmfn nf nb2 vss vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24e-12 ad=3.04e-12 ps=2.612e-05 pd=1.752e-05
+xmfd nf nf vdd vdd sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+xmf det nf vdd vdd sg13_lv_pmos w=1.7u l=0.3u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+* clamp: det no lower than vcl - Vgs, so that qr1 barely saturates at rest
+xmcl vdd vcl det vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06
+* resetb: a PMOS stage with a 2 I_p sink, threshold near vdd - 0.5 V. While
+* qr1 conducts, det rests 0.6 to 0.8 V under vdd (qr1 saturated), well below it.
+xmrp resetb det vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
+xmrn resetb nb vss vss sg13_lv_nmos w=8.8u l=0.5u ng=2 as=2.99e-12 ad=1.67e-12 ps=1.876e-05 pd=9.56e-06
+* qv2's collector load
 xmpd dq dq vdd vdd sg13_lv_pmos w=100u l=0.3u ng=10 as=2.2e-11 ad=1.9e-11 ps=0.0001244 pd=0.0001038
-xmpo det dq vdd vdd sg13_lv_pmos w=50u l=0.3u ng=6 as=1.2e-11 ad=9.5e-12 ps=6.955e-05 pd=5.228e-05
 
 * ==== Latch and edge detector (vdd CMOS) =========================================
-* clk_a rising edge -> setb low for three inverter delays (about 0.2 ns)
-xi1n ca1 clk_a vss vss sg13_lv_nmos w=1u l=0.3u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-xi1p ca1 clk_a vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+* start delay: clk_a through 10 kohm and 70 fF, squared by two inverters,
+* puts the ramp's start about 0.5 ns later, clear of the steering's handover
+* (its tail on rf_out does not follow the sign). The same R and C as the ramp,
+* so the delay follows the ramp's time scale over the corners.
+xrcd clk_a cd vss rppd w=0.5u l=18.7u
+xccd cd vss cap_cmim w=6.8u l=6.8u
+xi0n cdb cd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xi0p cdb cd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+xi00n clk_d cdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xi00p clk_d cdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+* clk_d rising edge -> setb low for three inverter delays (about 0.2 ns)
+xi1n ca1 clk_d vss vss sg13_lv_nmos w=1u l=0.3u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xi1p ca1 clk_d vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 xi2n ca2 ca1 vss vss sg13_lv_nmos w=1u l=0.3u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 xi2p ca2 ca1 vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 xi3n ca3 ca2 vss vss sg13_lv_nmos w=1u l=0.3u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 xi3p ca3 ca2 vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-* setb = NAND(clk_a, ca3)
-xs1p setb clk_a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+* setb = NAND(clk_d, ca3)
+xs1p setb clk_d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 xs2p setb ca3 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-xs1n setb clk_a sn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+xs1n setb clk_d sn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 xs2n sn ca3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-* resetb = NOT det
-xr1n resetb det vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-xr1p resetb det vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-* regeneration: once resetb falls a weak pmos (about 25 uA) lifts det the
-* rest of the way; det falls again only when qv2's copy drops under the
-* reference, well into the falling half
-xfb det resetb vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
 * run = NAND(setb, runb); runb = NAND(resetb, run)
 xl1p run setb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 xl2p run runb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
@@ -225,9 +235,11 @@ cw_bpb bp_b vss 12f
 cw_pg pg vss 40f
 cw_nb nb vss 20f
 cw_nb2 nb2 vss 20f
-cw_nb3 nb3 vss 10f
-* estimated wire load: detector and latch, 30 um each
-cw_det det vss 6f
+* estimated wire load: det beside x, 15 um; latch, 30 um each
+cw_det det vss 3f
 cw_run run vss 6f
+* estimated wire load: the start delay, local
+cw_cd cd vss 2f
+cw_clkd clk_d vss 3f
 cw_runb runb vss 6f
 .ends trigen
