@@ -26,7 +26,7 @@ save v(rf_out) v(prf_clk) v(vdd)
 + @q.xdut.xdrv.xqef.qnpn13g2[ic]
 + v(xdut.trig_qb) v(xdut.xtrig.pg) v(xdut.xtrig.ep) v(xdut.bp_a) v(xdut.bn_a) v(xdut.xtrig.ea)
 + v(xdut.xtrig.eb) v(xdut.xtrig.dq) v(xdut.xtrig.t) v(xdut.xtrig.x) v(xdut.xtrig.ecc)
-+ v(xdut.trig_c5)
++ v(xdut.trig_c5) v(xdut.xtrig.det) v(xdut.xtrig.er) v(xdut.xtrig.dr) v(xdut.xtrig.tr)
 run
 * mixer_core: pairs P and N, the dump; driver: the follower
 let vce_qpa = v(xdut.out_p) - v(xdut.xmix.xcore.tp)
@@ -36,7 +36,7 @@ let vce_qnb = v(xdut.out_n) - v(xdut.xmix.xcore.tn)
 let vce_qd = v(xdut.out_n) - v(xdut.xmix.xcore.dmp)
 let vce_qef = v(vdd) - v(xdut.xdrv.e)
 * trigen: the PTAT core (q1, q2a-h), the transconductor (qv1a, qv1b, qv2),
-* the rest clamp and the CTAT loop's q5
+* the rest clamp, the turn detector's replica (qr1, qr2) and the CTAT loop's q5
 let vce_tq1 = v(xdut.trig_qb)
 let vce_tq2 = v(xdut.xtrig.pg) - v(xdut.xtrig.ep)
 let vce_tqv1a = v(xdut.bp_a) - v(xdut.xtrig.ea)
@@ -45,6 +45,8 @@ let vce_tqv2 = v(xdut.xtrig.dq) - v(xdut.xtrig.t)
 let vce_tqcc = v(xdut.xtrig.x) - v(xdut.xtrig.ecc)
 let vce_tqcd = v(vdd) - v(xdut.xtrig.ecc)
 let vce_tq5 = v(xdut.trig_c5)
+let vce_tqr1 = v(xdut.xtrig.det) - v(xdut.xtrig.er)
+let vce_tqr2 = v(xdut.xtrig.dr) - v(xdut.xtrig.tr)
 let icnx_qpa = @q.xdut.xmix.xcore.xqpa.qnpn13g2[ic]/8
 let icnx_qpb = @q.xdut.xmix.xcore.xqpb.qnpn13g2[ic]/8
 let icnx_qna = @q.xdut.xmix.xcore.xqna.qnpn13g2[ic]/8
@@ -52,7 +54,7 @@ let icnx_qnb = @q.xdut.xmix.xcore.xqnb.qnpn13g2[ic]/8
 let icnx_qd = @q.xqd_rep.qnpn13g2[ic]/8
 let icnx_qef = @q.xdut.xdrv.xqef.qnpn13g2[ic]/8
 wrdata stress.dat rf_out prf_clk vce_qpa vce_qpb vce_qna vce_qnb vce_qd vce_qef
-+ vce_tq1 vce_tq2 vce_tqv1a vce_tqv1b vce_tqv2 vce_tqcc vce_tqcd vce_tq5
++ vce_tq1 vce_tq2 vce_tqv1a vce_tqv1b vce_tqv2 vce_tqcc vce_tqcd vce_tq5 vce_tqr1 vce_tqr2
 + icnx_qpa icnx_qpb icnx_qna icnx_qnb icnx_qd icnx_qef
 .endc
 .end
