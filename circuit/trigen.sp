@@ -75,7 +75,7 @@ xcnb2 nb2 vss cap_cmim w=25.8u l=25.8u
 
 * ==== Ramp ======================================================================
 * C_x: 16 um square cmim, 0.38 pF, plus about 60 fF of bases and drains
-xcx x vss cap_cmim w=12.8u l=12.8u
+xcx x vss cap_cmim w=11.9u l=11.9u
 * steering of 2 I_r: onto x while run = 1, else to vdd (both stay saturated).
 * The gates are fed through 5 kohm with about 50 fF (30 fF cmim and the
 * gate): the current moves over about 0.25 ns (one LO period), so x's
@@ -128,11 +128,13 @@ xqv2 dq vref t vss npn13G2 Nx=2 selft=0
 
 * ==== Turn detector =============================================================
 * A replica of the transconductor at half its tail: qr1 carries i/2 exactly
-* as qv1a does (same R_e, the same law against qr2 as qv1a against qv2), and
-* sinks it from det against I_f = 3.5 I_p. Near the top i/2 falls
-* exponentially (kT/q of x every 0.1 to 0.15 ns), so once it passes I_f the
-* whole of I_f charges det's few fF: det trips near r = -1.3 and the ramp
-* turns a few kT/q of x later, where r no longer follows x.
+* as qv1a does (same R_e, the same law against qr2 as qv1a against qv2) into
+* a PMOS diode, which holds its collector near vdd - 0.6 V, out of
+* saturation. Half-size copy of that diode against 2 I_p: the copy's drain
+* (trip) falls once i/2 is under 4 I_p, and two inverters square it into
+* resetb. Near the top i/2 falls by e every 0.1 to 0.15 ns (kT/q of x), so
+* the latch trips near r = -1.5 and the ramp turns a few kT/q of x later,
+* where r no longer follows x.
 xqr1 det x er vss npn13G2 Nx=1 selft=0
 xrer er tr vss rppd w=2u l=6.5u
 xqr2 dr vref tr vss npn13G2 Nx=1 selft=0
@@ -140,16 +142,13 @@ xqr2 dr vref tr vss npn13G2 Nx=1 selft=0
 xmtr tr nb vss vss sg13_lv_nmos w=50u l=0.5u ng=10 as=1.1e-11 ad=9.5e-12 ps=6.22e-05 pd=5.19e-05
 * qr2's collector load, as qv2's
 xmpr dr dr vdd vdd sg13_lv_pmos w=50u l=0.3u ng=6 as=1.2e-11 ad=9.5e-12 ps=6.955e-05 pd=5.228e-05
-* I_f from a short-channel PMOS pair fed 2 I_p, so that det carries a small drain
-xmfn nf nb2 vss vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24e-12 ad=3.04e-12 ps=2.612e-05 pd=1.752e-05
-xmfd nf nf vdd vdd sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
-xmf det nf vdd vdd sg13_lv_pmos w=1.7u l=0.3u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-* clamp: det no lower than vcl - Vgs, so that qr1 barely saturates at rest
-xmcl vdd vcl det vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06
-* resetb: a PMOS stage with a 2 I_p sink, threshold near vdd - 0.5 V. While
-* qr1 conducts, det rests 0.6 to 0.8 V under vdd (qr1 saturated), well below it.
-xmrp resetb det vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06
-xmrn resetb nb vss vss sg13_lv_nmos w=8.8u l=0.5u ng=2 as=2.99e-12 ad=1.67e-12 ps=1.876e-05 pd=9.56e-06
+xmd det det vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4e-12 ad=1.9e-12 ps=2.136e-05 pd=1.076e-05
+xmtp trip det vdd vdd sg13_lv_pmos w=9u l=0.3u ng=2 as=3.06e-12 ad=1.71e-12 ps=1.936e-05 pd=9.76e-06
+xmtn trip nb vss vss sg13_lv_nmos w=8.8u l=0.5u ng=2 as=2.992e-12 ad=1.672e-12 ps=1.876e-05 pd=9.56e-06
+xt1n tripb trip vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xt1p tripb trip vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+xt2n resetb tripb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
+xt2p resetb tripb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=9.36e-06 pd=9.36e-06
 * qv2's collector load
 xmpd dq dq vdd vdd sg13_lv_pmos w=100u l=0.3u ng=10 as=2.2e-11 ad=1.9e-11 ps=0.0001244 pd=0.0001038
 
@@ -237,6 +236,7 @@ cw_nb nb vss 20f
 cw_nb2 nb2 vss 20f
 * estimated wire load: det beside x, 15 um; latch, 30 um each
 cw_det det vss 3f
+cw_trip trip vss 2f
 cw_run run vss 6f
 * estimated wire load: the start delay, local
 cw_cd cd vss 2f
