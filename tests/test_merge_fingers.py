@@ -1,4 +1,4 @@
-"""tools/merge_fingers.py: fingers summed side by side, selft carried, bad input refused."""
+"""tools/merge_fingers.py: fingers summed side by side, npn names and selft carried, bad input refused."""
 
 import os
 import subprocess
@@ -52,14 +52,58 @@ def test_dummy_merged_and_other_lines_kept():
 def test_selft_carried_from_the_schematic():
     _text, rows, _d, _f = merged()
     assert rows["Xq"][1]["selft"] == "0"
+    assert rows["Xd1"][1]["selft"] == "1"
 
 
-def test_schematic_npns_that_disagree_fail():
+def test_numbered_npns_named_by_their_nets():
+    text, rows, _d, _f = merged()
+    assert rows["Xd1"][0] == ["c", "b", "dmp", "vss", "npn13g2"]
+    assert rows["Xd2"][0] == ["c", "b", "dmp", "vss", "npn13g2"]
+    assert "X5" not in rows and "X6" not in rows
+    assert text.index("Xd1 ") < text.index("Xd2 ") < text.index("Cw0")
+
+
+def test_npns_on_other_nets_keep_their_own_selft():
     s = open(case_path("fingers_schematic.sp")).read().replace(
-        "xq c b e vss npn13G2 Nx=8 selft=0",
-        "xq c b e vss npn13G2 Nx=8 selft=0\nxq2 c b e vss npn13G2 Nx=8 selft=1")
-    with pytest.raises(merge_fingers.NetlistError):
+        "xq c b e vss npn13G2 Nx=8 selft=0", "xq c b e vss npn13G2 Nx=8 selft=1").replace(
+        "xd1 c b dmp vss npn13G2 Nx=8 selft=1", "xd1 c b dmp vss npn13G2 Nx=8 selft=0").replace(
+        "xd2 c b dmp vss npn13G2 Nx=8 selft=1", "xd2 c b dmp vss npn13G2 Nx=8 selft=0")
+    _text, rows, _d, _f = merged(schematic=s)
+    assert (rows["Xq"][1]["selft"], rows["Xd1"][1]["selft"], rows["Xd2"][1]["selft"]) == ("1", "0", "0")
+
+
+def test_twins_that_disagree_fail():
+    s = open(case_path("fingers_schematic.sp")).read().replace(
+        "xd2 c b dmp vss npn13G2 Nx=8 selft=1", "xd2 c b dmp vss npn13G2 Nx=8 selft=0")
+    with pytest.raises(merge_fingers.NetlistError, match="cannot be told apart"):
         merged(schematic=s)
+
+
+def test_schematic_npn_without_selft_fails():
+    s = open(case_path("fingers_schematic.sp")).read().replace(
+        "xq c b e vss npn13G2 Nx=8 selft=0", "xq c b e vss npn13G2 Nx=8")
+    with pytest.raises(merge_fingers.NetlistError, match="without selft"):
+        merged(schematic=s)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("X6 c b dmp vss npn13g2 nx=8", "X6 c b e vss npn13g2 nx=8"),     # no device left there
+    ("X6 c b dmp vss npn13g2 nx=8\n", ""),                             # xd2 not extracted
+    ("Xq c b e vss npn13g2 nx=8", "Xq c e b vss npn13g2 nx=8"),       # named, on other nets
+    ("X5 c b dmp vss npn13g2 nx=8", "X5 c b dmp vss npn13g2 nx=8 selft=0"),  # its own selft
+])
+def test_npns_that_do_not_match_the_schematic_fail(old, new):
+    x = open(case_path("fingers_extracted.spice")).read()
+    assert old in x
+    with pytest.raises(merge_fingers.NetlistError):
+        merged(extracted=x.replace(old, new))
+
+
+def test_new_name_already_taken_fails():
+    x = open(case_path("fingers_extracted.spice")).read().replace(
+        "Cw0 d g 1.5e-15", "Xd2 vss vss vss vss sg13_lv_nmos ad=0 pd=0 as=0 ps=0 w=3u l=0.13u\nCw0 d g 1.5e-15")
+    with pytest.raises(merge_fingers.NetlistError, match="taken"):
+        merged(extracted=x)
 
 
 def test_fingers_of_another_length_stay_apart():

@@ -68,20 +68,56 @@ def subckt(text, name, where):
     raise NetlistError(f"{where}: no complete .subckt {name}")
 
 
-def carried_params(schematic_text, cell, where):
-    """For each model in CARRIED, the schematic's value of each carried
-    parameter, which every instance of that model must share."""
-    found = {}
+def schematic_devices(schematic_text, cell, where):
+    """The instances of the models in CARRIED, in the schematic's order:
+    (name, nets, model, {carried parameter: value})."""
+    found = []
     for number, line in subckt(schematic_text, cell, where)[1:-1]:
         if not line[0] in "xX":
             continue
-        _name, _nets, model, params = instance(line, f"{where}:{number}")
-        for key in CARRIED.get(model, ()):
+        name, nets, model, params = instance(line, f"{where}:{number}")
+        if model not in CARRIED:
+            continue
+        for key in CARRIED[model]:
             if key not in params:
-                raise NetlistError(f"{where}:{number}: {model} without {key}")
-            seen = found.setdefault(model, {}).setdefault(key, params[key])
-            if seen != params[key]:
-                raise NetlistError(f"{where}:{number}: {model} instances disagree on {key}")
+                raise NetlistError(f"{where}:{number}: {name} ({model}) without {key}")
+        found.append((name.lower(), [n.lower() for n in nets], model,
+                      {k: params[k] for k in CARRIED[model]}))
+    return found
+
+
+def match_devices(extracted, schematic, where):
+    """For each extracted (name, nets, model), the schematic device it is.
+    A device keeps its schematic name where Magic wrote it; one that Magic
+    numbered takes the first free schematic device of its model on the same
+    nets, and devices that share all their nets must carry equal parameters,
+    since nothing else tells them apart."""
+    by_name = {d[0]: d for d in schematic}
+    taken, found = set(), {}
+    for name, nets, model in extracted:
+        d = by_name.get(name.lower())
+        if d is None:
+            continue
+        if d[1] != nets or d[2] != model:
+            raise NetlistError(f"{where}: {name} is {model} on {' '.join(nets)}, "
+                               f"but {d[1:3]} in the schematic")
+        taken.add(d[0])
+        found[name] = d
+    for name, nets, model in extracted:
+        if name in found:
+            continue
+        twins = [d for d in schematic if d[1] == nets and d[2] == model]
+        free = [d for d in twins if d[0] not in taken]
+        if not free:
+            raise NetlistError(f"{where}: no schematic {model} left on {' '.join(nets)} for {name}")
+        if any(d[3] != free[0][3] for d in twins):
+            raise NetlistError(f"{where}: {', '.join(d[0] for d in twins)} share their nets "
+                               f"but not their parameters, so {name} cannot be told apart")
+        taken.add(free[0][0])
+        found[name] = free[0]
+    missing = [d[0] for d in schematic if d[0] not in taken]
+    if missing:
+        raise NetlistError(f"{where}: {', '.join(missing)} not in the extraction")
     return found
 
 
@@ -112,17 +148,25 @@ def merge(fingers, where):
 
 def merged_netlist(extracted_text, schematic_text, cell, where_x="extracted", where_s="schematic"):
     """Magic writes a MOS a finger; fingers on the same four nets, of one w
-    and l, become one device again. Bipolars get back the schematic's selft,
-    which the extraction does not carry."""
-    carried = carried_params(schematic_text, cell, where_s)
+    and l, become one device again. Bipolars get back their schematic
+    device's name and selft, which the extraction does not carry, so that
+    benches can reach a device (its thermal node) by name."""
+    schematic = schematic_devices(schematic_text, cell, where_s)
     body = subckt(extracted_text, cell, where_x)
-    groups, out = {}, []
+    parsed = []
     for number, line in body[1:-1]:
         where = f"{where_x}:{number}"
-        if line[0] not in "xX":
+        parsed.append((where, line, instance(line, where) if line[0] in "xX" else None))
+    names = {p[2][0].lower() for p in parsed if p[2]}
+    bipolars = [(p[2][0], [n.lower() for n in p[2][1]], p[2][2]) for p in parsed if p[2] and p[2][2] in CARRIED]
+    devices = match_devices(bipolars, schematic, where_x)
+
+    groups, out = {}, []
+    for where, line, inst in parsed:
+        if inst is None:
             out.append(line)
             continue
-        name, nets, model, params = instance(line, where)
+        name, nets, model, params = inst
         if model in MOS_MODELS:
             if len(nets) != 4 or "w" not in params or "l" not in params:
                 raise NetlistError(f"{where}: a MOS needs d g s b, w and l: {line!r}")
@@ -132,8 +176,16 @@ def merged_netlist(extracted_text, schematic_text, cell, where_x="extracted", wh
                 groups[key] = []
                 out.append(key)
             groups[key].append((name, nets, model, params))
-        elif model in carried:
-            for k, v in carried[model].items():
+        elif model in CARRIED:
+            own, _nets, _model, carried = devices[name]
+            if own != name.lower():
+                new = "X" + own[1:]
+                if new.lower() in names:
+                    raise NetlistError(f"{where}: {name} would be renamed {new}, which is taken")
+                line = new + line[len(name):]
+            for k, v in carried.items():
+                if k in params and params[k] != v:
+                    raise NetlistError(f"{where}: {name} has {k}={params[k]}, the schematic {v}")
                 if k not in params:
                     line += f" {k}={v}"
             out.append(line)

@@ -1,6 +1,8 @@
-* the schematic of blk, whose npn carries selft=0
+* the schematic of blk: xq with selft=0, the twins xd1 and xd2 with selft=1
 .subckt blk d g s vss c b e
 xm1 d g s vss sg13_lv_nmos w=6u l=0.13u ng=3
 xdm vss vss vss vss sg13_lv_nmos w=2u l=0.13u ng=2
 xq c b e vss npn13G2 Nx=8 selft=0
+xd1 c b dmp vss npn13G2 Nx=8 selft=1
+xd2 c b dmp vss npn13G2 Nx=8 selft=1
 .ends blk
