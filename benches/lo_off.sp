@@ -4,6 +4,8 @@ lo_off: LO leakage at rf_out in the off state, clock and ramp running
 .include stim_lo_off.inc
 .include harness.inc
 .include ../circuit/abipulse.sp
+* No thermal start: the operating point, with the core's self-heating on, is
+* already the off state's thermal steady state (dump warm, pairs cold).
 .tran 4p {t0+(nslots+0.1)*tper} 0 4p
 
 .control

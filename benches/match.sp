@@ -5,13 +5,30 @@ match: positive/negative matching of the whole abipulse, + - + - 0 + 0 -
 .include stim_match.inc
 .include harness.inc
 .include ../circuit/abipulse.sp
+.include thermal.inc
 .tran 4p {t0+(nslots+0.1)*tper} 0 4p
 
 .control
 set wr_singlescale
 set wr_vecnames
+* thermal start (thermal.inc)
+op
+let rest = (v(xdut.xmix.xcore.xqd1.t) + v(xdut.xmix.xcore.xqd2.t)) / 2
+set tq_b = $&rest
+alterparam tq_pb=$tq_b
+alterparam tq_nb=$tq_b
+reset
 save v(rf_out) v(prf_clk)
++ v(xdut.xmix.xcore.xqpa.t) v(xdut.xmix.xcore.xqpb.t) v(xdut.xmix.xcore.xqna.t)
++ v(xdut.xmix.xcore.xqnb.t) v(xdut.xmix.xcore.xqd1.t) v(xdut.xmix.xcore.xqd2.t)
 run
+* check the thermal start
+let start_k = abs(v(xdut.xmix.xcore.xqpb.t)[0] - $tq_b) + abs(v(xdut.xmix.xcore.xqnb.t)[0] - $tq_b)
++ + abs(v(xdut.xmix.xcore.xqpa.t)[0]) + abs(v(xdut.xmix.xcore.xqna.t)[0])
++ + abs(v(xdut.xmix.xcore.xqd1.t)[0]) + abs(v(xdut.xmix.xcore.xqd2.t)[0])
+if start_k > 1e-3
+  echo Error: the thermal start missed the core npn13G2 nodes
+end
 wrdata match_ph0.dat rf_out prf_clk
 alterparam lo_ph=45
 reset

@@ -4,6 +4,7 @@ pulse: the whole abipulse sends a warm-up + then + + - - 0 + 0 -
 .include stim_pulse.inc
 .include harness.inc
 .include ../circuit/abipulse.sp
+.include thermal.inc
 * Mirror outputs, read from labelled nets (the extracted core renumbers its
 * devices): a nominal replica of each output is held at the output's gate,
 * source and drain voltages by sensing sources, which load nothing, and gives
@@ -22,10 +23,26 @@ xrep_n dn_rep gn_rep sn_rep 0 sg13_lv_nmos w=120u l=0.13u ng=30 as=2.4e-11 ad=2.
 .control
 set wr_singlescale
 set wr_vecnames
+* thermal start (thermal.inc)
+op
+let rest = (v(xdut.xmix.xcore.xqd1.t) + v(xdut.xmix.xcore.xqd2.t)) / 2
+set tq_b = $&rest
+alterparam tq_pb=$tq_b
+alterparam tq_nb=$tq_b
+reset
 save v(rf_out) v(prf_clk) v(vsup) v(vsupl) i(vvdd) i(vvddl)
 + @n.xrep_p.nsg13_lv_nmos[vds] @n.xrep_p.nsg13_lv_nmos[vdss] @n.xrep_p.nsg13_lv_nmos[ids]
 + @n.xrep_n.nsg13_lv_nmos[vds] @n.xrep_n.nsg13_lv_nmos[vdss] @n.xrep_n.nsg13_lv_nmos[ids]
++ v(xdut.xmix.xcore.xqpa.t) v(xdut.xmix.xcore.xqpb.t) v(xdut.xmix.xcore.xqna.t)
++ v(xdut.xmix.xcore.xqnb.t) v(xdut.xmix.xcore.xqd1.t) v(xdut.xmix.xcore.xqd2.t)
 run
+* check the thermal start
+let start_k = abs(v(xdut.xmix.xcore.xqpb.t)[0] - $tq_b) + abs(v(xdut.xmix.xcore.xqnb.t)[0] - $tq_b)
++ + abs(v(xdut.xmix.xcore.xqpa.t)[0]) + abs(v(xdut.xmix.xcore.xqna.t)[0])
++ + abs(v(xdut.xmix.xcore.xqd1.t)[0]) + abs(v(xdut.xmix.xcore.xqd2.t)[0])
+if start_k > 1e-3
+  echo Error: the thermal start missed the core npn13G2 nodes
+end
 let ptot = -(v(vsup)*i(vvdd) + v(vsupl)*i(vvddl))
 let hr_p = @n.xrep_p.nsg13_lv_nmos[vds] - @n.xrep_p.nsg13_lv_nmos[vdss]
 let hr_n = @n.xrep_n.nsg13_lv_nmos[vds] - @n.xrep_n.nsg13_lv_nmos[vdss]

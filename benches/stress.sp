@@ -4,30 +4,38 @@ stress: npn13G2 collector-emitter voltages of the whole abipulse at vdd = 1.575 
 .include stim_stress.inc
 .include harness.inc
 .include ../circuit/abipulse.sp
-* The dump's two devices share all their nets, so the extracted core keeps
-* no name for either: a nominal replica held at their base, emitter and
-* collector voltages by sensing sources, which load nothing, gives each
-* one's current.
-ebd_rep bd_rep 0 xdut.bp_b 0 1
-eed_rep ed_rep 0 xdut.xmix.xcore.dmp 0 1
-ecd_rep cd_rep 0 xdut.out_n 0 1
-xqd_rep cd_rep bd_rep ed_rep 0 npn13G2 Nx=8 selft=0 mm_ok=0
-
+.include thermal.inc
 .tran 4p {t0+(nslots+0.1)*tper} 0 4p
 
 .control
 set wr_singlescale
 set wr_vecnames
+* thermal start (thermal.inc)
+op
+let rest = (v(xdut.xmix.xcore.xqd1.t) + v(xdut.xmix.xcore.xqd2.t)) / 2
+set tq_b = $&rest
+alterparam tq_pb=$tq_b
+alterparam tq_nb=$tq_b
+reset
 save v(rf_out) v(prf_clk) v(vdd)
 + v(xdut.out_p) v(xdut.out_n) v(xdut.xmix.xcore.tp) v(xdut.xmix.xcore.tn) v(xdut.xmix.xcore.dmp) v(xdut.xdrv.e)
 + @q.xdut.xmix.xcore.xqpa.qnpn13g2[ic] @q.xdut.xmix.xcore.xqpb.qnpn13g2[ic]
 + @q.xdut.xmix.xcore.xqna.qnpn13g2[ic] @q.xdut.xmix.xcore.xqnb.qnpn13g2[ic]
-+ @q.xqd_rep.qnpn13g2[ic]
++ @q.xdut.xmix.xcore.xqd1.qnpn13g2[ic] @q.xdut.xmix.xcore.xqd2.qnpn13g2[ic]
 + @q.xdut.xdrv.xqef.qnpn13g2[ic]
 + v(xdut.trig_qb) v(xdut.xtrig.pg) v(xdut.xtrig.ep) v(xdut.bp_a) v(xdut.bn_a) v(xdut.xtrig.ea)
 + v(xdut.xtrig.eb) v(xdut.xtrig.dq) v(xdut.xtrig.t) v(xdut.xtrig.x) v(xdut.xtrig.ecc)
 + v(xdut.trig_c5)
++ v(xdut.xmix.xcore.xqpa.t) v(xdut.xmix.xcore.xqpb.t) v(xdut.xmix.xcore.xqna.t)
++ v(xdut.xmix.xcore.xqnb.t) v(xdut.xmix.xcore.xqd1.t) v(xdut.xmix.xcore.xqd2.t)
 run
+* check the thermal start
+let start_k = abs(v(xdut.xmix.xcore.xqpb.t)[0] - $tq_b) + abs(v(xdut.xmix.xcore.xqnb.t)[0] - $tq_b)
++ + abs(v(xdut.xmix.xcore.xqpa.t)[0]) + abs(v(xdut.xmix.xcore.xqna.t)[0])
++ + abs(v(xdut.xmix.xcore.xqd1.t)[0]) + abs(v(xdut.xmix.xcore.xqd2.t)[0])
+if start_k > 1e-3
+  echo Error: the thermal start missed the core npn13G2 nodes
+end
 * mixer_core: pairs P and N, the dump; driver: the follower
 let vce_qpa = v(xdut.out_p) - v(xdut.xmix.xcore.tp)
 let vce_qpb = v(xdut.out_n) - v(xdut.xmix.xcore.tp)
@@ -49,10 +57,11 @@ let icnx_qpa = @q.xdut.xmix.xcore.xqpa.qnpn13g2[ic]/8
 let icnx_qpb = @q.xdut.xmix.xcore.xqpb.qnpn13g2[ic]/8
 let icnx_qna = @q.xdut.xmix.xcore.xqna.qnpn13g2[ic]/8
 let icnx_qnb = @q.xdut.xmix.xcore.xqnb.qnpn13g2[ic]/8
-let icnx_qd = @q.xqd_rep.qnpn13g2[ic]/8
+let icnx_qd1 = @q.xdut.xmix.xcore.xqd1.qnpn13g2[ic]/8
+let icnx_qd2 = @q.xdut.xmix.xcore.xqd2.qnpn13g2[ic]/8
 let icnx_qef = @q.xdut.xdrv.xqef.qnpn13g2[ic]/8
 wrdata stress.dat rf_out prf_clk vce_qpa vce_qpb vce_qna vce_qnb vce_qd vce_qef
 + vce_tq1 vce_tq2 vce_tqv1a vce_tqv1b vce_tqv2 vce_tqcc vce_tqcd vce_tq5
-+ icnx_qpa icnx_qpb icnx_qna icnx_qnb icnx_qd icnx_qef
++ icnx_qpa icnx_qpb icnx_qna icnx_qnb icnx_qd1 icnx_qd2 icnx_qef
 .endc
 .end

@@ -9,14 +9,13 @@
 * 3.5 mA/Nx, DR-12) and lowers Vbe (headroom, architecture 6). npn13G2
 * mismatch is one 10 % area draw per instance whatever Nx (kit notes).
 * Separate instances so that each draws its own mismatch.
-* selft=0: in the off state the pairs sit at zero current, where the kit's
-* self-heating network stalls the simulator (kit notes); their self-heating
-* history between pulses is therefore not simulated (design review, "also
-* noted"), a known limit of these benches.
-xqpa out_p bp_a tp vss npn13G2 Nx=8 selft=0
-xqpb out_n bp_b tp vss npn13G2 Nx=8 selft=0
-xqna out_p bn_a tn vss npn13G2 Nx=8 selft=0
-xqnb out_n bn_b tn vss npn13G2 Nx=8 selft=0
+* Self-heating on: the b devices run about 5 K over the a devices while
+* sending. The operating point at zero current prints the kit's NaN warning
+* once and converges by gmin stepping (doc/failures.md).
+xqpa out_p bp_a tp vss npn13G2 Nx=8 selft=1
+xqpb out_n bp_b tp vss npn13G2 Nx=8 selft=1
+xqna out_p bn_a tn vss npn13G2 Nx=8 selft=1
+xqnb out_n bn_b tn vss npn13G2 Nx=8 selft=1
 * Neutralisation: the a devices' collector-base capacitance (about 15 fF at
 * Nx = 8) feeds out_p's LO swing back into bp_a and bn_a, which trigen
 * drives through 1 kohm: without it the LO gain halved (doc/failures.md).
@@ -32,9 +31,9 @@ xcnn out_n bn_a cap_cmim w=3.1u l=3.1u
 * (DR-1): the switches' far ends do not jump at an on/off change. Collector on out_n:
 * out_n then carries 2 I_B in every state (no step on the out_n tank or on
 * vdd at an on/off change), and the dump's residual LO lands away from out_p.
-* selft=0: the dump sits at zero current while a pulse is sent (as above).
-xqd1 out_n bp_b dmp vss npn13G2 Nx=8 selft=0
-xqd2 out_n bp_b dmp vss npn13G2 Nx=8 selft=0
+* Self-heating on: the dump warms in the off state and cools while sending.
+xqd1 out_n bp_b dmp vss npn13G2 Nx=8 selft=1
+xqd2 out_n bp_b dmp vss npn13G2 Nx=8 selft=1
 
 * ---- Steering switches: six equal sg13_lv_nmos ------------------------------
 * In triode when on. 160 um / 0.13 um (32 fingers of 5 um): about 5 ohm at
