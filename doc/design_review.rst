@@ -104,19 +104,20 @@ run. Schematic, extracted core or model is said for every figure.
      - closed: centroid_skew 8.15 ps worst of 30 draws (extracted core, CI)
    * - Also noted: self-heating history between pulses.
      - low
-     - None in the circuit. The rows run with selft=0 on every npn13G2,
-       because the kit's self-heating node stalls at zero current; the
-       effect is estimated and run on its own.
-     - pulse and match benches with selft=1 on the core's six npn13G2,
-       nominal devices, at slow, typical and fast (doc/datasheet.md,
-       Self-heating)
-     - recorded, not closed by design: the peak falls by about 2 % along a
-       train at typical and recovers after a 0 slot; the match bench's
-       nominal mismatch reads 0.88 / 1.15 / 2.23 % at slow / typical /
-       fast with self-heating against 0.64 / 0.35 / 1.63 % without
-       (extracted core, scratch runs), because it pairs pulses of
-       different depth in the train; turn_ring_nominal (1 %) is judged
-       without self-heating
+     - None in the circuit. The rows run with selft=1 on the core's six
+       npn13G2 (the follower keeps selft=0), and the pulse, match and
+       stress decks start the thermal nodes at their state in a train,
+       from their own operating point (benches/thermal.inc).
+     - decks that save the six thermal nodes against a train of ten more
+       pulses, nominal, typical and fast; match and lo_off with 10 seeds
+       at fast (doc/datasheet.md, Self-heating)
+     - open: every operating point converges, but the two leading x slots
+       undo the start, so the first two judged slots start 1.2-1.3 K and
+       0.3 K away from a train (within 0.04 K once those slots send
+       pulses, a change to the stimulus and its measurement); seeded
+       amp_mismatch at fast reads 2.80 %, over the 2.5 % stretch row;
+       turn_ring_nominal 0.69 % at typical (extracted core, signoff sim
+       runs, not CI)
    * - Also noted: CI time.
      - medium
      - Whole-circuit transients timed; faults aimed at short benches.

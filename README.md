@@ -139,7 +139,7 @@ and its spectrum (doc/model.md).
 | circuit/inductor.sp | L with the series R for Q = 10 at 3993.6 MHz (the kit has no inductor) |
 | circuit/abipulse.sp | the top level: blocks, decoupling, pad and wire estimates |
 | layout/mixer_core.py | the drawn core, KLayout with the kit's PCells (`make layout`; doc/mixer_core.md) |
-| tools/merge_fingers.py | the extracted core with each MOS's fingers merged, which the whole-circuit benches simulate (`make extract`) |
+| tools/merge_fingers.py | the extracted core with each MOS's fingers merged and each npn13G2's name and selft from the schematic, which the whole-circuit benches simulate (`make extract`) |
 | rtl/pulse_ctrl.sv, circuit/ctrl.sp | the control logic, and its netlist in sg13g2 cells (generated: `make ctrl`) |
 | tb/ | the logic's self-checking bench and its reset test (Icarus, `make logic`; doc/logic.md) |
 | flow/ | pulse_ctrl through the stock OpenROAD flow (`make flow`; doc/logic.md) |
@@ -156,6 +156,9 @@ and its spectrum (doc/model.md).
 Everything not met is in `signoff/pending`, which CI prints: steer's
 crossfade is shorter than the plan's (the rows it serves are met), and
 trigen's turn comes early at one crossing outside the corners, where the
-whole circuit still meets every row. Self-heating is left out of every
-row's figure (selft=0 on every npn13G2); the datasheet records the runs
-with it. doc/design_review.rst lists every review finding with its status.
+whole circuit still meets every row. The rows now run with the kit's
+self-heating on the core's six npn13G2, and the table above is from the
+CI run before that change: the datasheet's Self-heating section has the
+runs with it, and the benches' leading off slots still undo most of the
+thermal start (doc/failures.md). doc/design_review.rst lists every review
+finding with its status.

@@ -261,51 +261,105 @@ where the tails go to the dump (lo_leak_off).
 
 ## Self-heating
 
-Every npn13G2 in the rows' benches carries selft=0, because the kit's
-self-heating node stalls the simulator at zero current, where the pairs
-sit between pulses. The estimate: the kit gives an Nx = 8 device a thermal
-resistance of 3.26 K/mW x (4/8)^0.9 = 1.75 K/mW and a capacitance of
-3.1 pJ/K, a time constant of 5.4 ns. At rest each pair's b device carries
-its whole tail, I_B = 2.8, 3.2 and 3.8 mA at slow, typical and fast (the
-model bench's block runs), at about 0.9 V, which is 2.5 to 3.4 mW and a
-rise of 4.4 to 6.0 K. The a
-device conducts only during the pulse, about an eighth of the period, and
-rises by about 0.5 K. While transmitting, the b devices therefore run
-about 5 K hotter than the a devices, within two or three periods of the
-first pulse. A 0 slot sends the tails to the dump and lets the pairs
-cool. The b devices' Vbe falls by about 1.2 mV/K, so about 6 mV of the
-51.7 mV offset moves towards b, which is a shift of the bell by about 0.1
-in r and a few percent less peak. Both signs heat the pairs alike, since
-each tail's mean current is I_B whatever the sign, so a + and a - with
-the same history should match. What changes is the peak along a train.
+The rows run with the kit's self-heating on the core's six npn13G2, the
+pairs and the dump (selft=1). The driver's follower keeps selft=0: its
+dissipation is steady, about 5 mW whatever the data, so its rise only
+shifts its Vbe by a constant, and with selft=1 its operating point failed
+for three seeds at fast (doc/failures.md).
 
-One run per bench with the kit's self-heating on the core's six npn13G2
-(pairs and dump, selft=1, extracted core, nominal devices; a scratch copy
-of the design, `signoff sim signoff/abipulse.toml BENCH --corner C
---samples 0`) against the same benches with selft=0:
+The kit gives an Nx = 8 device a thermal resistance of 3.26 K/mW x
+(4/8)^0.9 = 1.75 K/mW and a capacitance of 3.1 pJ/K, a time constant of
+5.4 ns, so a pair's temperature follows the last two or three slots. While
+pulses are sent, each b device carries its pair's whole tail except during
+the pulse, and the a device conducts only during the pulse, so the b
+devices run about 5 K over the a devices. Both signs heat the pairs alike,
+since each tail's mean current is I_B whatever the sign. A 0 slot sends
+the tails to the dump, which warms while the pairs cool. The thermal nodes
+at the clock edges of a long train (ten pulses ahead of the pattern,
+nominal devices, extracted core) are:
+
+| Device | typical | fast |
+|---|---|---|
+| qpb, qnb, in a train of pulses | 4.59 to 4.74 K | 5.25 to 5.37 K |
+| qpa | 0.31 K | 0.20 K |
+| qna | 0.02 K | 0.01 K |
+| qd1, qd2, in a train of pulses | 0.00 K | 0.00 K |
+| qpb, qnb, one slot after a 0 | 1.13 to 1.21 K | 1.27 to 1.33 K |
+| qd1, qd2, one slot after a 0 | 3.67 to 3.72 K | 4.17 to 4.23 K |
+| qd1, qd2, in the off state (lo_off) | 4.92 K | 5.55 K |
+
+### Thermal start
+
+A train long enough to settle these nodes costs about ten slots per run,
+so the benches start the nodes at their state in a train instead. The
+pulse, match and stress decks first solve their own operating point,
+which is the off state: there each dump device carries one tail's current
+at a b device's collector and emitter levels, so its rise is that of a b
+device at rest. Both b devices start at the dump's rise (4.68 K at
+typical, 5.35 K at fast), and the a devices and the dump start at the
+die's temperature (benches/thermal.inc). The start follows the corner and
+the seed, and each deck checks that its transient begins there. lo_off
+needs no start, since its operating point already is the off state's
+steady state: over its window every node is within 0.005 K of a train of
+fourteen off slots.
+
+The leading x slots undo most of this start. From the start to the
+warm-up pulse the circuit is off for 18 ns, the b devices cool to 0.17 K
+and the dump warms to 4.8 K, so the first judged slot starts 1.22 K
+(typical) and 1.33 K (fast) away from the long train's state and the
+second 0.28 and 0.30 K. From the third judged slot on every node is within
+0.07 K. If the two leading slots send a + and a - that are not judged,
+every judged slot starts within 0.042 K (typical) and 0.031 K (fast) of
+the long train. These figures come from scratch copies of the pulse and
+match decks that save the six thermal nodes (nominal, extracted core),
+and doc/failures.md keeps the case.
+
+### Figures with self-heating
+
+Nominal devices, extracted core, the decks as they stand, with the thermal
+start (`signoff sim signoff/abipulse.toml BENCH --corner C --samples 0`):
 
 | Figure | slow | typical | fast |
 |---|---|---|---|
-| peak of the warm-up pulse, first of its train, with self-heating (pulse bench) | 97.8 mV | 102.1 mV | |
-| peak of the fourth pulse of the train, with self-heating (pulse bench, slot 5) | 97.1 mV | 98.2 mV | |
-| the same pulse without self-heating (CI of f0d9ce3) | 97.9 mV | 100.1 mV | |
-| pulse bench peak_mv, least of the judged pulses, with / without | 97.1 / 97.5 mV | 98.0 / 99.9 mV | |
-| carrier_mv with self-heating | 0.81 mV | 0.35 mV | |
-| match bench, nominal amp_mismatch_pct with / without self-heating | 0.88 / 0.64 % | 1.15 / 0.35 % | 2.23 / 1.63 % |
-| match bench, nominal centroid_skew_ps with / without | 5.9 / 5.3 ps | 4.2 / 4.6 ps | 6.7 / 5.3 ps |
+| pulse: peak_mv, least of the judged pulses | 98.2 mV | 98.6 mV | 85.4 mV |
+| pulse: bw10 | 586 MHz | 829 MHz | 1133 MHz |
+| pulse: sigma of the best-fit Gaussian | 0.84 ns | 0.59 ns | 0.42 ns |
+| pulse: supply_mw | 16.9 mW | 21.6 mW | 27.6 mW |
+| pulse: carrier_mv | 0.79 mV | 0.34 mV | 0.16 mV |
+| match: nominal amp_mismatch_pct, worst of 4 LO phases | 0.98 % | 0.69 % | 2.17 % |
+| match: nominal centroid_skew_ps | 5.4 ps | 4.7 ps | 5.5 ps |
+| stress: vce_max_v at 1.575 V | 1.218 V | 1.227 V | 1.238 V |
+| stress: icnx_max_ma (the follower) | 0.87 mA | 1.03 mA | 1.15 mA |
 
-The peak falls by about 2 % along a train at typical and recovers after a
-0 slot. The match bench pairs a + and a - by their immediate predecessor
-only, and at typical its worst pair is the third pulse of the train
-against the fourth, so the thermal history reads as +/- mismatch: 1.15 %
-nominal against 0.35 % without self-heating, over the project's 1 % row
-on the turn's ring, which is judged without it. Pulses deep in the train
-with the same predecessor still match to 0.29 % at typical (slots 5 and
-6). At fast the two signs differ by about 1.6 % even without
-self-heating, and self-heating adds about 0.6 %. Added to the seeded
-worst of 2.41 %, this leaves the binding 5 % row with margin, but not
-the 2.5 % stretch row. The dump's and the driver's self-heating were not
-run on their own.
+With seeds, at fast, before the thermal start was added (the runs then
+started from the operating point, where the b devices are cold, which the
+x slots make nearly the same): match over samples 1 to 10 reads
+amp_mismatch_pct 1.14 to 2.80 % (sample 5) and centroid_skew_ps 4.79 to
+6.95 ps, and lo_off reads lo_leak_dbm -82.8 to -73.5 dBm (`signoff sim
+signoff/abipulse.toml match --corner fast --samples 10 -j 2`, and the same
+for lo_off). Every operating point converged. The binding rows hold, but
+2.80 % misses the 2.5 % stretch row, which read 2.41 % without
+self-heating (Results). The nominal 2.17 % at fast comes from the early
+pairs of the match pattern, whose first judged slots start up to 1.3 K
+away from a train.
+
+Self-heating costs little run time. One nominal match run (four LO
+phases, one thread) took 335 s at fast against 312 s with selft=0, run
+side by side, and 341 against 335 s at typical; the pulse bench at fast
+took 90 against 84 s and lo_off 50 against 53 s. The selft=0 runs sat in
+the other operating point of trigen (below), so these are estimates. For
+CI's match and lo_off at 10 seeds and three corners and pulse and stress
+at four corners this adds about 10 core-minutes to about 290, close to
+one minute on 8 cores.
+
+The Results table is from the CI run before self-heating was switched on,
+and the next CI run replaces it. Note that the same decks with selft=0 on
+this machine do not reproduce that table at typical and fast: their
+operating point puts trigen's det node at 0.69 to 0.77 V instead of near
+0 V, and the pulses then come out wider and larger (120 mV and sigma
+0.57 ns at fast, nominal). Every run with self-heating has det under
+0.01 V at the operating point, the state that the CI figures at fast
+(88.0 mV, 0.43 ns) point to.
 
 ## Behavioural model
 
@@ -371,7 +425,9 @@ supplies through 1 nH and 0.5 ohm. The whole-circuit benches share
 benches/harness.inc. A PRF slot is read from its prf_clk edge to the next,
 as a complex envelope demodulated at 3993.6 MHz over one LO period, and
 the sign of a pulse is its projection on a warm-up + pulse
-(doc/measure.md).
+(doc/measure.md). The pulse, match and stress decks start the core's six
+thermal nodes at their state in a train of pulses (benches/thermal.inc,
+section Self-heating).
 
 | Bench | Stimulus | Figures |
 |---|---|---|

@@ -77,8 +77,8 @@ One section per block: what failed, its cause and its fix.
 - **The extraction dropped selft=0 on the core's npn13G2.** Magic writes
   geometry only, so the extracted pairs and dump ran with the kit's
   self-heating on, unlike the schematic. Fix: tools/merge_fingers.py
-  carries selft from the schematic (every npn13G2 of the core has the
-  same value, or it fails). The same pulse run at tt with self-heating on
+  carries selft from the schematic, device by device (the dump's two
+  devices, which Magic numbers, are named back by their nets). The same pulse run at tt with self-heating on
   the six core devices gave peak_mv 88.3 against 89.9 mV (a scratch
   configuration, not kept).
 
@@ -304,9 +304,39 @@ One section per block: what failed, its cause and its fix.
   over the first pulses of a train at typical, and the bench's worst pair
   (the third pulse against the fourth) reads 1.15 % nominal, over the
   project's 1 % row, which is judged with selft=0. Cause: the bench pairs
-  pulses by their immediate predecessor only. Not fixed: a longer warm-up
-  would settle the pairs' temperature before the judged slots
-  (doc/datasheet.md, Self-heating).
+  pulses by their immediate predecessor only. Fix: the benches start the
+  pairs' thermal nodes at their state in a long train (next entry), and
+  the match bench's pattern is to pair pulses of like history over three
+  slots.
+- **The leading off slots undo the thermal start.** The pulse, match and
+  stress benches start both b devices' thermal nodes at the dump's rise in
+  the operating point, 4.68 K at tt and 5.35 K at fast, where a long train
+  has them at 4.59 to 4.74 K and 5.25 to 5.37 K at the edges. But the first
+  edge comes 2 ns after the start and the two x slots follow, all in the
+  off state, where the pairs carry no current and cool with the kit's
+  5.4 ns time constant while the dump warms. At the warm-up pulse's edge
+  the b devices are down to 0.17 K and the dump is at 4.8 K, so the first
+  judged slot starts 1.22 K (tt) and 1.33 K (fast) away from the long
+  train's state and the second 0.28 and 0.30 K; from the third on every
+  slot is within 0.07 K. Runs: scratch copies of the pulse and match decks
+  (the match deck with the pattern x,x,w,+,-,+,-,0,+,-,0,-) that save the
+  six thermal nodes, nominal, extracted core, tt and fast, against the
+  same decks with ten more pulses ahead of the warm-up. Cause: the x slots
+  are off. Not fixed here, because the stimulus and its measurement are
+  not part of this change. Proposed fix: the two leading slots send a +
+  and a - that are not judged, so that three pulses come before the first
+  judged slot. The same runs then put every judged slot within 0.042 K
+  (tt) and 0.031 K (fast) of the long train.
+- **The kit's NaN warning with self-heating on the core.** With selft=1
+  on the pairs and the dump, the whole circuit's operating point prints
+  'The temperature limiting function received NaN' once, also with the
+  pairs alone or the dump alone on (operating points of match, fast,
+  sample 1). Dynamic gmin stepping then converges, as it has to without
+  self-heating too. All 40 operating points of match and the 10 of lo_off
+  at fast, samples 1 to 10, converged (`signoff sim signoff/abipulse.toml
+  match --corner fast --samples 10 -j 2`, the same for lo_off, extracted
+  core). Cause: not traced past the first Newton pass. Fix: none needed,
+  so no core device keeps selft=0 for it.
 
 ## error budget
 
