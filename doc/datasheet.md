@@ -280,12 +280,12 @@ nominal devices, extracted core) are:
 
 | Device | typical | fast |
 |---|---|---|
-| qpb, qnb, in a train of pulses | 4.59 to 4.74 K | 5.25 to 5.37 K |
+| qpb, qnb, in a train of pulses | 4.59 to 4.74 K | 5.23 to 5.39 K |
 | qpa | 0.31 K | 0.20 K |
 | qna | 0.02 K | 0.01 K |
 | qd1, qd2, in a train of pulses | 0.00 K | 0.00 K |
-| qpb, qnb, one slot after a 0 | 1.13 to 1.21 K | 1.27 to 1.33 K |
-| qd1, qd2, one slot after a 0 | 3.67 to 3.72 K | 4.17 to 4.23 K |
+| qpb, qnb, at the edge after a 0 slot | 0.98 to 1.21 K | 1.09 to 1.33 K |
+| qd1, qd2, at the edge after a 0 slot | 3.67 to 3.89 K | 4.17 to 4.41 K |
 | qd1, qd2, in the off state (lo_off) | 4.92 K | 5.55 K |
 
 ### Thermal start
@@ -317,7 +317,8 @@ and doc/failures.md keeps the case.
 ### Figures with self-heating
 
 Nominal devices, extracted core, the decks as they stand, with the thermal
-start (`signoff sim signoff/abipulse.toml BENCH --corner C --samples 0`):
+start and the match pattern x,x,w,+,-,+,-,0,+,0,- (`signoff sim
+signoff/abipulse.toml BENCH --corner C --samples 0`):
 
 | Figure | slow | typical | fast |
 |---|---|---|---|
@@ -332,16 +333,17 @@ start (`signoff sim signoff/abipulse.toml BENCH --corner C --samples 0`):
 | stress: icnx_max_ma (the follower) | 0.87 mA | 1.03 mA | 1.15 mA |
 
 With seeds, at fast, before the thermal start was added (the runs then
-started from the operating point, where the b devices are cold, which the
-x slots make nearly the same): match over samples 1 to 10 reads
+started from the operating point, where the b devices are cold, and the x
+slots bring both starts within 0.17 K of each other by the warm-up edge):
+match over samples 1 to 10 reads
 amp_mismatch_pct 1.14 to 2.80 % (sample 5) and centroid_skew_ps 4.79 to
 6.95 ps, and lo_off reads lo_leak_dbm -82.8 to -73.5 dBm (`signoff sim
 signoff/abipulse.toml match --corner fast --samples 10 -j 2`, and the same
 for lo_off). Every operating point converged. The binding rows hold, but
 2.80 % misses the 2.5 % stretch row, which read 2.41 % without
-self-heating (Results). The nominal 2.17 % at fast comes from the early
-pairs of the match pattern, whose first judged slots start up to 1.3 K
-away from a train.
+self-heating (Results). The worst nominal pair at fast is the + of slot
+5 against the - of slot 4, which starts 0.3 K away from a train. How much
+of the 2.17 % that accounts for was not run.
 
 Self-heating costs little run time. One nominal match run (four LO
 phases, one thread) took 335 s at fast against 312 s with selft=0, run
@@ -354,12 +356,12 @@ one minute on 8 cores.
 
 The Results table is from the CI run before self-heating was switched on,
 and the next CI run replaces it. Note that the same decks with selft=0 on
-this machine do not reproduce that table at typical and fast: their
-operating point puts trigen's det node at 0.69 to 0.77 V instead of near
-0 V, and the pulses then come out wider and larger (120 mV and sigma
-0.57 ns at fast, nominal). Every run with self-heating has det under
-0.01 V at the operating point, the state that the CI figures at fast
-(88.0 mV, 0.43 ns) point to.
+this machine do not reproduce that table: their operating point puts
+trigen's det node at 0.69 V (typical) and 0.77 V (fast) instead of near
+0 V, and then turn_ring_nominal reads 1.20 % at typical against 0.35 %,
+and the pulse at fast comes out at 120 mV and sigma 0.57 ns against
+88.0 mV and 0.43 ns (nominal). Every run with self-heating has det under
+0.01 V at the operating point, the state that the CI figures point to.
 
 ## Behavioural model
 

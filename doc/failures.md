@@ -311,7 +311,7 @@ One section per block: what failed, its cause and its fix.
 - **The leading off slots undo the thermal start.** The pulse, match and
   stress benches start both b devices' thermal nodes at the dump's rise in
   the operating point, 4.68 K at tt and 5.35 K at fast, where a long train
-  has them at 4.59 to 4.74 K and 5.25 to 5.37 K at the edges. But the first
+  has them at 4.59 to 4.74 K and 5.23 to 5.39 K at the edges. But the first
   edge comes 2 ns after the start and the two x slots follow, all in the
   off state, where the pairs carry no current and cool with the kit's
   5.4 ns time constant while the dump warms. At the warm-up pulse's edge
@@ -337,6 +337,18 @@ One section per block: what failed, its cause and its fix.
   match --corner fast --samples 10 -j 2`, the same for lo_off, extracted
   core). Cause: not traced past the first Newton pass. Fix: none needed,
   so no core device keeps selft=0 for it.
+
+- **Without self-heating the operating point leaves trigen's det half
+  up.** The decks of the CI run of a8e482c, run here as they stand
+  (selft=0), put det at 0.69 V at typical and 0.77 V at fast in the
+  operating point, where every run with self-heating has it under 0.01 V.
+  The whole run then differs: turn_ring_nominal 1.20 % at typical against
+  CI's 0.35 %, and at fast a pulse of 120 mV and sigma 0.57 ns against
+  88.0 mV and 0.43 ns (`signoff sim signoff/abipulse.toml match --corner
+  tt --samples 0` and pulse at fast, nominal, extracted core, a copy of
+  main). A .nodeset of det to 0 V did not move it. Cause: not traced; the
+  detector's regeneration makes its rest level a choice of the operating
+  point. Not fixed (trigen is outside this change).
 
 ## error budget
 
