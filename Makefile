@@ -9,8 +9,8 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT_ENV = PDK_ROOT=$(PDK_ROOT) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # bench name : slot pattern (x settling, w warm-up +, + - 0 the symbols)
-STIMS = pulse:x,x,w,+,+,-,-,0,+,0,- match:x,x,w,+,-,+,-,0,+,-,0,- \
-        lo_off:x,x,0,0,0,0 stress:x,x,w,+,-,0 model:x,w,+,-
+STIMS = pulse:h,h,w,+,+,-,-,0,+,0,- match:h,h,w,+,-,+,-,0,+,-,0,- \
+        lo_off:x,x,0,0,0,0 stress:h,h,w,+,-,0 model:x,w,+,-
 
 .PHONY: setup typical test check-generated ctrl stim layout extract layout-png crossings crossing-runs \
         logic flow model model-spectrum budget budget-check

@@ -4,8 +4,9 @@
 * collector and emitter levels: both b devices start at the dump's rise,
 * the a devices and the dump at the die's temperature, as in a train of
 * pulses (the a devices' share of the pulses, up to 0.3 K, is left out).
-* Note that the leading x slots are off and undo most of this start
-* (doc/failures.md).
+* The benches open with two h slots, pulses that are sent but not read, so
+* that the train stays near this start (two x slots, off, undid most of it:
+* doc/failures.md).
 .param tq_pa=0 tq_pb=0 tq_na=0 tq_nb=0 tq_d1=0 tq_d2=0
 .ic v(xdut.xmix.xcore.xqpa.t)={tq_pa} v(xdut.xmix.xcore.xqpb.t)={tq_pb}
 + v(xdut.xmix.xcore.xqna.t)={tq_na} v(xdut.xmix.xcore.xqnb.t)={tq_nb}

@@ -10,7 +10,7 @@ from scipy import fft, optimize
 
 from . import DT, F_LO, MeasureError
 
-TOKENS = "xw+-0"            # settling, warm-up (+), plus, minus, off
+TOKENS = "xhw+-0"           # settling, heating (+, not read), warm-up (+), plus, minus, off
 MIN_CLOCK_SWING = 0.05      # V: a prf_clk with less swing has no edges to find
 
 
@@ -98,7 +98,7 @@ def parse_pattern(text):
     tokens = [tok.strip() for tok in text.split(",")]
     bad = [tok for tok in tokens if tok not in TOKENS or len(tok) != 1]
     if bad:
-        raise MeasureError(f"pattern: unknown token(s) {bad}; use x, w, +, -, 0")
+        raise MeasureError(f"pattern: unknown token(s) {bad}; use x, h, w, +, -, 0")
     if tokens.count("w") != 1:
         raise MeasureError("pattern: needs exactly one warm-up token w (the phase reference)")
     return tokens

@@ -1,4 +1,4 @@
-"""python3 -m measure.match --pattern x,x,w,+,-,+,-,0,+,-,0,- FILE [FILE ...]
+"""python3 -m measure.match --pattern h,h,w,+,-,+,-,0,+,-,0,- FILE [FILE ...]
 
 Matching of + and - pulses of like predecessor and recent history: the
 worst amplitude mismatch, centroid skew and sign-independent part over
@@ -17,8 +17,8 @@ HELP = """\
 pairs: a + whose predecessor is p is paired with every - whose predecessor
 is the mirror of p (+ after - with - after +; + after + with - after -;
 + after 0 with - after 0) and whose three slots before it are on and off
-in the same places as the +'s (on: w, + or -; off: x or 0). Predecessors and
-history come from the pattern; w counts as +, and a slot after x or within
+in the same places as the +'s (on: h, w, + or -; off: x or 0). Predecessors and
+history come from the pattern; h and w count as +, and a slot after x or within
 three slots of the first edge is not paired.
 figures (each `name = number` on stdout):
   symbol_errors      judged slots wrong in all files, as measure.pulse counts
@@ -44,11 +44,11 @@ MAIN_LOBE = 0.10        # of the pair's mean |e| at its peak
 
 
 def predecessor(tokens, k):
-    """The symbol sent in the slot before k (w is a +), or None if unknown."""
+    """The symbol sent in the slot before k (w and h are a +), or None if unknown."""
     if k == 0:
         return None
     p = tokens[k - 1]
-    return "+" if p == "w" else (p if p in "+-0" else None)
+    return "+" if p in "wh" else (p if p in "+-0" else None)
 
 
 def history(tokens, k):
@@ -56,7 +56,7 @@ def history(tokens, k):
     they reach before the first edge."""
     if k < HISTORY:
         return None
-    return tuple(tok in "w+-" for tok in tokens[k - HISTORY:k])
+    return tuple(tok in "hw+-" for tok in tokens[k - HISTORY:k])
 
 
 def pairs(tokens):

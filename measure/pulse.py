@@ -117,7 +117,7 @@ def body(argv):
             out.add(name, least({c: float(np.min(train.columns[c][judged_pm])) for c in cols})[1] * scale)
     between = carrier(train, pm)
     out.add("carrier_mv", largest(between)[1] * 1e3)
-    glitch = edge_glitch(train, [s.index for s in train.slots if s.token != "x"])
+    glitch = edge_glitch(train, [s.index for s in train.slots if s.token not in "xh"])
     out.add("edge_glitch_mv", largest(glitch)[1] * 1e3)
     out.add("ref_peak_mv", abs(train.ref) * 1e3)
 

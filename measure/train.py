@@ -58,7 +58,7 @@ def read_train(data, pattern, path="input"):
     t_env, e = demodulate(grid, columns["rf_out"])
     slots = make_slots(edges, tokens, t_env[0], t_env[-1])
 
-    pulses = {s.index: pulse_in_slot(t_env, e, s) for s in slots if s.token != "x"}
+    pulses = {s.index: pulse_in_slot(t_env, e, s) for s in slots if s.token not in "xh"}
     pm = [s.index for s in slots if s.token in "+-"]
     if not pm:
         raise MeasureError("pattern: no judged + or - slot")

@@ -221,3 +221,12 @@ def test_file_cut_inside_a_pair_fails_with_no_figure():
 def test_pattern_without_pairs_fails():
     code, f, err = run("match", ["--pattern", "x,w,+,-", case_file("gaussian")])
     assert code == 1 and f == {} and "no + and -" in err
+
+
+def test_heating_slots_count_as_pulses_sent_and_are_not_read():
+    # the benches' pattern: the two h slots are on, so the - of slot 4 has the
+    # history of the + of slot 5, as the - of slot 6 has
+    assert pairs(parse_pattern("h,h,w,+,-,+,-,0,+,-,0,-")) == [
+        ("after_minus", 5, 4), ("after_minus", 5, 6), ("after_zero", 8, 11)]
+    # an h before a + is a + predecessor
+    assert pairs(parse_pattern("w,+,-,-,h,+")) == [("after_plus", 5, 3)]

@@ -10,7 +10,7 @@ from types import SimpleNamespace
 import synth
 from measure import MeasureError
 from measure.pulse import carrier
-from helpers import case, run, run_case, write
+from helpers import case, case_file, run, run_case, write
 
 
 @pytest.mark.parametrize("order", ["first", "last"])
@@ -155,3 +155,13 @@ def test_edge_glitch_needs_its_window():
     cut = {n: v[cols["time"] <= stop] for n, v in cols.items()}
     code, f, err = run("pulse", ["--pattern", c["pattern"], write(cut, "glitch_cut.wrdata")])
     assert code == 1 and f == {}, err
+
+
+def test_heating_slot_is_not_judged():
+    # slot 0 of the gaussian case carries no pulse: as an h it is not read,
+    # as a + it is read and fails
+    code, f, err = run("pulse", ["--pattern", "h,w,+,-", case_file("gaussian")])
+    assert code == 0, err
+    assert f["symbol_errors"] == 0 and "p0_peak_mv" not in f and "p0_edge_glitch_mv" not in f
+    code, f, err = run("pulse", ["--pattern", "+,w,+,-", case_file("gaussian")])
+    assert code == 1 and f == {}

@@ -4,7 +4,8 @@
 Usage: gen_stim.py NAME PATTERN [DIR]   (writes DIR/stim_NAME.inc, DIR = benches)
 
 PATTERN is one token a PRF slot, comma-separated, from the first prf_clk
-rising edge at t0: x (settling, en = 0), w (the warm-up pulse, a +),
+rising edge at t0: x (settling, en = 0), h (a + sent to warm the core's
+npn13G2, not read), w (the warm-up pulse, a +),
 + and - (a pulse of that sign), 0 (no pulse). The data for slot k is set up
 at the falling edge before edge k (t0 + (k - 1/2) tper), with 100 ps edges,
 as the architecture's port table asks (pol and en change on the falling
@@ -14,7 +15,7 @@ resistors in the deck.
 import sys
 from pathlib import Path
 
-LEVELS = {"x": (0, 0), "w": (1, 1), "+": (1, 1), "-": (1, 0), "0": (0, 0)}
+LEVELS = {"x": (0, 0), "h": (1, 1), "w": (1, 1), "+": (1, 1), "-": (1, 0), "0": (0, 0)}
 
 
 def pwl(values):

@@ -8,10 +8,10 @@ a non-finite value, too few clock edges, a slot that does not fit inside the
 data, or an undecidable result, and then prints no figure that could not be
 measured (a run that fails part-way prints none).
 
-    python3 -m measure.pulse  --pattern x,w,+,+,-,-,0,+,0,- FILE
-    python3 -m measure.match  --pattern x,x,w,+,-,+,-,0,+,-,0,- FILE [FILE ...]
+    python3 -m measure.pulse  --pattern h,h,w,+,+,-,-,0,+,0,- FILE
+    python3 -m measure.match  --pattern h,h,w,+,-,+,-,0,+,-,0,- FILE [FILE ...]
     python3 -m measure.lo_off [--start T] FILE
-    python3 -m measure.stress --pattern x,w,+,-,0 FILE
+    python3 -m measure.stress --pattern h,h,w,+,-,0 FILE
     python3 -m measure.startup [--window T] FILE [FILE ...]
     python3 -m measure.core [--cycles N] POS NEG
 
@@ -52,7 +52,8 @@ keeps it under 0.03 %.
   it, ends one median period after its edge. Every slot must lie inside the
   envelope's data. Fewer edges than pattern tokens is an error.
 - Pattern tokens, one a slot from the first edge: `x` settling (not read),
-  `w` the warm-up pulse (a known +, the phase reference; exactly one), `+`,
+  `h` a + sent to keep the core's npn13G2 at their transmitting temperature
+  (not read; on, and a + predecessor, for the pairing), `w` the warm-up pulse (a known +, the phase reference; exactly one), `+`,
   `-`, `0` (judged). Per-slot figures are numbered by this index k.
 
 ## Envelope and pulse figures
@@ -118,15 +119,16 @@ window too (see the fast run below).
 Pairs: a + whose predecessor is p goes with every - whose predecessor is the
 mirror of p: + after - with - after +, + after + with - after -, + after 0
 with - after 0. The three slots before the two pulses must also agree slot
-by slot in being on (w, + or -) or off (x or 0), because with self-heating a
+by slot in being on (h, w, + or -) or off (x or 0), because with self-heating a
 pulse's amplitude depends on whether the slots before it sent a pulse (a
 thermal time constant of about 5.4 ns against the 8.01 ns period).
-Predecessors and history are read from the pattern; w counts as a +; a slot
-after x, or one whose three slots reach back before the first edge, is not
-paired. The bench's pattern x,x,w,+,-,+,-,0,+,-,0,- gives two pairs:
-(+5, -6) after_minus, both after on, on, on, and (+8, -11) after_zero, both
-after on, on, off. A pattern without such a pair is an error. The older
-pattern x,x,w,+,-,+,-,0,+,0,- keeps only (+5, -6) under this rule.
+Predecessors and history are read from the pattern; h and w count as a +;
+a slot after x, or one whose three slots reach back before the first edge,
+is not paired. The bench's pattern h,h,w,+,-,+,-,0,+,-,0,- gives three
+pairs: (+5, -4) and (+5, -6) after_minus, all after on, on, on, and
+(+8, -11) after_zero, both after on, on, off. A pattern without such a pair
+is an error. With x,x in place of h,h the pair (+5, -4) goes, because slot 1
+is then off.
 
 The sign-independent part of a pair is read on one grid of time t from each
 slot's own rising edge. The LO is locked to prf_clk at 32 times the PRF, so
