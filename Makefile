@@ -13,7 +13,7 @@ STIMS = pulse:h,h,w,+,+,-,-,0,+,0,- match:h,h,w,+,-,+,-,0,+,-,0,- \
         lo_off:x,x,0,0,0,0 stress:h,h,w,+,-,0 model:x,w,+,-
 
 .PHONY: setup typical test check-generated ctrl stim layout extract layout-png crossings crossing-runs \
-        logic flow model model-spectrum budget budget-check
+        logic flow model model-spectrum budget budget-check montecarlo
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -130,3 +130,20 @@ budget-check: setup
 	signoff sim signoff/abipulse.toml match --schematic --corner tt --samples 2 -j 2 --out $(BUDGET_DIR)/plain \
 	  > $(BUDGET_DIR)/plain.log 2>&1 || { tail -5 $(BUDGET_DIR)/plain.log; exit 1; }
 	$(PYTHON) tools/budget.py compare $(BUDGET_DIR)/plain/spec/match $(BUDGET_DIR)/match_tt/spec/budget
+
+# ---- match over seeds ----
+# Seeds 1 to MC_SAMPLES of the match bench (four LO phases each) at slow,
+# typical and fast; a seed that fails its measurement is kept as a miss.
+MC_DIR = build/montecarlo
+MC_SAMPLES ?= 30
+MC_JOBS ?= 8
+
+montecarlo: setup extract
+	rm -rf $(MC_DIR) && mkdir -p $(MC_DIR)
+	for c in slow tt fast; do \
+	  signoff sim signoff/abipulse.toml match --corner $$c --samples $(MC_SAMPLES) -j $(MC_JOBS) \
+	    --out $(MC_DIR)/$$c > $(MC_DIR)/$$c.log 2>&1; echo $$? > $(MC_DIR)/$$c.rc; \
+	done
+	$(PYTHON) tools/montecarlo.py --samples $(MC_SAMPLES) slow=$(MC_DIR)/slow tt=$(MC_DIR)/tt fast=$(MC_DIR)/fast \
+	  > $(MC_DIR)/record.md
+	cat $(MC_DIR)/record.md
