@@ -74,7 +74,8 @@ xcnb nb vss cap_cmim w=25.8u l=25.8u
 xcnb2 nb2 vss cap_cmim w=25.8u l=25.8u
 
 * ==== Ramp ======================================================================
-* C_x: 16 um square cmim, 0.38 pF, plus about 60 fF of bases and drains
+* C_x: 11.9 um square cmim, 0.21 pF, plus about 70 fF of bases and drains:
+* the slope that holds sigma at slow under 0.85 ns with the top's dwell
 xcx x vss cap_cmim w=11.9u l=11.9u
 * steering of 2 I_r: onto x while run = 1, else to vdd (both stay saturated).
 * The gates are fed through 5 kohm with about 50 fF (30 fF cmim and the

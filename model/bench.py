@@ -29,6 +29,10 @@ SHORT_PATTERN = "x,w,+,-"
 TAIL_CYCLES = 16
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 TROUBLE = re.compile(r"error|failed|abort|not found|no such|unknown|timestep too small|nan\b", re.I)
+# The kit's self-heating npn13G2 prints this once when a Newton step of the
+# operating point hands its thermal node a NaN, and the search goes on by
+# gmin stepping; a search that fails still fails on its own lines.
+KIT_NAN_NOTE = "The temperature limiting function received NaN."
 
 # fixed parts of the driver's high-pass (circuit/driver.sp, abipulse.sp pad and wires)
 NETWORK = {"r_ef": 5.0, "c1": 1.6e-12, "l2": 3.0e-9, "r_l2": 2 * math.pi * F_LO * 3.0e-9 / 10,
@@ -68,6 +72,12 @@ def write_deck(template, run_dir, header, netlist=None, params=None):
     return path
 
 
+def trouble(text):
+    """The lines of an ngspice log that void its run."""
+    return [line.strip() for line in text.splitlines()
+            if TROUBLE.search(line) and line.strip() != KIT_NAN_NOTE]
+
+
 def ngspice(deck, run_dir):
     """Run one deck; its log, or BenchError on a failed run or a trouble line."""
     log_path = deck.with_suffix(".log")
@@ -77,7 +87,7 @@ def ngspice(deck, run_dir):
     text = log_path.read_text(errors="replace")
     if done.returncode != 0:
         raise BenchError(f"{deck.name}: ngspice exited {done.returncode} (see {log_path})")
-    bad = [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
+    bad = trouble(text)
     if bad:
         raise BenchError(f"{deck.name}: {bad[0]!r} (see {log_path})")
     return text

@@ -65,6 +65,16 @@ cw_bpb bp_b 0 12f
 
 * the blocks
 xmix vdd 0 lo_p lo_n ib_mix bp_a bp_b bn_a bn_b g_pos g_neg g_off cp cn mixer
+* The core's six npn13G2 held at the die's temperature (each thermal node at
+* 0 K of rise). The splits are operating points, in which a self-heated
+* device would sit at the split's own steady rise, which a pulse of 1 ns
+* never reaches; the model's pairs follow the electrical law alone.
+vth_qpa xmix.xcore.xqpa.t 0 0
+vth_qpb xmix.xcore.xqpb.t 0 0
+vth_qna xmix.xcore.xqna.t 0 0
+vth_qnb xmix.xcore.xqnb.t 0 0
+vth_qd1 xmix.xcore.xqd1.t 0 0
+vth_qd2 xmix.xcore.xqd2.t 0 0
 xdrv vdd 0 cp ib_drv rf_out driver
 cw_pad_rf rf_out 0 80f
 rload rf_out 0 50

@@ -206,3 +206,12 @@ def test_read_sweep_fails_on_garbled_or_missing_files(tmp_path):
         bench.read_sweep(bad)
     with pytest.raises(bench.BenchError):
         bench.read_sweep(tmp_path / "absent.dat")
+
+
+def test_trouble_lines_pass_only_the_kit_nan_note():
+    from model.bench import KIT_NAN_NOTE, trouble
+    log = f"Note: Starting dynamic gmin stepping\n\n{KIT_NAN_NOTE}\nNo. of Data Rows : 10\n"
+    assert trouble(log) == []
+    assert trouble(log + "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n") != []
+    assert trouble("v(x) = nan\n") == ["v(x) = nan"]
+    assert trouble(f"{KIT_NAN_NOTE} Error: gmin stepping failed\n") != []

@@ -256,11 +256,79 @@ One section per block: what failed, its cause and its fix.
   zero-current state. Fix: `.nodeset v(qbs)=0.7` in benches/ptat_loop.sp
   (the bench still refuses a core that has not started); -11.38 dB there,
   unchanged figures at every other case.
-- **At the same crossing the triangle turns at r = -1.02.** trigen_ramp's
-  measures at r = -1 find nothing and the bench fails (make crossings). Not
-  mended: the detector's reference does not track that corner; the whole
-  circuit still meets every row there, and the case is listed in
-  signoff/pending.
+- **At the same crossing the triangle turned at r = -1.02.** trigen_ramp's
+  measures at r = -1 found nothing and the bench failed (make crossings).
+  Mended with the replica detector: r = -0.12 there (doc/trigen.md).
+
+## trigen's turn and the sign-independent pulse
+
+- **A pulse part that does not follow the sign, 1.4 % of +/- at fast.**
+  We split c(t) = (e+ + e-)/2 of the pulse bench's + after + and - after -
+  pair in time (commit 0e6eb39, fast, extracted core, scratch copies of
+  signoff's deck): 2.4 mV at 0.15 ns after the edge, 1.6 to 1.8 mV from 1.5
+  to 2.1 ns, 1.2 mV from 2.1 to 2.4 ns, against a peak of 88 mV at 2.15 ns.
+  Candidates were ruled in or out one run each:
+  - vdd from an ideal source: the edge part went (0.05 mV), the part in the
+    pulse stayed (1.7 mV). The supply carries the edge feed-through only.
+  - trigen on its own ideal supply: the pulse part stayed (1.5 mV). steer
+    on its own ideal supply: the edge part fell to 1.25 mV.
+  - trigen's old detector reference 20, 24 and 28 um instead of 16 um (the
+    turn at r = -0.41, -0.14, -0.05): the pulse part 0.75, 0.59 and 0.83
+    mV, the +/- figure 0.16, 0.14 and 0.12 %. The turn is the cause.
+  - The turn's crossfade RC doubled: 1.4 mV. Twice the a bases'
+    capacitance: 1.3 mV. Rounding alone does not remove it.
+  Fix: the turn moved to the top of the bell, below.
+- **Detectors that did not make the top.** Each was run with trigen_ramp at
+  the seven corners and crossings:
+  - an NMOS comparator of x against vref less a PTAT step: its output could
+    fall no lower than its tail node (0.94 V at slow), which read as reset,
+    so the ramp never started; with a sink on its output the old
+    regenerative PMOS held it high; with wide input devices it tripped
+    1.4 ns late, because x moves only 0.15 to 0.3 V/ns and the comparator
+    integrates that;
+  - the replica with a PMOS cascode folding I_f - i/2 onto the output: the
+    fold node collapsed while i/2 exceeded I_f and took 1.5 ns to charge
+    back, a dwell of 1.4 to 2.7 ns; with that node clamped from vcl it
+    tripped too early at fast (r = -0.3);
+  - the replica's collector straight onto the trip node with a clamp from
+    vcl: the top landed at r = -0.07 to -0.11, but qr1 sat 0.6 V into
+    saturation at rest and the model bench's ramp deck stopped with
+    'timestep too small' on qr1 at its last point, at every corner (a
+    1 kohm base resistor and a clamp from x did not cure it).
+  Fix: qr1's collector on a PMOS diode, a copy of it against I_p, two
+  inverters (doc/trigen.md). The model's ramp deck still stopped at its last
+  point with both its print step and its step cap at 2 ps; with the cap at
+  1.9 ps it runs (a collector on vdd also ran, so the diode node is
+  involved).
+- **A 20 % steeper ramp left sigma at slow at 0.91 ns.** The top's dwell
+  (0.8 to 1.0 ns at slow) widens the pulse more than DR-31's 17 %. Fix:
+  C_x 11.9 um, 60 % steeper than the first cut, sigma 0.83 ns and bw10
+  609 MHz at slow (pulse bench, self-heating on, extracted core).
+- **The mirror gates remembered the last pulse's sign.** With the turn at
+  the top the nominal +/- figure at typical still read 1.3 % at LO phase 90
+  (0.05 % at phase 0). The mirror gates sit on 3 pF to the taps and 5 kohm
+  to the reference, a 15 ns time constant, and the tail's swing kicks the
+  gate of whichever mirror drives tail P: MP's after a +, MN's after a -.
+  The same run with 560 ohm read 0.19 % (scratch copies of the pulse deck,
+  typical, phase 90; the schematic core gave the same 1.6 % as the
+  extracted one, so it is not the layout). Fix: 560 ohm, 1.7 ns.
+- **The steering's handover reached into the pulse.** With the steeper ramp
+  the pulse rose 1.2 ns after the edge, and the common part of the after-0
+  pair read 1.18 % at slow, at 1.33 ns, the tail of the off-to-on handover
+  (match bench, nominal). Fix: the ramp's start 0.6 ns later (an RC of the
+  ramp's own R and C ahead of the edge detector): 0.38 % at slow.
+- **The common part at fast sits out of band.** At fast the common part
+  reads 0.8 % without self-heating and 1.3 % with it, on the pulse's
+  falling side. The sign-independent part of rf_out there is mostly a
+  second harmonic (1.4 to 1.6 mV at 7.99 GHz) and baseband (0.6 to 0.8 mV
+  near 1 to 1.3 GHz), which the one-period boxcar passes as envelope when
+  the pulse's envelope moves fast. With rf_out band-limited to 2.5 to
+  5.5 GHz before demodulation the same pairs read 0.56 / 0.39 / 0.65 % at
+  typical / slow / fast (scratch readings of the match bench's files). A
+  steeper output high-pass (C1 25 um square, L2 2.2 nH) took the fast
+  figure only from 0.76 to 0.68 % for 10 % of the peak and was not kept.
+  Self-heating raised the figure at every corner (0.39 to 0.76 % at
+  typical); we have not found why. The row stays in signoff/pending.
 
 ## logic and flow
 

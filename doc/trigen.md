@@ -1,44 +1,55 @@
 # trigen: the triangle and the bias, as simulated
 
 Schematic figures from `signoff sim signoff/abipulse.toml trigen_ramp
---corner C` (benches/trigen_ramp.sp: trigen with the mixer and the driver
-as its loads, the pairs drawing base current as in a + pulse, no LO), run
-on the design as committed with this file (detector reference xmth
-16 um, doc/margin.md). r is (bp_a - bn_b) in units of 2kT/q at the
-corner's temperature.
+--corner C` (and `crossings/abipulse.toml` for the three crossings that are
+not corners of abipulse.toml), benches/trigen_ramp.sp: trigen with the
+mixer and the driver as its loads, the pairs drawing base current as in a
++ pulse, no LO. Run on commit f45629e (turn detector on the replica,
+C_x 11.9 um). r is (bp_a - bn_b) in units of 2kT/q at the corner's
+temperature; the dwell is the time with r above -0.3.
 
-| Figure | slow | typical | fast | Design |
-|---|---|---|---|---|
-| r at rest (r_rest) | -4.40 | -4.72 | -5.06 | -4.4 |
-| r at the top (r_peak) | -0.29 | -0.48 | -0.71 | 0 |
-| slope, r from -3 to -1 (slope_rpns), per ns | 2.03 | 2.47 | 2.95 | 2.1 (plan, 2.8 ns rise) |
-| clk_a edge to r = -3 (t_start_ns) | 1.25 | 1.12 | 1.01 | |
-| clk_a edge to the top (t_top_ns) | 2.83 | 2.28 | 1.86 | 3.1 (architecture 7) |
-| clk_a edge to rest again, r < -4.2 (t_rest_ns) | 5.26 | 3.94 | 3.02 | at rest by 7.3 of 8.01 ns |
-| time with r above -1 (width_r1_ns) | 1.25 | 0.73 | 0.35 | 0.95 (2.1 /ns) |
-| Voff of pair P at the top (voff_p) | 1.05 | 1.04 | 1.04 | 1.0 |
-| Voff of pair N at the top (voff_n) | 1.00 | 1.01 | 1.03 | 1.0 |
-| ib_mix, uA | 283 | 311 | 348 | 300, flat V over rppd |
-| ib_drv, uA | 378 | 494 | 640 | 500, PTAT |
+| Figure | slow | typical | fast | slow_fast_rc | fast_slow_rc | cold_high_supply | hot_low_supply |
+|---|---|---|---|---|---|---|---|
+| r at rest (r_rest) | -4.44 | -4.75 | -5.08 | -4.39 | -5.23 | -4.89 | -4.67 |
+| r at the top (r_peak) | -0.092 | -0.076 | -0.061 | -0.068 | -0.119 | -0.097 | -0.060 |
+| dwell, r above -0.3 (dwell_ns) | 0.99 | 0.78 | 0.62 | 0.95 | 0.62 | 0.96 | 0.65 |
+| slope, r from -3 to -1, per ns | 3.24 | 3.90 | 4.57 | 4.34 | 3.44 | 3.65 | 4.19 |
+| clk_a edge to r = -3 (t_start_ns) | 1.82 | 1.56 | 1.35 | 1.38 | 1.83 | 1.80 | 1.34 |
+| clk_a edge to the top (t_top_ns) | 3.31 | 2.77 | 2.36 | 2.63 | 3.04 | 3.09 | 2.44 |
+| clk_a edge to rest again, r < -4.2 (t_rest_ns) | 5.29 | 4.28 | 3.52 | 4.16 | 4.54 | 4.97 | 3.68 |
+| Voff of pair P / N at the top | 1.04 / 0.99 | 1.03 / 1.00 | 1.04 / 1.02 | 1.02 / 0.97 | 1.07 / 1.05 | 1.08 / 1.03 | 1.00 / 0.98 |
+| ib_mix, uA | 283 | 311 | 347 | 345 | 285 | 284 | 344 |
+| ib_drv, uA | 378 | 494 | 639 | 455 | 554 | 388 | 563 |
 
-What these say:
-- The top stops short of r = 0 by 0.29 to 0.71. The turn comes from the
-  detector's delay after it trips near r = -2, and that delay is longest
-  at slow, where the ramp also dwells longest near the top. The
-  reference is set so that the slow corner turns at r = -0.29: with
-  18 um it turned at -0.18 / -0.31 / -0.51 (slow / typical / fast), which
-  left bw10 at slow at 524 MHz (doc/margin.md). At r = -0.71 (fast) the
-  bell's peak f(r) is 20 % under f(0), which the fast corner's peak shows.
-- The slope moves -17 % at slow and +20 % at fast against typical, about
-  what R C alone gives (+-20 %, architecture 1); the first cuts, with a
-  vss-referred rest clamp, moved -28 / +41 % (doc/failures.md). The
-  pulse bench's bw10 is 574 MHz at slow, against a 500 MHz row.
-- The ramp starts 1.0-1.25 ns after the clk_a edge: x first falls from
-  the clamp (vcl) to where i leaves I_T, which gives the steering its
-  time (it settles within 1.2 ns of prf_clk, doc/steer.md).
-- The triangle is back at rest 2.7 ns before the next edge at slow.
-- ib_mix moves -9 % / +12 %: flatter than ib_drv (PTAT, -23 % / +28 %),
-  the rest is the rppd corner (wcs +10 % R at slow).
+How the top is made. The transconductor sends i into the a bases, and r
+is -R_a i/2 over 2kT/q, so r = 0 is where i has died out. Near the top i
+falls exponentially with x, by e for every kT/q that x falls (0.1 to
+0.15 ns), and r follows it ever more weakly. The detector is a replica of
+the transconductor at half its tail (qr1 against qr2, the same R_e), so
+qr1 carries i/2 exactly as qv1a does. Its collector sits on a PMOS diode,
+and a copy of that diode against I_p pulls the trip node down once i/2 has
+fallen under about 2 I_p. Two inverters square that into resetb, and the
+latch turns the ramp. By then r is about -0.4, and x runs a few kT/q
+further before its slope reverses, where r has all but stopped moving. The
+turn therefore lands at r = -0.06 to -0.12 at every corner and crossing,
+and the top does not follow the detector's delay, which varies with the
+MOS corner. What the delay does set is the dwell, 0.6 to 1.0 ns.
+
+The earlier detector compared a PTAT copy of qv2's current (I_T - i)
+against a reference and tripped near r = -2.6. Its delay after the trip
+was 0.5 to 0.9 ns on the steep part of the ramp, so the top landed at
+-0.29 / -0.48 / -0.71 (slow / typical / fast) and -1.02 at fast_slow_rc.
+The bell then peaked on its slope, where the peak followed every shift of
+r: the turn's timing, the pairs' offsets over mismatch and the b devices'
+self-heating (doc/failures.md).
+
+The ramp is 60 % steeper than it was (C_x 11.9 um square, 0.21 pF, from
+16 um), because the dwell widens the pulse: with the slope raised by 20 %
+sigma at slow read 0.91 ns, and it takes this slope to hold sigma at slow
+under 0.85 ns (pulse bench at slow: 0.83 ns, bw10 609 MHz). The ramp's
+start is delayed by about 0.6 ns (10 kohm and 70 fF ahead of the edge
+detector, the same R and C as the ramp), so that the pulse rises clear of
+the steering's handover at the edge.
 
 The PTAT core's loop gain (ptat_loop bench, Middlebrook's double
 injection) is -9.76 dB at typical, its peak at low frequency, as the hand
