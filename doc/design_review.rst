@@ -102,22 +102,22 @@ run. Schematic, extracted core or model is said for every figure.
      - The triangle always runs the same way.
      - match bench with seeds; pulse bench's per-pulse centroids
      - closed: centroid_skew 8.15 ps worst of 30 draws (extracted core, CI)
-   * - Also noted: self-heating history between pulses.
-     - low
-     - None in the circuit. The rows run with selft=1 on the core's six
-       npn13G2 (the follower keeps selft=0), and the pulse, match and
-       stress decks start the thermal nodes at their state in a train,
-       from their own operating point (benches/thermal.inc).
-     - decks that save the six thermal nodes against a train of ten more
-       pulses, nominal, typical and fast; match and lo_off with 10 seeds
-       at fast (doc/datasheet.md, Self-heating)
-     - open: every operating point converges, but the two leading x slots
-       undo the start, so the first two judged slots start 1.2-1.3 K and
-       0.3 K away from a train (within 0.04 K once those slots send
-       pulses, a change to the stimulus and its measurement); seeded
-       amp_mismatch at fast reads 2.80 %, over the 2.5 % stretch row;
-       turn_ring_nominal 0.69 % at typical (extracted core, signoff sim
-       runs, not CI)
+   * - Also noted: self-heating history between pulses; DR-26, the rows
+       ran with selft=0 while the silicon self-heats.
+     - medium
+     - The rows run with selft=1 on the core's six npn13G2 (the follower
+       keeps selft=0, DR-34). The pulse, match and stress decks start the
+       thermal nodes at the train's state from their own operating point
+       (benches/thermal.inc) and open with two h slots, pulses that are
+       sent and not read; the match bench pairs pulses whose three slots
+       before them are alike.
+     - thermal nodes saved in scratch decks against a train of ten more
+       pulses (tt, fast); every row in CI
+     - closed: with the h slots every judged slot starts within 0.04 K of
+       the long train (scratch decks, tt and fast); match and lo_off
+       converge for all 10 seeds at fast; in CI (extracted core, self-heating
+       on) the nominal +/- figure is 0.50 / 0.43 / 0.41 % at slow / typical
+       / fast and 0.24 % at slow_fast_rc, the seeded worst 1.25 %
    * - Also noted: CI time.
      - medium
      - Whole-circuit transients timed; faults aimed at short benches.
@@ -137,7 +137,7 @@ run. Schematic, extracted core or model is said for every figure.
        runs four LO phases and reports the worst.
      - match bench at tt with nominal devices (project row
        turn_ring_nominal, 1 %)
-     - closed: turn_ring_nominal 0.35 % at tt (extracted core, CI) (0.97 % before the fix, schematic)
+     - closed: the row now holds every corner (DR-23 below); 0.43 % at tt (CI, extracted core, self-heating on; 0.97 % before the crossfade, schematic)
    * - DR-16. Extraction takes peak_out under 80 mV at slow (35 fF more on
        out_p and 1 fF to each a base gave 81.4 mV).
      - high
@@ -202,4 +202,76 @@ run. Schematic, extracted core or model is said for every figure.
      - medium
      - Each block's shortest bench run once at each crossing.
      - ``make crossings`` (doc/crossings.md)
-     - met at every case on the extracted core after the driver's fix, except trigen's turn at fast_slow_rc (r = -1.02), which leaves trigen_ramp without its figures there (signoff/pending: crossing_fast_slow_rc_turn); ptat_loop's operating point there needed a first guess (doc/crossings.md)
+     - met at every case on the extracted core after the driver's fix (``make crossings`` of the earlier design, doc/crossings.md); trigen's turn at fast_slow_rc, r = -1.02 then, is r = -0.12 with the replica detector (trigen_ramp at all seven cases, schematic trigen, doc/trigen.md); ptat_loop's operating point there needed a first guess. match, lo_off and the model bench have not been run at the crossings that are not corners (the next issue)
+   * - DR-23. A pulse part that does not follow the sign (1.42 % of +/- at
+       fast, nominal).
+     - high
+     - Found by splitting c(t) in time and by scratch runs (doc/failures.md):
+       the turn on the bell's slope; the turn moved to the top (DR-25), the
+       mirror gates' bias time constant cut from 15 ns to 1.7 ns (it
+       remembered the last pulse's sign), the ramp's start moved 0.6 ns
+       clear of the steering's handover.
+     - match bench at every corner: turn_ring_nominal (1 %) and
+       sign_common (0.5 %), project rows
+     - turn_ring_nominal closed: 0.50 / 0.43 / 0.41 % at slow / typical /
+       fast, 0.24 % at slow_fast_rc (CI, extracted core, self-heating on).
+       sign_common open: 0.55 / 0.76 / 1.33 %, 0.79 % at slow_fast_rc; at
+       fast about half is rf_out's second harmonic and baseband passed by
+       the envelope's boxcar (signoff/pending)
+   * - DR-25. The turn comes early at every corner (r = -0.29 / -0.48 /
+       -0.71, -1.02 at fast_slow_rc).
+     - high
+     - A replica of the transconductor at half its tail, whose collector
+       current i/2 trips the latch once it has died out, so the turn lands
+       where r no longer follows x.
+     - trigen_ramp at every corner (project row turn_top, r at least -0.15)
+       and at the three other crossings
+     - closed: r at the top -0.092 / -0.076 / -0.061 at slow / typical /
+       fast and -0.068 at slow_fast_rc (CI); -0.119 / -0.097 / -0.060 at
+       fast_slow_rc / cold_high_supply / hot_low_supply (signoff sim,
+       schematic trigen); the pending row crossing_fast_slow_rc_turn went
+   * - DR-27. The a bases over-neutralised: positive feedback at 4 GHz.
+     - medium
+     - Measured first: the loop's gain is -10.5 to -11.7 dB, and a trim to
+       zero residual costs peak_crossing; the cmim stays at 3.1 um.
+     - abase_loop bench, project row (at most -6 dB, every corner)
+     - closed: -10.74 dB worst, at slow_fast_rc (CI, extracted core); the
+       bench reads the loop's return difference from the a bases'
+       admittance with the collectors free and held (doc/margin.md)
+   * - DR-29. Each prf_clk edge puts 1.2 to 1.7 mV of carrier on rf_out.
+     - low
+     - Found, not fixed: after a pulse it is vdd bounce from steer's edges
+       through the tanks (gone with vdd on an ideal source, 1.25 mV with
+       steer on its own); after a 0, the tails' step at the handover.
+     - pulse bench: edge_glitch_mv
+     - open: 1.99 / 2.62 / 4.01 mV at slow / typical / fast against a
+       0.3 mV goal (CI, signoff/pending: edge_glitch)
+   * - DR-30. The standard's reference-pulse correlation spreads with sigma
+       over the corners.
+     - low
+     - The pulse-width code and the reference-pulse measurement (the next
+       issue but one).
+     - none yet
+     - open: sigma is 0.83 / 0.65 / 0.52 ns at slow / typical / fast (CI)
+   * - DR-31. A turn at r = 0 costs bandwidth at slow.
+     - medium
+     - The ramp made steeper in the same step: 60 % (C_x 11.9 um), not the
+       15 to 20 % estimated, because the top dwells 0.6 to 1.0 ns.
+     - pulse bench at slow: bw10, sigma
+     - closed: bw10 609 MHz and sigma 0.83 ns at slow (CI), against the
+       issue's 550 MHz and 0.85 ns
+   * - DR-34. Self-heating on the follower broke seeded runs at fast.
+     - medium
+     - The follower keeps selft=0, with its reason in circuit/driver.sp.
+     - match and lo_off at fast over 10 seeds with the core's six
+       npn13G2 self-heating
+     - closed: every seed converges (CI)
+   * - DR-36. Peak and function over mismatch at slow.
+     - medium
+     - The turn at the top (DR-25); the match bench prints its least peak
+       over the seeds (project row peak_min_seeds, 80 mV at slow); make
+       montecarlo records seeds 1 to 30 (doc/montecarlo.md).
+     - match bench, 10 seeds at slow in CI; make montecarlo
+     - open: every seed sends every symbol in CI, but the least peak at
+       slow is 77.6 mV (seed 9, a wide pulse whose triangle rests at
+       r = -3.97; the other nine 89.7 to 109.2 mV; signoff/pending)

@@ -34,59 +34,67 @@ and the dump) is drawn and extracted.
 ## Results
 
 Every figure below is from one run: `.ci/run` on a clean clone of commit
-8585657 with an empty HOME (`signoff run` whole on signoff/abipulse.toml
-and signoff/mixer_core.toml), whose verdicts were SIGNOFF PASS for both.
-The same command on a clean clone of a8e482c, which changed documents and
-the error budget's tools, gave the same verdicts and every figure the
-same.
-The whole-circuit rows simulate the **extracted core** (Magic's
-capacitance extraction of the drawn mixer_core, each MOS's fingers merged
-back into one device) with every other block on its schematic; signoff's
-own table calls these "met on the schematic" because the other blocks
-are. Corners: slow (ss, wcs R, C and HBT, 1.425 V, -20 C, vddl 1.08 V),
-typical (tt, 1.5 V, 27 C), fast (ff, bcs, 1.575 V, 85 C, vddl 1.32 V),
-and the crossing slow_fast_rc (ss MOS, wcs HBT, bcs R and C, 1.425 V,
--20 C), which the project keeps as a corner of its own
+1f31039 with an empty HOME (`signoff run` whole on signoff/abipulse.toml
+and signoff/mixer_core.toml), 42 minutes on 8 cores. Its verdicts are
+SIGNOFF OPEN for abipulse, where the two project rows sign_common and
+peak_min_seeds are missed and listed in signoff/pending, and SIGNOFF PASS
+for mixer_core. Every locked row is met.
+The whole-circuit rows simulate the **extracted core** (Magic's capacitance
+extraction of the drawn mixer_core, each MOS's fingers merged back into
+one device) with every other block on its schematic; signoff's own table
+calls these "met on the schematic" because the other blocks are. The
+core's six npn13G2 run with the kit's self-heating, started at the
+transmitting state. Corners: slow (ss, wcs R, C and HBT, 1.425 V, -20 C,
+vddl 1.08 V), typical (tt, 1.5 V, 27 C), fast (ff, bcs, 1.575 V, 85 C,
+vddl 1.32 V), and the crossing slow_fast_rc (ss MOS, wcs HBT, bcs R and C,
+1.425 V, -20 C), which the project keeps as a corner of its own
 (doc/crossings.md).
 
 | Row (limit) | slow | typical | fast | slow_fast_rc | Status |
 |---|---|---|---|---|---|
 | function_typ, function: symbols wrong in + + - - 0 + 0 - (0) | 0 | 0 | 0 | 0 | met |
-| amp_mismatch: +/- peak mismatch, worst of 10 seeds and 4 LO phases (5 %; stretch 2.5 %) | 2.39 % | 0.96 % | 2.41 % | | met, stretch met |
-| centroid_skew: worst of 10 seeds and 4 LO phases (20 ps) | 8.15 ps | 6.04 ps | 7.62 ps | | met |
-| lo_leak_off: LO at rf_out, off state, worst of 10 seeds (-45 dBm) | -78.2 dBm | -75.5 dBm | -73.5 dBm | | met |
-| bw10: pulse -10 dB bandwidth (500 MHz) | 574 MHz | 817 MHz | 1122 MHz | 665 MHz | met |
-| peak_out: peak into 50 ohm, slow (80 mV) | 97.5 mV | 99.9 mV | 88.0 mV | | met (row at slow only) |
-| peak_crossing (project row, 80 mV) | | | | 84.6 mV | met |
-| power: both supplies, transmitting, typical (30 mW) | 16.8 mW | 21.5 mW | 27.5 mW | 19.9 mW | met (row at typical only) |
-| gauss_corr: envelope against a Gaussian, typical (stretch, 0.98) | 0.9987 | 0.9995 | 0.9991 | 0.9968 | met |
-| vce_max: largest npn13G2 Vce at 1.575 V (1.4 V) | 1.217 V | 1.222 V | 1.233 V | 1.236 V | met |
+| amp_mismatch: +/- peak mismatch, worst of 10 seeds and 4 LO phases (5 %; stretch 2.5 %) | 1.25 % | 0.90 % | 1.13 % | | met, stretch met |
+| centroid_skew: worst of 10 seeds and 4 LO phases (20 ps) | 5.29 ps | 4.04 ps | 3.78 ps | | met |
+| lo_leak_off: LO at rf_out, off state, worst of 10 seeds (-45 dBm) | -71.7 dBm | -69.5 dBm | -70.3 dBm | | met |
+| bw10: pulse -10 dB bandwidth (500 MHz) | 609 MHz | 771 MHz | 958 MHz | 705 MHz | met |
+| peak_out: peak into 50 ohm, slow (80 mV) | 101.8 mV | 114.4 mV | 118.2 mV | | met (row at slow only) |
+| peak_crossing (project row, 80 mV) | | | | 86.2 mV | met |
+| power: both supplies, transmitting, typical (30 mW) | 17.1 mW | 21.9 mW | 28.2 mW | 20.3 mW | met (row at typical only) |
+| gauss_corr: envelope against a Gaussian, typical (stretch, 0.98) | 0.9950 | 0.9965 | 0.9971 | 0.9932 | met |
+| vce_max: largest npn13G2 Vce at 1.575 V (1.4 V) | 1.260 V | 1.286 V | 1.325 V | 1.261 V | met |
 | startup: failed starts over 10 ns, 1 us, 100 us ramps (0) | 0 | 0 | 0 | 0 | met |
 | ptat_loop: peak loop gain of the PTAT core (-3 dB) | -9.66 dB | -9.76 dB | -10.91 dB | -9.61 dB | met |
-| ctat_loop: phase margin of the Vbe-over-R loop (45 degrees) | 67.8 | 63.4 | 58.2 | 63.2 | met |
-| model_agreement: Verilog-A model against the transistors on the peak (10 %) | 8.38 % | 8.39 % | 7.43 % | 6.27 % | met |
-| model_peak_slow (project row): the model's own peak at slow (80 mV) | 106.0 mV | | | | met |
-| turn_ring_nominal (project row): nominal +/- mismatch, worst of 4 LO phases, typical (1 %) | | 0.35 % | | | met |
-| core_amp_mismatch (mixer_core alone, Magic's netlist as it is): worst of 10 seeds (5 %) | 0.35 % | 0.39 % | 0.64 % | | met |
+| ctat_loop: phase margin of the Vbe-over-R loop (45 degrees) | 68.0 | 63.5 | 58.4 | 63.4 | met |
+| model_agreement: Verilog-A model against the transistors on the peak (10 %) | 7.27 % | 7.46 % | 5.72 % | 5.11 % | met |
+| model_peak_slow (project row): the model's own peak at slow (80 mV) | 108.0 mV | | | | met |
+| turn_ring_nominal (project row): nominal +/- mismatch, worst of 4 LO phases (1 %) | 0.50 % | 0.43 % | 0.41 % | 0.24 % | met |
+| sign_common (project row): sign-independent part of a +/- pair, nominal (0.5 %) | 0.55 % | 0.76 % | 1.33 % | 0.79 % | missed, pending |
+| peak_min_seeds (project row): least pulse over 10 seeds, slow (80 mV) | 77.6 mV | | | | missed, pending |
+| turn_top (project row): r at the top of the triangle (-0.15) | -0.092 | -0.077 | -0.063 | -0.067 | met |
+| abase_loop (project row): loop gain from the collectors through the a bases (-6 dB) | -11.07 dB | -11.42 dB | -11.75 dB | -10.74 dB | met |
+| core_amp_mismatch (mixer_core alone, Magic's netlist as it is): worst of 10 seeds (5 %) | 0.37 % | 0.43 % | 0.70 % | | met |
 | logic_bench, logic_reset: failures, unknown outputs (0) | | 0, 0 | | | met (RTL, Icarus) |
 | setup_slack, hold_slack (0 ns), route_violations (0): routed pulse_ctrl, slow and fast Liberty, 5 % derate | | 0.043 ns, 0.097 ns, 0 | | | met |
 | mixer_core DRC, LVS, extraction | | | | | pass |
 | planted faults: start-up source unconnected, star return cut, LO taps at half their resistance, pulse_ctrl's resets all 0 | | | | | all four caught |
 
-The datasheet (doc/datasheet.md) explains the design and gives the other
-figures of the same run, the error budget by device group, the carrier
-between pulses, the self-heating runs, the model and its spectrum, and the
-logic. The +/- mismatch over seeds comes out at 2.4 % at slow and fast,
-close to the 2.5 % stretch row, while the core alone stays under 0.7 %:
-the error budget (`make budget`, schematic, typical) finds the largest
-share in trigen's draws, which move the pulse in time against the LO.
+The +/- figure is what mismatch leaves. With nominal devices a + and a -
+pulse differ by 0.24 to 0.50 % at every corner, and the worst of 10 seeds
+and four LO phases is 1.25 % (slow, seed 7). In the earlier design the
+nominal pulses already differed by 1.6 % at fast, which set the seeded
+worst of 2.41 %: the triangle turned on the bell's slope at r = -0.3 to
+-0.7, and the mirror gates' slow bias remembered the last pulse's sign.
+trigen now turns the triangle where the transconductor has let go of the
+bases (r = -0.06 to -0.12 at every corner and crossing), and the gate
+bias settles within a period (doc/trigen.md, doc/failures.md). The
+sign-independent part of a pair, which no LO phase can hide, is still
+0.55 to 1.33 %; at fast about half of it is rf_out's second harmonic and
+baseband, which the envelope's one-period boxcar passes.
 
 One whole-circuit transient (the pulse bench, 11 PRF slots, typical)
-takes 87 s on one thread on the extracted core. CI took 44 minutes on
-8 cores (the run of a8e482c, alone on the machine); the run of 8585657
-took 59 minutes with two cores busy with the error budget's runs for its
-first 40 minutes. doc/pulse_tt.png shows the typical pulse train
-(extracted core, CI of 01cfcdf, the same figures):
+takes about 90 s on one thread on the extracted core with self-heating.
+doc/pulse_tt.png shows the typical pulse train of an earlier design
+(extracted core, CI of 01cfcdf); it has not been redrawn:
 
 ![typical pulse train](doc/pulse_tt.png)
 
@@ -125,8 +133,9 @@ the core's own row over 10 seeds, the layout fault), and prints
 `signoff/pending`. Outside CI: `make crossings` runs each block's shortest
 bench at the four crossings of the supply, temperature and passive
 corners (doc/crossings.md), `make budget` the error budget by device group
-(doc/error_budget.md), and `make model-spectrum` the model's long record
-and its spectrum (doc/model.md).
+(doc/error_budget.md), `make model-spectrum` the model's long record and
+its spectrum (doc/model.md), and `make montecarlo` the match bench over
+seeds 1 to 30 at slow, typical and fast (doc/montecarlo.md).
 
 ## What is here
 
@@ -145,7 +154,8 @@ and its spectrum (doc/model.md).
 | flow/ | pulse_ctrl through the stock OpenROAD flow (`make flow`; doc/logic.md) |
 | model/ | the Verilog-A model, its bench and block decks, and the long record's spectrum (doc/model.md) |
 | tools/budget.py, measure/budget.py, crossings/budget.toml | the error budget by device group, outside CI (`make budget`; doc/error_budget.md) |
-| benches/ | plain ngspice decks: pulse, match, lo_off, stress, startup, ptat_loop, ctat_loop, abase_loop (rows); core (mixer_core's own row, doc/core.md); trigen_ramp, steer_xfade, tanks (block benches) |
+| tools/montecarlo.py | the record of the match bench over 30 seeds, outside CI (`make montecarlo`; doc/montecarlo.md) |
+| benches/ | plain ngspice decks: pulse, match, lo_off, stress, startup, ptat_loop, ctat_loop, abase_loop, trigen_ramp (rows); core (mixer_core's own row, doc/core.md); steer_xfade, tanks (block benches); thermal.inc (the core's thermal start) |
 | crossings/ | the four crossing corners and the configurations that add them, for `make crossings` outside CI (doc/crossings.md), and the error budget's configuration |
 | measure/ | the measurements (Python), with their tests in tests/ |
 | signoff/ | the two configurations (abipulse, kind models; mixer_core, kind analog), the locked limits' copies, the pending list |
@@ -153,12 +163,17 @@ and its spectrum (doc/model.md).
 
 ## Open items
 
-Everything not met is in `signoff/pending`, which CI prints: steer's
-crossfade is shorter than the plan's (the rows it serves are met), and
-trigen's turn comes early at one crossing outside the corners, where the
-whole circuit still meets every row. The rows now run with the kit's
-self-heating on the core's six npn13G2, and the table above is from the
-CI run before that change: the datasheet's Self-heating section has the
-runs with it, and the benches' leading off slots still undo most of the
-thermal start (doc/failures.md). doc/design_review.rst lists every review
-finding with its status.
+Everything not met is in `signoff/pending`, which CI prints:
+- sign_common: the sign-independent part of a +/- pair is 0.55 to 1.33 %
+  against the project's 0.5 %;
+- peak_min_seeds: one seed of ten at slow sends a 77.6 mV pulse, under
+  80 mV, with a wide pulse and a short triangle (doc/montecarlo.md has 30
+  seeds);
+- edge_glitch: each prf_clk edge puts 2.0 to 4.0 mV of carrier on rf_out
+  against a 0.3 mV goal;
+- steer's crossfade is shorter than the plan's (the rows it serves are
+  met).
+The polarity-symmetric routes of the core, the simulated logic as routed
+and the crossings in full (match, lo_off and the model bench at the
+crossings outside the corners) are the next issue's. doc/design_review.rst
+lists every review finding with its status.

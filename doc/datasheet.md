@@ -19,7 +19,8 @@ I_B + i_lo and the tail of N carries I_B - i_lo, the LO part of out_p is
     i_out(t) = (i_lo / 2) [tanh(r + 1) - tanh(r - 1)] cos(w_LO t)
 
 whose envelope is a bell in r. The triangle rises from its rest at about
-r = -4.5 to a turn near r = 0 and falls back, so the bell is traced once
+r = -4.5 to a turn at r = -0.06 to -0.12, the flat top of the bell, and
+falls back, so the bell is traced once
 on the way up and once on the way down and comes out as a near-Gaussian
 pulse in time. At rest both pairs send all of their current to out_n,
 where the LO halves cancel. A negative pulse swaps the LO between the
@@ -40,9 +41,9 @@ solves 2VT atanh(y) + I R_ee y = Voff 2VT rather than the plain tanh.
 | 0 | ctrl registers en and pol |
 | 0.3 ns | steer's level shifters and gate drivers start the handover of the mirror outputs to their new switches |
 | 1.0 ns | the handover has settled (1.2 ns at slow) |
-| 1.1 ns | the triangle leaves its rest (r = -3) |
-| 2.3 ns | the triangle turns near r = -0.5, the pulse peaks at rf_out |
-| 3.9 ns | the triangle is back at rest (5.3 ns at slow) |
+| 1.6 ns | the triangle leaves its rest (r = -3), 0.6 ns after an RC delay |
+| 2.8 ns | the triangle turns at r = -0.08, the pulse peaks at rf_out |
+| 4.3 ns | the triangle is back at rest (5.3 ns at slow) |
 | 8.0 ns | next edge |
 
 The steering changes while the triangle rests, so a change of symbol does
@@ -64,21 +65,25 @@ R_p = 2.69 kohm) gives I_p = kT/q ln 8 / R_p, 20.5 uA at 27 C. Copies of
 I_p give ib_drv (25 I_p, PTAT, 0.50 mA) and the PTAT part of ib_mix, and a
 Vbe-over-R loop adds the CTAT part, so ib_mix is a temperature-flat 1.08 V
 over rppd (283, 311 and 348 uA at slow, typical and fast). The triangle
-comes from a ramp capacitor x (0.38 pF of cmim) that swings the base of a
+comes from a ramp capacitor x (0.21 pF of cmim) that swings the base of a
 degenerated npn transconductor. Its collectors pull i/2 through equal rppd
 R_a from the top of the base stage into bp_a and bn_a. The transconductor
 shares its tail I_T with an undegenerated npn on a fixed vref, so i stays
 between 0 and I_T by construction. At rest i = I_T, and I_T/2 R_a sets the
 rest at r = -4.4 from a PTAT current times a resistor ratio. The ramp's
 charge current I_r and its 2 I_r discharge come from the same PTAT source,
-so both slopes track. A clk_a edge sets a latch that starts the ramp. A
-copy of the undegenerated device's current against a fixed reference trips
-a detector near r = -2, and its delay puts the turn near r = 0. The
-current steering at the turn is slowed to about one LO period (5 kohm and
-50 fF on the steering gates), because a sharp turn rang the output tank
-with a sign that does not follow the data. A bipolar clamp holds x at rest.
-The slope is 2.0, 2.5 and 3.0 per ns at slow, typical and fast
-(doc/trigen.md).
+so both slopes track. A clk_a edge, delayed 0.6 ns by an RC of the ramp's
+own R and C, sets a latch that starts the ramp. The top is where i dies
+out (r = 0). A replica of the transconductor at half its tail carries i/2
+into a PMOS diode, and a copy of that diode against I_p trips the latch
+once i/2 is under about 2 I_p. By then r has nearly stopped following x,
+so the few kT/q that x travels in the detector's delay land the turn at
+r = -0.06 to -0.12 at every corner and crossing, where the bell is flat.
+The peak then hardly follows the detector's delay, the pairs' offsets or
+their temperature. The current steering at the turn is slowed to about
+one LO period (5 kohm and 50 fF on the steering gates). A bipolar clamp
+holds x at rest. The slope is 3.2, 3.9 and 4.6 per ns at slow, typical
+and fast, and the top dwells 0.6 to 1.0 ns above r = -0.3 (doc/trigen.md).
 
 **steer.** Each level shifter is a DCVS pair whose fast edge is the
 falling one, so every action starts on a falling edge. A gate driver turns
@@ -95,7 +100,10 @@ LO periods (doc/steer.md).
 16.5 ohm. The 16.5 ohm tap carries 0.316 V x 16.5/50 = 0.10 V peak at
 0 dBm, coupled by a 3 pF cmim into the gate of its mirror output, so the
 degenerated mirror keeps its headroom at the LO crest. The gate is biased
-from the mirror reference through 5 kohm. Each collector tank is a 2.0 nH
+from the mirror reference through 560 ohm, a 1.7 ns time constant with
+the coupling cmim. A slower bias (5 kohm) held each gate's kick from the
+last pulse, which lands on MP's gate after a + and on MN's after a -, and
+read as 1.3 % of +/- mismatch at one LO phase. Each collector tank is a 2.0 nH
 inductor (Q = 10) in parallel with a 214 ohm rppd and tuning cmim to vdd,
 150 ohm at resonance with a loaded Q of 3, centred above 3993.6 MHz at
 typical because peak_out binds at slow, where the cmim corner pulls it
@@ -140,57 +148,67 @@ with pol = 1 at the LO phase in use.
 ## Results
 
 Every figure in this table is from one run, `.ci/run` on a clean clone of
-commit 8585657 with an empty HOME (`signoff run` whole on
-signoff/abipulse.toml and signoff/mixer_core.toml; both SIGNOFF PASS).
-The CI run of a8e482c gave every figure the same.
+commit 1f31039 with an empty HOME (`signoff run` whole on
+signoff/abipulse.toml and signoff/mixer_core.toml: SIGNOFF OPEN, with the
+project rows sign_common and peak_min_seeds pending, and SIGNOFF PASS).
 The whole-circuit rows simulate the extracted core (Magic's capacitance
 extraction of the drawn mixer_core, each MOS's fingers merged back into
-one device) with every other block on its schematic. Corners: slow (ss,
-wcs R, C and HBT, 1.425 V, -20 C, vddl 1.08 V), typical (tt, 1.5 V, 27 C),
+one device) with every other block on its schematic, and the core's six
+npn13G2 self-heating from the transmitting state. Corners: slow (ss, wcs
+R, C and HBT, 1.425 V, -20 C, vddl 1.08 V), typical (tt, 1.5 V, 27 C),
 fast (ff, bcs, 1.575 V, 85 C, vddl 1.32 V), and slow_fast_rc (ss MOS, wcs
 HBT, bcs R and C, 1.425 V, -20 C).
 
 | Row (limit) | View | slow | typical | fast | slow_fast_rc |
 |---|---|---|---|---|---|
 | function: symbols wrong in + + - - 0 + 0 - (0) | extracted core | 0 | 0 | 0 | 0 |
-| amp_mismatch: +/- peak mismatch, worst of 10 seeds and 4 LO phases (5 %, stretch 2.5 %) | extracted core | 2.39 % | 0.96 % | 2.41 % | |
-| centroid_skew, worst of 10 seeds and 4 LO phases (20 ps) | extracted core | 8.15 ps | 6.04 ps | 7.62 ps | |
-| lo_leak_off: LO at rf_out in the off state, worst of 10 seeds (-45 dBm) | extracted core | -78.2 dBm | -75.5 dBm | -73.5 dBm | |
-| bw10: -10 dB bandwidth (500 MHz) | extracted core | 574 MHz | 817 MHz | 1122 MHz | 665 MHz |
-| peak_out: peak into 50 ohm (80 mV, at slow) | extracted core | 97.5 mV | 99.9 mV | 88.0 mV | 84.6 mV |
-| power: both supplies, transmitting (30 mW, at typical) | extracted core | 16.8 mW | 21.5 mW | 27.5 mW | 19.9 mW |
-| gauss_corr: correlation with a Gaussian (stretch 0.98, at typical) | extracted core | 0.9987 | 0.9995 | 0.9991 | 0.9968 |
-| vce_max: largest npn13G2 Vce at 1.575 V (1.4 V) | extracted core | 1.217 V | 1.222 V | 1.233 V | 1.236 V |
+| amp_mismatch: +/- peak mismatch, worst of 10 seeds and 4 LO phases (5 %, stretch 2.5 %) | extracted core | 1.25 % | 0.90 % | 1.13 % | |
+| centroid_skew, worst of 10 seeds and 4 LO phases (20 ps) | extracted core | 5.29 ps | 4.04 ps | 3.78 ps | |
+| lo_leak_off: LO at rf_out in the off state, worst of 10 seeds (-45 dBm) | extracted core | -71.7 dBm | -69.5 dBm | -70.3 dBm | |
+| bw10: -10 dB bandwidth (500 MHz) | extracted core | 609 MHz | 771 MHz | 958 MHz | 705 MHz |
+| peak_out: peak into 50 ohm (80 mV, at slow) | extracted core | 101.8 mV | 114.4 mV | 118.2 mV | 86.2 mV |
+| power: both supplies, transmitting (30 mW, at typical) | extracted core | 17.1 mW | 21.9 mW | 28.2 mW | 20.3 mW |
+| gauss_corr: correlation with a Gaussian (stretch 0.98, at typical) | extracted core | 0.9950 | 0.9965 | 0.9971 | 0.9932 |
+| vce_max: largest npn13G2 Vce at 1.575 V (1.4 V) | extracted core | 1.260 V | 1.286 V | 1.325 V | 1.261 V |
 | startup: failed starts (0) | schematic (trigen) | 0 | 0 | 0 | 0 |
 | ptat_loop: peak loop gain (-3 dB) | schematic (trigen) | -9.66 dB | -9.76 dB | -10.91 dB | -9.61 dB |
-| ctat_loop: phase margin (45 degrees) | schematic (trigen) | 67.8 | 63.4 | 58.2 | 63.2 |
-| model_agreement: model against transistors on the peak (10 %) | model, extracted core | 8.38 % | 8.39 % | 7.43 % | 6.27 % |
-| model_peak_slow (project row, 80 mV) | model | 106.0 mV | 108.1 mV | 94.2 mV | 90.1 mV |
-| turn_ring_nominal (project row, 1 %, at typical) | extracted core | | 0.35 % | | |
-| core_amp_mismatch: the core alone, worst of 10 seeds (5 %) | extracted core | 0.35 % | 0.39 % | 0.64 % | |
+| ctat_loop: phase margin (45 degrees) | schematic (trigen) | 68.0 | 63.5 | 58.4 | 63.4 |
+| model_agreement: model against transistors on the peak (10 %) | model, extracted core | 7.27 % | 7.46 % | 5.72 % | 5.11 % |
+| model_peak_slow (project row, 80 mV) | model | 108.0 mV | 121.5 mV | 123.7 mV | 89.5 mV |
+| turn_ring_nominal (project row, 1 %) | extracted core | 0.50 % | 0.43 % | 0.41 % | 0.24 % |
+| sign_common (project row, 0.5 %, pending) | extracted core | 0.55 % | 0.76 % | 1.33 % | 0.79 % |
+| peak_min_seeds: least pulse over 10 seeds (project row, 80 mV, pending) | extracted core | 77.6 mV | | | |
+| turn_top: r at the triangle's top (project row, -0.15) | schematic (trigen) | -0.092 | -0.077 | -0.063 | -0.067 |
+| abase_loop: loop gain through the a bases (project row, -6 dB) | extracted core | -11.07 dB | -11.42 dB | -11.75 dB | -10.74 dB |
+| core_amp_mismatch: the core alone, worst of 10 seeds (5 %) | extracted core | 0.37 % | 0.43 % | 0.70 % | |
 | logic_bench failures, logic_reset unknown outputs (0, 0) | RTL | | 0, 0 | | |
 | setup_slack, hold_slack (0 ns), route_violations (0) | routed logic, slow and fast Liberty, 5 % derate | | 0.043 ns, 0.097 ns, 0 | | |
 
 mixer_core's own configuration also passes DRC, LVS and extraction, and
 each of the four planted faults was caught: trigen's start-up source left
-unconnected (startup), the core's star return cut short (LVS), the LO
-taps' 16.5 ohm legs at half their resistance (model_peak_slow, 59.8 mV),
-and every register of pulse_ctrl reset to 0 (logic_bench, 1212 failures).
+unconnected (startup, 3 failed starts at slow), the core's star return cut
+short (LVS), the LO taps' 16.5 ohm legs at half their resistance
+(model_peak_slow, 61.4 mV), and every register of pulse_ctrl reset to 0
+(logic_bench, 1212 failures).
 
-Other figures of the same run:
+Other figures of the same run (the pulse bench, nominal):
 
 | Figure | slow | typical | fast | slow_fast_rc |
 |---|---|---|---|---|
-| sigma of the best-fit Gaussian | 0.86 ns | 0.59 ns | 0.43 ns | 0.74 ns |
-| 0 slots under the pulses (zero_slot_db) | -33.2 dB | -34.5 dB | -30.7 dB | -30.5 dB |
-| carrier between pulses (carrier_mv) | 0.91 mV | 0.40 mV | 0.19 mV | 1.15 mV |
-| mirror headroom | 113 mV | 203 mV | 282 mV | 72 mV |
-| least tail current over an LO cycle | 0.92 mA | 1.28 mA | 1.78 mA | 1.31 mA |
-| model bw10 / sigma | 572 MHz / 0.86 ns | 826 MHz / 0.59 ns | 1161 MHz / 0.42 ns | 670 MHz / 0.74 ns |
-| loads: gain at 3993.6 MHz, centre, -10 dB width (model bench) | 110.4 ohm, 3786 MHz, 3716 MHz | 112.7 ohm, 3960 MHz, 4176 MHz | 105.7 ohm, 4163 MHz, 4777 MHz | 94.2 ohm, 4099 MHz, 5124 MHz |
+| sigma of the best-fit Gaussian | 0.83 ns | 0.65 ns | 0.52 ns | 0.72 ns |
+| 0 slots under the pulses (zero_slot_db) | -34.1 dB | -33.9 dB | -33.3 dB | -31.4 dB |
+| carrier between pulses (carrier_mv) | 0.66 mV | 0.30 mV | 0.15 mV | 0.86 mV |
+| carrier in the first 0.5 ns after an edge (edge_glitch_mv) | 1.99 mV | 2.62 mV | 4.01 mV | 2.01 mV |
+| mirror headroom | 112 mV | 204 mV | 287 mV | 69 mV |
+| least tail current over an LO cycle | 0.95 mA | 1.32 mA | 1.83 mA | 1.35 mA |
+| model bw10 / sigma | 598 MHz / 0.85 ns | 765 MHz / 0.66 ns | 952 MHz / 0.53 ns | 704 MHz / 0.72 ns |
+| loads: gain at 3993.6 MHz, centre, -10 dB width (model bench) | 111.2 ohm, 3785 MHz, 3682 MHz | 114.3 ohm, 3959 MHz, 4112 MHz | 107.6 ohm, 4160 MHz, 4679 MHz | 94.5 ohm, 4098 MHz, 5104 MHz |
 
-The largest collector current per emitter finger is 1.16 mA (the driver's
-follower), against ICMAX 3.5 mA. The core is 120 x 92 um.
+The largest npn13G2 Vce at 1.575 V is now trigen's qv1a at fast (1.325 V):
+at the top of the triangle its collector (bp_a) sits at the top of the
+base stage while its current has died out. The core is 120 x 92 um. The
+two plots below are of the earlier design (CI of 8585657) and have not
+been redrawn.
 
 ![the + pulse's envelope against its Gaussian, typical](envelope_gauss.png)
 
@@ -235,17 +253,17 @@ core bench), and the switches act only through the 4 GHz division at the
 tail nodes. Together the core groups are a sigma of 0.067 % in the
 LO+/LO- gain ratio, far inside the 0.65 % that the plan's matching budget gives it.
 
-On the whole circuit the largest single share is the rest, mostly
-trigen. Its draws move the whole pulse train in time (by -43 to +106 ps
-over seeds 1 to 6) and its peak, which changes the LO phase at the
-triangle's turn, and the nominal +/- figures depend on that phase. That
-is why the match bench runs four LO phases, and why the whole circuit's
-worst mismatch (2.41 % over 30 draws on the extracted core, CI) is far
-above the core bench's (0.64 %). The groups close to within 0.08 % and
-0.65 ps seed by seed on the match bench. With ten seeds each sigma is
-known to about 25 %, and slow, fast and the other LO phases were not run.
-A trim of the gain ratio would take out the core's part, and the phase
-dependence would remain.
+The budget was run on the earlier design (the turn at r = -0.3 to -0.7,
+the 5 kohm gate bias, no self-heating) and has not been rerun since. Its
+largest whole-circuit share, the rest of the circuit, was read then as
+trigen's draws moving the pulse against the LO. That reading does not
+hold. With the LO locked to prf_clk a time shift is only another LO phase,
+which the nominal four-phase sweep already covers. What set the seeded
+figures was the design's own asymmetry: with nominal devices a + and a -
+pulse differed by 1.6 % at fast, through the turn on the bell's slope and
+the mirror gates' memory of the last pulse's sign (doc/failures.md). With
+the turn at the top and a 1.7 ns gate bias the nominal figure is 0.24 to
+0.50 % at every corner and the worst of 10 seeds 1.25 % (CI below).
 
 ## Carrier between pulses
 
@@ -253,9 +271,9 @@ While abipulse transmits, the tails carry the LO all the time, and the
 pairs at rest leave a small carrier at rf_out between pulses. The pulse
 bench reads it as carrier_mv, the mean envelope from 6.5 to 7.5 ns after
 each + or - edge, after the pulse has died and before the next edge's
-steering. It is 0.91 mV at slow, 0.40 mV at typical, 0.19 mV at fast and
-1.15 mV at slow_fast_rc (extracted core, CI of 8585657). As a steady tone
-into 50 ohm, 0.91 mV is -50.8 dBm and 1.15 mV is -48.8 dBm. It is a line
+steering. It is 0.66 mV at slow, 0.30 mV at typical, 0.15 mV at fast and
+0.86 mV at slow_fast_rc (extracted core, CI of 1f31039). As a steady tone
+into 50 ohm, 0.86 mV is -51.3 dBm. It is a line
 at 3993.6 MHz under the pulses' spectrum, and it stops in the off state,
 where the tails go to the dump (lo_leak_off).
 
@@ -303,65 +321,28 @@ needs no start, since its operating point already is the off state's
 steady state: over its window every node is within 0.005 K of a train of
 fourteen off slots.
 
-The leading x slots undo most of this start. From the start to the
-warm-up pulse the circuit is off for 18 ns, the b devices cool to 0.17 K
-and the dump warms to 4.8 K, so the first judged slot starts 1.22 K
-(typical) and 1.33 K (fast) away from the long train's state and the
-second 0.28 and 0.30 K. From the third judged slot on every node is within
-0.07 K. If the two leading slots send a + and a - that are not judged,
-every judged slot starts within 0.042 K (typical) and 0.031 K (fast) of
-the long train. These figures come from scratch copies of the pulse and
-match decks that save the six thermal nodes (nominal, extracted core),
-and doc/failures.md keeps the case.
+The benches open with two h slots, pulses that are sent and not read
+(the pulse, match and stress patterns begin h,h,w). With two off slots
+there instead, the first judged slot started 1.22 K (typical) and 1.33 K
+(fast) away from the long train, because from the start to the warm-up
+pulse the circuit was off for 18 ns. With the h slots every judged slot
+starts within 0.042 K (typical) and 0.031 K (fast) of the long train
+(scratch copies of the pulse and match decks that save the six thermal
+nodes, nominal, extracted core). The match bench also pairs only pulses
+whose three slots before them were on and off alike.
 
 ### Figures with self-heating
 
-Nominal devices, extracted core, the decks as they stand, with the thermal
-start and the match pattern x,x,w,+,-,+,-,0,+,0,- (`signoff sim
-signoff/abipulse.toml BENCH --corner C --samples 0`):
-
-| Figure | slow | typical | fast |
-|---|---|---|---|
-| pulse: peak_mv, least of the judged pulses | 98.2 mV | 98.6 mV | 85.4 mV |
-| pulse: bw10 | 586 MHz | 829 MHz | 1133 MHz |
-| pulse: sigma of the best-fit Gaussian | 0.84 ns | 0.59 ns | 0.42 ns |
-| pulse: supply_mw | 16.9 mW | 21.6 mW | 27.6 mW |
-| pulse: carrier_mv | 0.79 mV | 0.34 mV | 0.16 mV |
-| match: nominal amp_mismatch_pct, worst of 4 LO phases | 0.98 % | 0.69 % | 2.17 % |
-| match: nominal centroid_skew_ps | 5.4 ps | 4.7 ps | 5.5 ps |
-| stress: vce_max_v at 1.575 V | 1.218 V | 1.227 V | 1.238 V |
-| stress: icnx_max_ma (the follower) | 0.87 mA | 1.03 mA | 1.15 mA |
-
-With seeds, at fast, before the thermal start was added (the runs then
-started from the operating point, where the b devices are cold, and the x
-slots bring both starts within 0.17 K of each other by the warm-up edge):
-match over samples 1 to 10 reads
-amp_mismatch_pct 1.14 to 2.80 % (sample 5) and centroid_skew_ps 4.79 to
-6.95 ps, and lo_off reads lo_leak_dbm -82.8 to -73.5 dBm (`signoff sim
-signoff/abipulse.toml match --corner fast --samples 10 -j 2`, and the same
-for lo_off). Every operating point converged. The binding rows hold, but
-2.80 % misses the 2.5 % stretch row, which read 2.41 % without
-self-heating (Results). The worst nominal pair at fast is the + of slot
-5 against the - of slot 4, which starts 0.3 K away from a train. How much
-of the 2.17 % that accounts for was not run.
-
-Self-heating costs little run time. One nominal match run (four LO
-phases, one thread) took 335 s at fast against 312 s with selft=0, run
-side by side, and 341 against 335 s at typical; the pulse bench at fast
-took 90 against 84 s and lo_off 50 against 53 s. The selft=0 runs sat in
-the other operating point of trigen (below), so these are estimates. For
-CI's match and lo_off at 10 seeds and three corners and pulse and stress
-at four corners this adds about 10 core-minutes to about 290, close to
-one minute on 8 cores.
-
-The Results table is from the CI run before self-heating was switched on,
-and the next CI run replaces it. Note that the same decks with selft=0 on
-this machine do not reproduce that table: their operating point puts
-trigen's det node at 0.69 V (typical) and 0.77 V (fast) instead of near
-0 V, and then turn_ring_nominal reads 1.20 % at typical against 0.35 %,
-and the pulse at fast comes out at 120 mV and sigma 0.57 ns against
-88.0 mV and 0.43 ns (nominal). Every run with self-heating has det under
-0.01 V at the operating point, the state that the CI figures point to.
+Every row in Results runs with self-heating on and the thermal start.
+Self-heating costs little run time: one nominal match run (four LO phases,
+one thread) took 335 s at fast against 312 s with selft=0, run side by
+side. With the turn at the top of the bell the peak hardly moves with the
+b devices' rise: the b devices run about 5 K over the a devices, which
+shifts the pairs' effective r by about 0.16, and at the top the bell
+changes by about 1 % for that, against 8 % on its slope where the old
+design turned. The sign-independent part grew with self-heating (0.39 to
+0.76 % at typical, match bench, nominal), which we have not explained
+(doc/failures.md).
 
 ## Behavioural model
 
@@ -377,9 +358,12 @@ the model, and compares its peak with a short whole-circuit transient on
 transistors. doc/model.md gives the equations, the fits and the attempts
 behind the agreement.
 
-The model reads 6 to 8.5 % high on the peak with the transistors' width.
-We think the rest is the pairs' 4 GHz split through the 1 kohm a-base
-impedance, which a quasi-static pair law cannot hold. The model's own peak
+The model reads 5 to 7.5 % high on the peak with the transistors' width
+(CI of 1f31039). We think the rest is the pairs' 4 GHz split through the
+1 kohm a-base impedance, which a quasi-static pair law cannot hold. The
+block decks hold the core's npn13G2 at the die's temperature, because a
+DC split would heat them to its own steady state, which a 1 ns pulse never
+reaches (with self-heating in the splits the model read 16 % high). The model's own peak
 at slow is a project row (model_peak_slow, at least 80 mV), so that a slip
 in a block that both views share, such as an LO tap drawn at half its
 resistance, fails CI even though the agreement row would not see it.
@@ -428,18 +412,20 @@ benches/harness.inc. A PRF slot is read from its prf_clk edge to the next,
 as a complex envelope demodulated at 3993.6 MHz over one LO period, and
 the sign of a pulse is its projection on a warm-up + pulse
 (doc/measure.md). The pulse, match and stress decks start the core's six
-thermal nodes at their state in a train of pulses (benches/thermal.inc,
-section Self-heating).
+thermal nodes at their state in a train of pulses (benches/thermal.inc)
+and open with two h slots, pulses that are sent and not read (section
+Self-heating).
 
 | Bench | Stimulus | Figures |
 |---|---|---|
-| pulse | two settling slots, a warm-up +, then + + - - 0 + 0 - | symbol_errors, peak_mv, bw10_mhz, sigma_ns, gauss_corr, zero_slot_db, supply_mw, mirror_headroom_mv, tail_min_ma, carrier_mv |
-| match | two settling slots, a warm-up +, then + - + - 0 + 0 -, at LO phases of 0, 45, 90 and 135 degrees with one mismatch sample | amp_mismatch_pct and centroid_skew_ps, worst over pairs of + and - with like predecessors and over the phases |
+| pulse | two h slots, a warm-up +, then + + - - 0 + 0 - | symbol_errors, peak_mv, bw10_mhz, sigma_ns, gauss_corr, zero_slot_db, supply_mw, mirror_headroom_mv, tail_min_ma, carrier_mv, edge_glitch_mv |
+| match | two h slots, a warm-up +, then + - + - 0 + - 0 -, at LO phases of 0, 45, 90 and 135 degrees with one mismatch sample | amp_mismatch_pct, centroid_skew_ps and sign_common_pct, worst over pairs of + and - of like predecessor and three-slot history and over the phases; peak_min_mv |
 | lo_off | en = 0, clock and triangle running | lo_leak_dbm, the DFT of rf_out at 3993.6 MHz over 64 LO cycles |
-| stress | + - 0 at vdd = 1.575 V | vce_max_v over every npn13G2 (only when every symbol was right), icnx_max_ma |
+| stress | two h slots, a warm-up +, then + - 0 at vdd = 1.575 V | vce_max_v over every npn13G2 (only when every symbol was right), icnx_max_ma |
 | startup | trigen and its loads on vdd ramps of 10 ns, 1 us and 100 us | failed_starts |
 | ptat_loop, ctat_loop | double injection into each loop of trigen, at its operating point with its real loads | gain_peak_db; phase_margin_deg |
-| trigen_ramp | trigen with the mixer and driver as loads, pairs drawing base current as in a + pulse | r_rest, r_peak, slope_rpns, t_start_ns, t_top_ns, t_rest_ns, voff_p, voff_n, ib_mix_ua, ib_drv_ua |
+| trigen_ramp | trigen with the mixer and driver as loads, pairs drawing base current as in a + pulse | r_rest, r_peak, dwell_ns, slope_rpns, t_start_ns, t_top_ns, t_rest_ns, voff_p, voff_n, ib_mix_ua, ib_drv_ua |
+| abase_loop | the core at the pulse's peak in the mixer with the driver, each a base driven in turn with the collectors free and held | gain_db, the largest loop gain from 2 to 8 GHz through the a bases; gain_lo_db, phase_lo_deg at 3993.6 MHz |
 | steer_xfade | ctrl and steer driving the mixer with its LO running, bases held at rest, every transition between +, - and 0 | xfade_min_ns, settle_max_ns, dip_max_mv, clka_delay_ns, steer_errors |
 | core (mixer_core's configuration) | the core in the mixer, bases at the window centre, g_pos against g_neg | core amp_mismatch_pct |
 | tanks (mixer_core's configuration) | small-signal currents into out_p and out_n with the driver attached | each tank's centre, impedance and width, the driver's gain |

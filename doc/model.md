@@ -86,51 +86,53 @@ corners.
 
 ## Results
 
-Figures from `signoff sim signoff/abipulse.toml model --corner C` on
-commit 7e63529, the model against the whole circuit with the extracted
-core and every other block on its schematic. The whole bench takes 65 to
-85 s of wall time per corner, two runs sharing the machine; the
-transistor run alone takes 34 to 39 s.
+Figures from CI of commit 1f31039 (`signoff run`, the model bench at each
+corner), the model against the whole circuit with the extracted core, its
+six npn13G2 self-heating, and every other block on its schematic. The
+block decks hold those six at the die's temperature (model/env.inc): a DC
+split heats them to the split's own steady state, which a pulse of 1 ns
+never reaches, and with that heat in the splits the model read 16 % high
+at typical (`signoff sim`, a scratch run before the change). The
+transistor run takes 31 to 32 s.
 
-| Figure | slow | typical | fast |
-|---|---|---|---|
-| peak_error_pct (row: 10 %) | 8.38 | 8.39 | 7.43 |
-| model peak_mv | 105.96 | 108.14 | 94.20 |
-| transistors' peak (chip_peak_mv) | 97.76 | 99.77 | 87.69 |
-| model bw10_mhz / transistors' | 572.4 / 579.7 | 826.0 / 818.8 | 1160.7 / 1125.2 |
-| model sigma_ns / transistors' | 0.862 / 0.854 | 0.589 / 0.592 | 0.415 / 0.425 |
-| transistor run, s | 33.9 | 35.6 | 38.7 |
-| r_rest, r at the top | -4.39, -0.355 | -4.72, -0.545 | -5.05, -0.828 |
-| slope_up, slope_down (fit), per ns | 1.99, 1.91 | 2.54, 2.56 | 3.16, 3.43 |
-| r_turn, r_top, w_top (fit) | 0.21, -0.35, 0.23 | -0.02, -0.50, 0.30 | -0.28, -0.75, 0.32 |
-| model Voff_P, Voff_N | 1.045, 0.948 | 1.026, 0.944 | 1.022, 0.964 |
-| I_B, i_lo, mA | 2.77, 1.85 | 3.22, 1.90 | 3.80, 1.94 |
-| R_ee P, N, ohm | 5.74, 5.23 | 4.61, 4.12 | 3.64, 3.24 |
-| tank out_p: centre MHz, R ohm, -3 dB MHz | 3796, 136.9, 1318 | 3973, 131.5, 1484 | 4177, 125.1, 1704 |
-| tank out_n: centre MHz, R ohm, -3 dB MHz | 3622, 141.3, 1172 | 3780, 136.8, 1312 | 3958, 131.2, 1492 |
-| loads: gain at 3993.6 MHz, ohm | 110.4 | 112.7 | 105.7 |
-| loads: centre, -10 dB width, MHz | 3786, 3716 | 3960, 4176 | 4163, 4777 |
-| driver gain at 3993.6 MHz | 0.836 | 0.857 | 0.867 |
+| Figure | slow | typical | fast | slow_fast_rc |
+|---|---|---|---|---|
+| peak_error_pct (row: 10 %) | 7.27 | 7.46 | 5.72 | 5.11 |
+| model peak_mv | 108.0 | 121.5 | 123.7 | 89.5 |
+| transistors' peak (chip_peak_mv) | 100.7 | 113.1 | 117.0 | 85.2 |
+| model bw10_mhz / transistors' | 598.1 / 607.8 | 764.7 / 769.9 | 951.7 / 957.6 | 704.0 / 705.7 |
+| model sigma_ns / transistors' | 0.849 / 0.831 | 0.659 / 0.650 | 0.527 / 0.521 | 0.725 / 0.716 |
+| r_rest, r at the top | -4.49, -0.100 | -4.81, -0.092 | -5.14, -0.095 | -4.46, -0.080 |
+| slope_up, slope_down (fit), per ns | 3.20, 3.02 | 4.07, 4.06 | 4.98, 5.47 | |
+| r_turn, r_top, w_top (fit) | 1.61, -0.12, 0.40 | 1.81, -0.09, 0.55 | 2.03, -0.06, 0.68 | |
+| model Voff_P, Voff_N | 1.056, 0.943 | 1.037, 0.941 | 1.028, 0.942 | |
+| I_B, i_lo, mA | 2.76, 1.81 | 3.21, 1.86 | 3.80, 1.90 | 3.28, 1.92 |
+| R_ee P, N, ohm | 5.74, 5.23 | 4.61, 4.12 | 3.64, 3.24 | |
+| tank out_p: centre MHz, R ohm, -3 dB MHz | 3794, 138.2, 1304 | 3971, 133.5, 1458 | 4174, 127.5, 1660 | |
+| tank out_n: centre MHz, R ohm, -3 dB MHz | 3624, 142.2, 1175 | 3785, 138.2, 1317 | 3967, 132.9, 1503 | |
+| loads: gain at 3993.6 MHz, ohm | 111.2 | 114.3 | 107.6 | 94.5 |
+| loads: centre, -10 dB width, MHz | 3785, 3682 | 3959, 4112 | 4160, 4679 | 4098, 5104 |
+| driver gain at 3993.6 MHz | 0.836 | 0.857 | 0.866 | 0.829 |
 
 The model's pulse has the transistors' width at every corner (sigma within
-2.4 %), and its peak reads 7 to 8.5 % high. At the crossing slow_fast_rc,
-where the row also runs in CI, the same command gave peak_error_pct 6.27,
-the model's peak 90.1 mV against 84.8 mV, and bw10 669.5 MHz against
-669.7 MHz (transistor run 34.5 s).
+2.2 %), and its peak reads 5 to 7.5 % high. With the triangle's turn now
+at the top of the bell (r_top -0.06 to -0.12), the internal ramp turns
+well above the soft ceiling (r_turn 1.6 to 2.0), and the ceiling's
+rounding w_top carries the top's dwell. The agreement was 6 to 8.5 % with the earlier triangle, which
+turned on the bell's slope.
 
 ## The planted fault
 
 tests/faults/lo_tap_half.patch draws the LO taps' 16.5 ohm legs at twice
-their width (about 8 ohm), which halves the LO at the mirror gates. Run
-by `signoff sim ... model --corner slow` in a copy of the project with
-the patch applied (same commit):
+their width (about 8 ohm), which halves the LO at the mirror gates. In
+CI's fault run (commit 1f31039, slow):
 
 | Figure, slow | design | with the fault |
 |---|---|---|
-| model peak_mv (row model_peak_slow: 80 mV) | 105.96 | 59.79 |
-| transistors' peak | 97.76 | 56.39 |
-| peak_error_pct | 8.38 | 6.04 |
-| i_lo, mA | 1.85 | 1.03 |
+| model peak_mv (row model_peak_slow: 80 mV) | 108.0 | 61.4 |
+| transistors' peak | 100.7 | 58.9 |
+| peak_error_pct | 7.27 | 4.16 |
+| i_lo, mA | 1.81 | 1.02 |
 
 The model follows the transistors down, so the agreement row alone would
 not see the slip. The row on the model's own peak at slow does.
