@@ -63,7 +63,13 @@ row that holds at every corner is met, with two findings at fast_slow_rc
   nothing, so that bench fails there. The whole circuit still meets every
   row at that case (peak 85.6 mV, bw10 945 MHz). This is listed in
   signoff/pending (crossing_fast_slow_rc_turn): the turn detector's
-  reference does not yet track the corners.
+  reference does not yet track the corners. Since commit f45629e the
+  detector is a replica of the transconductor and the top lands at
+  r = -0.119 there, -0.097 at cold_high_supply and -0.060 at
+  hot_low_supply (`signoff sim crossings/abipulse.toml trigen_ramp
+  --corner CASE`, schematic trigen, doc/trigen.md); the pending row went.
+  The rest of this page is the earlier design's `make crossings` and was
+  not rerun.
 
 steer's mirror-drain dip during a handover reaches 65 mV at slow_fast_rc
 and 51 mV at cold_high_supply, and stays under 4 mV at the two fast cases.
