@@ -3,13 +3,13 @@
 Matching of + and - pulses of like predecessor and recent history: the
 worst amplitude mismatch, centroid skew and sign-independent part over
 every pair in every file (the files are one circuit at several LO-to-prf_clk
-phases)."""
+phases), and the least peak and bandwidth of every judged pulse."""
 
 import numpy as np
 
 from . import DT, MeasureError
 from .cli import Figures, figure, note, parser, run
-from .envelope import largest, least, parse_pattern
+from .envelope import bw10, in_slot, largest, least, parse_pattern
 from .train import read_train
 from .wrdata import read_wrdata
 
@@ -28,6 +28,9 @@ figures (each `name = number` on stdout):
                      t from each slot's own edge, against (A+ + A-)/2, in %
   sign_common_ns     time from the edge of the worst pair's largest common part
   peak_min_mv        least max|e| of every judged + and - slot in every file
+  bw10_min_mhz       least -10 dB bandwidth of |FFT(e)|^2 of every judged + and
+                     - slot in every file, as measure.pulse reads bw10_mhz
+  f<i>_bw10_min_mhz  the same in file i
   f<i>_<class>_p<k>_m<j>_amp_pct, ..._skew_ps, ..._common_pct
                      each pair: file i, + at slot k, - at slot j, class
                      after_minus, after_plus or after_zero (the + pulse's
@@ -35,7 +38,8 @@ figures (each `name = number` on stdout):
 The main lobe is the contiguous span around the peak of (|e+| + |e-|) / 2
 where it stays at or above 10 % of its maximum.
 Exits 1 without the matching figures if a paired pulse is a symbol error
-(wrong sign, or under half the mean peak)."""
+(wrong sign, or under half the mean peak). An error in an unpaired slot is
+counted in symbol_errors, and every figure is printed."""
 
 MIRROR = {"+": "-", "-": "+", "0": "0"}
 CLASS = {"+": "after_plus", "-": "after_minus", "0": "after_zero"}
@@ -109,6 +113,12 @@ def sign_common(train, kp, km):
     return common[i] / mean_peak * 100, float(tau[lobe][i])
 
 
+def slot_bw10(train, k):
+    """bw10 (Hz) of slot k's envelope, read as measure.pulse reads it."""
+    m = in_slot(train.t_env, train.slots[k])
+    return bw10(train.e[m], DT)
+
+
 def main(argv=None):
     return run("match", body, argv)
 
@@ -136,10 +146,11 @@ def body(argv):
         figure("symbol_errors", errors)
         raise MeasureError(f"paired pulse(s) read wrong: {', '.join(bad)}; no mismatch figure")
 
-    amp, skew, common, common_at, peaks = {}, {}, {}, {}, {}
+    amp, skew, common, common_at, peaks, bands = {}, {}, {}, {}, {}, {}
     for i, train in enumerate(trains):
         for k in train.judged("+-"):
             peaks[(i, k)] = train.pulses[k].peak
+            bands[(i, k)] = slot_bw10(train, k)
         for cls, kp, km in plan:
             p, m = train.pulses[kp], train.pulses[km]
             name = f"f{i}_{cls}_p{kp}_m{km}"
@@ -154,6 +165,9 @@ def body(argv):
     out.add("sign_common_pct", worst_common_pct)
     out.add("sign_common_ns", common_at[worst_common] * 1e9)
     out.add("peak_min_mv", least(peaks)[1] * 1e3)
+    out.add("bw10_min_mhz", least(bands)[1] / 1e6)
+    for i in range(len(trains)):
+        out.add(f"f{i}_bw10_min_mhz", least({k: v for k, v in bands.items() if k[0] == i})[1] / 1e6)
     for name in amp:
         out.add(f"{name}_amp_pct", amp[name])
         out.add(f"{name}_skew_ps", skew[name])

@@ -1,5 +1,5 @@
 """measure.match: pairing by predecessor and history, worst pair in every order, signs,
-the sign-independent part and the least peak."""
+the sign-independent part, the least peak and bandwidth, and every symbol."""
 
 import numpy as np
 import pytest
@@ -11,6 +11,7 @@ from measure.match import amp_mismatch_pct, main_lobe, pairs
 
 PATTERN = "x,x,w,+,-,+,-,0,+,-,0,-"
 OLD_PATTERN = "x,x,w,+,-,+,-,0,+,0,-"
+BENCH_PATTERN = "h,h,w,+,-,+,-,0,+,-,0,-"
 
 
 def test_pairs_have_like_predecessors_and_history():
@@ -43,7 +44,7 @@ def test_amp_mismatch_is_symmetric_and_relative_to_the_mean(a, b):
 
 
 def match(name, *keys):
-    return run("match", ["--pattern", PATTERN] + [case_file(name, k) for k in keys])
+    return run("match", ["--pattern", case(name)["pattern"]] + [case_file(name, k) for k in keys])
 
 
 @pytest.mark.parametrize("figure, name, tol", [("amp_mismatch_pct", "match_amp_orders", "amp_pct"),
@@ -230,3 +231,92 @@ def test_heating_slots_count_as_pulses_sent_and_are_not_read():
         ("after_minus", 5, 4), ("after_minus", 5, 6), ("after_zero", 8, 11)]
     # an h before a + is a + predecessor
     assert pairs(parse_pattern("w,+,-,-,h,+")) == [("after_plus", 5, 3)]
+
+
+# ---- every symbol, paired or not ----
+
+def test_bench_pattern_leaves_slots_3_and_9_unpaired():
+    c = case("match_symbols")
+    assert c["pattern"] == BENCH_PATTERN
+    tokens = parse_pattern(BENCH_PATTERN)
+    paired = {k for _, kp, km in pairs(tokens) for k in (kp, km)}
+    judged = {k for k, tok in enumerate(tokens) if tok in "+-"}
+    assert sorted(judged - paired) == c["expect"]["unpaired"]
+
+
+@pytest.mark.parametrize("key", ["flip_3", "miss_3", "flip_9", "miss_9"])
+def test_unpaired_slot_flipped_or_missing_is_one_error_with_every_figure(key):
+    c = case("match_symbols")
+    want, tol = c["expect"], c["tolerance"]
+    code, sound, err = match("match_symbols", "sound")
+    assert code == 0 and sound["symbol_errors"] == 0, err
+    code, f, err = match("match_symbols", key)
+    assert code == want["exit"][key] == 0, err
+    assert f["symbol_errors"] == want["symbol_errors"][key] == 1
+    assert f"file 0 slot {want['bad_slot'][key]} " in err
+    assert set(f) == set(sound)
+    assert f["amp_mismatch_pct"] == pytest.approx(want["amp_mismatch_pct"], abs=tol["amp_pct"])
+    # the pairs are the sound file's; a missing pulse takes the least peak
+    # down to its empty slot, and its bandwidth is a tail's, far wider
+    for name in sound:
+        if name == "symbol_errors" or (key.startswith("miss") and name == "peak_min_mv"):
+            continue
+        assert f[name] == pytest.approx(sound[name], rel=tol["same_rel"]), name
+    if key.startswith("miss"):
+        assert f["peak_min_mv"] < 0.01 * sound["peak_min_mv"]
+
+
+def test_symbol_errors_add_up_over_files_in_both_orders():
+    for keys in (("flip_9", "miss_3", "sound"), ("sound", "miss_3", "flip_9")):
+        code, f, err = match("match_symbols", *keys)
+        assert code == 0, err
+        assert f["symbol_errors"] == 2
+        assert len([n for n in f if n.endswith("_bw10_min_mhz")]) == 3
+
+
+def test_paired_slot_of_the_bench_pattern_flipped_fails():
+    # the - of slot 4 is paired only because the h slots count as on
+    c = case("match_symbols")
+    for keys, index in ((("flip_4",), 0), (("flip_9", "flip_4"), 1)):
+        code, f, err = match("match_symbols", *keys)
+        assert code == c["expect"]["exit"]["flip_4"] == 1
+        assert f == {"symbol_errors": len(keys)} and f"file {index} slot 4 " in err
+
+
+# ---- the least bandwidth ----
+
+def test_bw10_of_gaussians_of_known_sigma():
+    c = case("match_bw10")
+    want, tol = c["expect"]["bw10_min_mhz"]["sigma_066"], c["tolerance"]["bw10_rel"]
+    code, f, err = match("match_bw10", "sigma_066")
+    assert code == 0, err
+    assert f["bw10_min_mhz"] == f["f0_bw10_min_mhz"] == pytest.approx(want, rel=tol)
+    # the boxcar's 0.6 % is resolved: the bare Gaussian's width is not met
+    assert f["bw10_min_mhz"] != pytest.approx(c["expect"]["gauss_066_mhz"], rel=tol)
+
+
+@pytest.mark.parametrize("keys", [("wide_early",), ("wide_late",), ("wide_early", "wide_late"),
+                                  ("wide_late", "wide_early"), ("sigma_066", "wide_late"),
+                                  ("wide_late", "sigma_066")])
+def test_least_bw10_over_slots_and_files_in_both_orders(keys):
+    c = case("match_bw10")
+    want, tol = c["expect"]["bw10_min_mhz"], c["tolerance"]["bw10_rel"]
+    code, f, err = match("match_bw10", *keys)
+    assert code == 0, err
+    assert f["bw10_min_mhz"] == pytest.approx(min(want[k] for k in keys), rel=tol)
+    for i, key in enumerate(keys):
+        assert f[f"f{i}_bw10_min_mhz"] == pytest.approx(want[key], rel=tol)
+    assert f"f{len(keys)}_bw10_min_mhz" not in f
+    # wide_late's warm-up pulse is wider still and is not judged
+    if "wide_late" in keys:
+        assert f[f"f{keys.index('wide_late')}_bw10_min_mhz"] > 1.1 * c["expect"]["warm_up_mhz"]
+
+
+@pytest.mark.parametrize("key", ["sigma_066", "wide_early", "wide_late"])
+def test_bw10_is_read_as_measure_pulse_reads_it(key):
+    code, f, err = match("match_bw10", key)
+    assert code == 0, err
+    code, p, err = run("pulse", ["--pattern", BENCH_PATTERN, case_file("match_bw10", key)])
+    assert code == 0, err
+    assert f["bw10_min_mhz"] == p["bw10_mhz"] == min(v for n, v in p.items() if n.endswith("_bw10_mhz")
+                                                     and n.startswith("p"))

@@ -21,6 +21,7 @@ T_PRF_NS = 1e3 / 124.8
 BOXCAR_NS = 1e3 / 3993.6            # one LO period: the demodulator's boxcar
 BW10_PER_SIGMA = math.sqrt(math.log(10)) / math.pi   # Hz * s: 0.4830 / sigma
 MATCH_PATTERN = "x,x,w,+,-,+,-,0,+,-,0,-"
+BENCH_PATTERN = "h,h,w,+,-,+,-,0,+,-,0,-"     # the match bench's own
 
 
 def gauss(amp_mv, centre_ns=3.1, sigma_ns=0.66):
@@ -32,6 +33,23 @@ def boxcar_peak(amp_mv, sigma_ns):
     amp * sqrt(2 pi) sigma / T * erf(T / (2 sqrt(2) sigma))."""
     t = BOXCAR_NS
     return amp_mv * math.sqrt(2 * math.pi) * sigma_ns / t * math.erf(t / (2 * math.sqrt(2) * sigma_ns))
+
+
+def boxcar_bw10(sigma_ns):
+    """bw10 in MHz of a Gaussian envelope seen through the one-LO-period
+    boxcar, which multiplies its spectrum by sinc(f T): twice the f where
+    exp(-4 pi^2 s^2 f^2) sinc^2(f T) = 0.1, by bisection."""
+    s, t = sigma_ns * 1e-9, BOXCAR_NS * 1e-9
+
+    def level(f):
+        x = math.pi * f * t
+        return math.exp(-4 * math.pi ** 2 * s ** 2 * f ** 2) * (math.sin(x) / x) ** 2
+
+    lo, hi = BW10_PER_SIGMA / (4 * s), BW10_PER_SIGMA / (2 * s)
+    for _ in range(100):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if level(mid) > 0.1 else (lo, mid)
+    return (lo + hi) / 1e6
 
 
 def signal(pulses, slots, phase_deg=30.0, seed=1, duty=0.5, columns=None, tail_ns=1.0):
@@ -171,18 +189,21 @@ def cases():
     # (+8 with -11).
     pattern = MATCH_PATTERN.split(",")
 
-    def train(amps, centres, seed, common=None, phase_deg=30.0):
-        """common: {slot: [burst, ...]} added to those slots' pulses, unsigned."""
-        common = common or {}
+    def train(amps, centres, seed, common=None, phase_deg=30.0, tokens=pattern, sigmas=None,
+              flipped=(), dropped=()):
+        """common: {slot: [burst, ...]} added to those slots' pulses, unsigned.
+        flipped: slots sent with the wrong sign; dropped: slots sent empty."""
+        common, sigmas = common or {}, sigmas or {}
         pulses = []
-        for k, tok in enumerate(pattern):
-            if tok in "w+-":
-                p = {"slot": k, "sign": -1 if tok == "-" else 1,
-                     "gauss": gauss(amps.get(k, 120.0), centres.get(k, 3.1))}
+        for k, tok in enumerate(tokens):
+            if tok in "hw+-" and k not in dropped:
+                sign = -1 if tok == "-" else 1
+                p = {"slot": k, "sign": -sign if k in flipped else sign,
+                     "gauss": gauss(amps.get(k, 120.0), centres.get(k, 3.1), sigmas.get(k, 0.66))}
                 if k in common:
                     p["common"] = common[k]
                 pulses.append(p)
-        return signal(pulses, slots=len(pattern), seed=seed, phase_deg=phase_deg)
+        return signal(pulses, slots=len(tokens), seed=seed, phase_deg=phase_deg)
 
     def mismatch(ap, am):
         return abs(ap - am) / ((ap + am) / 2) * 100
@@ -271,6 +292,55 @@ def cases():
             "none_max_pct": 0.01,
         },
         "tolerance": {"pct_rel": 0.01, "ns": 0.02},
+    }
+
+    # The bench's pattern, its h slots sending +: the pairs are (+5, -4),
+    # (+5, -6) and (+8, -11), so the + of slot 3 and the - of slot 9 are
+    # judged but never paired. Every file has the same seed, so the pairs
+    # read alike in all of them.
+    bench = BENCH_PATTERN.split(",")
+    symbols = {"sound": ((), ()), "flip_3": ((3,), ()), "miss_3": ((), (3,)),
+               "flip_9": ((9,), ()), "miss_9": ((), (9,)), "flip_4": ((4,), ())}
+    out["match_symbols"] = {
+        "about": "the bench's pattern with the unpaired slot 3 or 9 flipped or missing, and the paired slot 4 flipped",
+        "pattern": BENCH_PATTERN,
+        "files": {key: train({8: 126.0}, {}, 91, tokens=bench, flipped=flipped, dropped=dropped)
+                  for key, (flipped, dropped) in symbols.items()},
+        "expect": {
+            "symbol_errors": {key: len(f) + len(d) for key, (f, d) in symbols.items()},
+            "bad_slot": {key: (f + d)[0] for key, (f, d) in symbols.items() if f + d},
+            "exit": {key: 1 if key == "flip_4" else 0 for key in symbols},
+            "unpaired": [3, 9],
+            "amp_mismatch_pct": mismatch(126.0, 120.0),
+        },
+        "tolerance": {"amp_pct": 0.05, "same_rel": 1e-4},
+    }
+
+    # bw10 of a Gaussian envelope a exp(-t^2 / (2 s^2)): |FFT|^2 goes as
+    # exp(-4 pi^2 s^2 f^2) and is 10 dB down at f = sqrt(ln 10) / (2 pi s),
+    # a full width of 0.4830 / s. The boxcar takes 0.6 % off it at
+    # s = 0.66 ns and is counted in the expected values. Pulses sit 4 ns
+    # into their slots, so that even the widest is 1.4e-4 of its peak at
+    # either edge. In wide_late the warm-up pulse is the widest of all and
+    # must not count.
+    centred = {k: 4.0 for k in range(len(bench))}
+    narrow = {k: 0.60 for k in range(len(bench))}
+    out["match_bw10"] = {
+        "about": "bw10 of Gaussians of sigma 0.66 ns, and the widest judged pulse early in one file "
+                 "and late in another",
+        "pattern": BENCH_PATTERN,
+        "files": {
+            "sigma_066": train({}, centred, 92, tokens=bench),
+            "wide_early": train({}, centred, 93, tokens=bench, sigmas={**narrow, 3: 0.90}),
+            "wide_late": train({}, centred, 94, tokens=bench, sigmas={**narrow, 2: 0.95, 11: 0.80}),
+        },
+        "expect": {
+            "bw10_min_mhz": {"sigma_066": boxcar_bw10(0.66), "wide_early": boxcar_bw10(0.90),
+                             "wide_late": boxcar_bw10(0.80)},
+            "warm_up_mhz": boxcar_bw10(0.95),
+            "gauss_066_mhz": BW10_PER_SIGMA / 0.66e-9 / 1e6,
+        },
+        "tolerance": {"bw10_rel": 0.002},
     }
 
     # Edge glitch: a 1.5 mV burst 0.15 ns after every edge, whatever the

@@ -142,18 +142,30 @@ e- = -g give c = 0.025 g, half the amplitude mismatch.
 
 | Figure | Definition |
 |---|---|
-| symbol_errors | the sum over all files, counted as measure.pulse does |
+| symbol_errors | judged slots read wrong in all files, paired or not, counted as measure.pulse does |
 | amp_mismatch_pct | worst over all pairs of all files of abs(A+ - A-) / ((A+ + A-)/2) * 100, A the peak |
 | centroid_skew_ps | worst over the same pairs of abs(c+ - c-), c the energy centroid from its own edge |
 | sign_common_pct | worst over the same pairs of max \|c(t)\| over the main lobe / ((A+ + A-)/2) * 100 |
 | sign_common_ns | t of that largest \|c\| in the worst pair, from the edge |
 | peak_min_mv | least peak of every judged + and - slot in every file, paired or not |
+| bw10_min_mhz | least bw10 of every judged + and - slot in every file, paired or not |
+| f\<i\>_bw10_min_mhz | the same in file i |
 | f\<i\>_\<class\>_p\<k\>_m\<j\>_amp_pct, _skew_ps, _common_pct | each pair: file i, + at slot k, - at slot j; class after_minus, after_plus or after_zero named by the + pulse's predecessor |
 
 If any paired pulse is a symbol error (wrong sign, or under half the mean
 peak), match prints symbol_errors only and exits 1: a mismatch against a
 wrong or missing pulse is not a figure. An error in an unpaired slot is
-counted and the matching figures are still printed.
+counted and the matching figures are still printed. In the bench's pattern
+the + of slot 3 and the - of slot 9 are never paired, so the project row
+symbol_errors_seeds holds symbol_errors at 0 on the seeded runs at tt, slow
+and fast.
+
+bw10_min_mhz takes each slot's bw10 from the slot's own envelope, as
+measure.pulse does for p\<k\>_bw10_mhz, so the two agree on one file. A
+slot whose pulse is missing is read too. It then holds a tail or the LO
+leak rather than a pulse, and symbol_errors counts it. The project row
+bw10_min_seeds holds the least over the 10 seeds at slow, where the pulse
+is widest, to 500 MHz.
 
 ## Figures of measure.lo_off and measure.stress
 
@@ -224,8 +236,8 @@ centroid (2.13 ns) is about 0.06 mV at 0.5 ns.
 
 ## Tests and what they show
 
-Run: `python3 -m pytest -q tests`, 205 tests, about 24 s (the whole
-project's tests, of which the rows below are measure's).
+Run: `python3 -m pytest -q tests`, 242 tests, about 70 s on one core (the
+whole project's tests, of which the rows below are measure's).
 All signals are synthetic (tests/synth.py from the parameters in
 tests/cases/*.json, written by tests/cases/generate.py, with answers worked
 out there in closed form or by plain sums over the analytic envelope); no
@@ -252,11 +264,14 @@ what that run printed.
 | sign_common: a 15 mV burst at 0.7 ns, outside the main lobe (1.68 to 4.52 ns); no common part at all | test_common_part_outside_the_main_lobe_does_not_count | 1.2247 % (11 % if it counted); 0.0013 % |
 | sign_common of an amplitude mismatch alone is half of it; main lobe contiguous, in both orders | test_amplitude_mismatch_alone_is_half_common, test_main_lobe_is_contiguous_around_the_peak | within 0.01 % |
 | peak_min: the low pulse paired early or late, unpaired early or late, over one or two files | test_least_peak_in_a_pair_in_both_orders, test_least_peak_over_unpaired_slots_and_files_in_both_orders | 109.24 / 109.24 mV against 109.34 (110 mV through the boxcar); 95.33 / 95.34 against 95.43 (0.2 % allowed) |
+| match in the bench's pattern (h,h,w,...): the unpaired + of slot 3 or - of slot 9 flipped or missing, alone and over three files in both orders; the paired - of slot 4 flipped | test_bench_pattern_leaves_slots_3_and_9_unpaired, test_unpaired_slot_flipped_or_missing_is_one_error_with_every_figure, test_symbol_errors_add_up_over_files_in_both_orders, test_paired_slot_of_the_bench_pattern_flipped_fails | symbol_errors 1 (2 over the three files) with every figure printed and the pairs' figures those of the sound file (amp_mismatch 4.880 % against 4.878); a missing pulse takes peak_min to its empty slot (under 0.003 mV); slot 4 flipped exits 1 with symbol_errors alone |
+| bw10_min: Gaussians of sigma 0.66 ns; the widest judged pulse (0.90 ns in slot 3, or 0.80 ns in slot 11 with a 0.95 ns warm-up pulse that is not judged) in one file or over two in both orders | test_bw10_of_gaussians_of_known_sigma, test_least_bw10_over_slots_and_files_in_both_orders | 727.47 MHz against 727.47 through the boxcar (731.84 for the bare Gaussian, 0.4830 / sigma); 534.95 and 601.31 against 534.95 and 601.31 (0.2 % allowed) |
+| bw10_min is measure.pulse's bw10_mhz on the same file | test_bw10_is_read_as_measure_pulse_reads_it | equal as printed, on all three files |
 | edge_glitch: a 1.5 mV burst (sigma 0.15 ns) 0.15 ns after every edge, a 2.4 mV one in the first or last slot that is not x, 6 mV ones in the x slots | test_measure_pulse::test_edge_glitch_picks_the_largest_burst_in_both_orders | 2.173 / 2.165 mV against 2.148; the other slots 1.352 to 1.360 mV against 1.343 (1.5 % allowed: the 2 f_LO ripple on so short a burst reads about 1 % high); x slots not read |
 | edge_glitch of the pulses alone (their envelope is 0.05 mV at 0.5 ns) | test_edge_glitch_of_pulses_alone_is_their_own_small_tail | 0.061 mV; 0 slots under 0.001 mV |
 | lo_off: 1.778 mV at f_LO under 80 mV at 374.4 MHz, 20 mV at 3868.8 MHz, 50 mV at 2 f_LO and 0.2 V DC | test_measure_lo_off | -45.002 dBm against -45.001 (0.05 dB allowed); the strong tones alone read > 30 dB lower; 2x and 0.5x move it by 6.02 dB |
 | stress: largest Vce in either column; withheld on a symbol error | test_measure_stress | 1.3099 V against 1.31 (1 mV allowed: the raw samples straddle the apex) |
-| missing file, garbled line, missing column, truncated file, nan, time backwards, too few edges, last slot cut, flat clock, bad pattern | test_measure_reader | each exits 1 or raises, printing no figure |
+| missing file, garbled line, missing column, truncated file, nan, time backwards, too few edges, last slot cut, flat clock, bad pattern | test_measure_reader, and for match test_garbled_or_truncated_file_fails_with_no_figure | each exits 1 or raises, printing no figure (bw10_min_mhz included) |
 | core: A+ 132 mV and A- 128 mV over a DC level, a 2 f_LO tone and a dying start-up tone, in both orders | test_measure_core::test_known_amplitudes_in_both_orders | amplitudes within 0.1 %, mismatch 3.077 % and amp_diff +3.077 / -3.077 % within 0.01 |
 | core: a record still settling, one shorter than the window, a missing, garbled or truncated file, a missing column | test_measure_core | each exits 1, printing no figure |
 | the committed case files are the generator's | test_measure_cases | byte-equal |
@@ -287,4 +302,8 @@ peak_min and edge_glitch: (e+ - e-) for (e+ + e-), no halving, no main lobe, a l
 history ignored, 0 counted as on, the time taken without the lobe's
 offset, normalised to A+ alone, x slots read for the glitch, a 1 ns window,
 a window before the edge, the real part for |e|, and a common part in the
-synthetic signal that follows the sign.
+synthetic signal that follows the sign. The same again for symbol_errors and bw10_min
+(the largest bw10 for the least, bw10 doubled, the warm-up pulse judged,
+every file's figure taken from file 0, errors counted only in paired slots
+or only in the last file, an unpaired error taken as paired): each made a
+test fail.
