@@ -7,6 +7,7 @@ import numpy as np
 from . import DT, MeasureError
 from .cli import Figures, note, parser, run
 from .envelope import bw10, gaussian_fit, in_slot, largest, least
+from .spectrum import emission
 from .train import read_train, slot_mask
 from .wrdata import read_wrdata
 
@@ -30,6 +31,9 @@ figures (each `name = number` on stdout):
                       slot that is not x (w, +, - and 0): what the prf_clk
                       edge itself puts on rf_out ahead of the pulse
   ref_peak_mv         peak of the warm-up pulse (the phase reference), mV
+  psd_peak_dbm_mhz, oob_margin_db, mask_margin_db and the rest of
+                      measure.spectrum's figures (see its --help), when the
+                      pattern has a judged + and a judged - slot
   p<k>_...            per slot k (0 = first edge): peak_mv for judged slots;
                       edge_glitch_mv for every slot that is not x; sign,
                       phase_deg, centroid_ps, carrier_mv, sigma_ns,
@@ -81,7 +85,8 @@ def body(argv):
     ap.add_argument("file")
     args = ap.parse_args(argv)
 
-    train = read_train(read_wrdata(args.file), args.pattern, args.file)
+    data = read_wrdata(args.file)
+    train = read_train(data, args.pattern, args.file)
     pm, zeros = train.judged("+-"), train.judged("0")
 
     peaks = {k: train.pulses[k].peak for k in pm}
@@ -120,6 +125,10 @@ def body(argv):
     glitch = edge_glitch(train, [s.index for s in train.slots if s.token not in "xh"])
     out.add("edge_glitch_mv", largest(glitch)[1] * 1e3)
     out.add("ref_peak_mv", abs(train.ref) * 1e3)
+    if "+" in train.tokens and "-" in train.tokens:
+        edges = [s.edge for s in train.slots]
+        for name, value in emission(data["time"], data["rf_out"], edges, train.tokens).items():
+            out.add(name, value)
 
     for k in glitch:
         out.add(f"p{k}_edge_glitch_mv", glitch[k] * 1e3)

@@ -14,6 +14,7 @@ from scipy import signal
 from measure import DT, F_PRF, MeasureError
 from measure.cli import Figures, note
 from measure.envelope import resample, uniform_grid
+from measure.spectrum import dbm, line_powers
 from measure.wrdata import column, read_wrdata
 from tools.gen_stim import LEVELS, pwl
 
@@ -57,15 +58,12 @@ def psd_dbm_mhz(v, dt, period, segment=8, r_load=50.0, rbw=RBW):
     rest = (rows - mean).ravel()
     f, density = signal.welch(rest, fs=1.0 / dt, window="hann", nperseg=segment * period,
                               noverlap=segment * period // 2, scaling="density")
-    lines = np.abs(np.fft.rfft(mean)) * 2 / period
-    line_w = lines ** 2 / 2 / r_load
-    line_w[0] = 0.0
+    line_w = line_powers(mean, r_load)
     total = density / r_load * rbw
     harmonic = np.rint(f * dt * period).astype(int)
     on_line = np.abs(f - harmonic / (dt * period)) < rbw / 2
     total[on_line] += line_w[harmonic[on_line]]
-    with np.errstate(divide="ignore"):
-        return f, 10 * np.log10(total / 1e-3)
+    return f, dbm(total)
 
 
 def main(argv=None):

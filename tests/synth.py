@@ -1,8 +1,8 @@
 """Synthetic bench outputs for the measure tests: a prf_clk with 100 ps
 edges and rf_out carrying Gaussian-enveloped 3993.6 MHz pulses (each with
-optional bursts that do not follow its sign), sampled at non-uniform times
-as a transient simulator would, from the parameters of a case file in
-tests/cases/ (see tests/cases/generate.py)."""
+optional bursts that do not follow its sign) and optional tones, sampled at
+non-uniform times as a transient simulator would, from the parameters of a
+case file in tests/cases/ (see tests/cases/generate.py)."""
 
 import numpy as np
 
@@ -85,11 +85,20 @@ def signal(sig):
     phi = np.radians(sig["phase_deg"])
     rf = np.zeros_like(t)
     for p in sig["pulses"]:
+        # a carrier other than the LO's starts at the slot's own edge, so
+        # that every slot carries the same waveform
+        start = edges[p["slot"]] if "carrier_hz" in p else 0.0
         rf += p.get("sign", 1) * envelope(t - edges[p["slot"]], p) * np.cos(
-            2 * np.pi * F_LO * t + phi + np.radians(p.get("extra_phase_deg", 0.0)))
+            2 * np.pi * p.get("carrier_hz", F_LO) * (t - start) + phi
+            + np.radians(p.get("extra_phase_deg", 0.0)))
         for part in p.get("common", []):
             a, extra = common_part(t - edges[p["slot"]], part)
             rf += a * np.cos(2 * np.pi * F_LO * t + phi + extra)
+    for tone in sig.get("tones", []):
+        wave = tone["amp_mv"] * 1e-3 * np.cos(2 * np.pi * tone["f_hz"] * t + np.radians(tone["phase_deg"]))
+        if "slots" in tone:
+            wave *= sum((t >= edges[k]) & (t < edges[k] + T_PRF) for k in tone["slots"])
+        rf += wave
     cols = {"time": t, "rf_out": rf,
             "prf_clk": clock(t, edges, sig.get("duty", 0.5), sig.get("vddl", 1.2))}
     for name, spec in sig.get("columns", {}).items():

@@ -361,6 +361,230 @@ def cases():
         },
         "tolerance": {"amp_rel": 0.001, "pct": 0.01, "level": 1e-6},
     }
+    out.update(spectrum_cases())
+    return out
+
+
+# ---- spectrum: closed forms of Gaussian pulses and tones on the PRF grid
+
+F_PRF = 124.8e6
+F_LO = 32 * F_PRF
+GRID = F_PRF / 128                  # measure.spectrum's frequency step
+SPECTRUM_PATTERN = "h,h,w,+,+,-,-,0,+,0,-"
+JUDGED_PM = [3, 4, 5, 6, 8, 10]
+ZEROS = [7, 9]
+
+
+def dbm(watts):
+    return 10 * math.log10(watts / 1e-3)
+
+
+def tone_dbm(amp_mv):
+    return dbm((amp_mv * 1e-3) ** 2 / 2 / 50)
+
+
+def tone_mv(power_dbm):
+    return math.sqrt(2 * 50 * 1e-3 * 10 ** (power_dbm / 10)) * 1e3
+
+
+def gauss_density(amp_mv, sigma_ns, offset_hz):
+    """W/Hz, one-sided into 50 ohm, of random +/- Gaussian pulses of that
+    amplitude on a carrier, offset_hz from it: 2 F_PRF |S|^2 / 50 with
+    |S| = (a / 2) sqrt(2 pi) sigma exp(-(2 pi sigma df)^2 / 2)."""
+    a, sigma = amp_mv * 1e-3, sigma_ns * 1e-9
+    s = a / 2 * math.sqrt(2 * math.pi) * sigma * math.exp(-(2 * math.pi * sigma * offset_hz) ** 2 / 2)
+    return 2 * F_PRF * s ** 2 / 50
+
+
+def gauss_line(amp_mv, sigma_ns, offset_hz):
+    """W of the line at a PRF harmonic offset_hz from the carrier, made by
+    the same Gaussian in every slot: 2 |F_PRF S|^2 / 50."""
+    return gauss_density(amp_mv, sigma_ns, offset_hz) * F_PRF
+
+
+def first_past(edge_hz, closed):
+    """The first offset of the grid (fc is on it) past a mask edge."""
+    k = math.floor(edge_hz / GRID)
+    while k * GRID < edge_hz or (not closed and k * GRID == edge_hz):
+        k += 1
+    return k * GRID
+
+
+def mask_pulse_margin(amp_mv, sigma_ns):
+    """(least margin dB, offset Hz) of a Gaussian's continuous PSD to the
+    mask: it falls monotonically, so the least is at a zone's first point."""
+    peak = dbm(gauss_density(amp_mv, sigma_ns, 0) * 1e6)
+    found = [(peak + rel - dbm(gauss_density(amp_mv, sigma_ns, df) * 1e6), df)
+             for df, rel in ((first_past(325e6, False), -10.0), (first_past(400e6, True), -18.0))]
+    return min(found)
+
+
+def spectrum_signal(pulses, pattern=SPECTRUM_PATTERN, tones=(), seed=101, sigma_ns=0.66, centre_ns=3.1,
+                    amp_mv=(120.0, 120.0)):
+    """+ and - Gaussians of amp_mv (+, -) in the pattern's on slots, any
+    extra pulses and tones."""
+    every = []
+    for k, tok in enumerate(pattern.split(",")):
+        if tok in "hw+-":
+            every.append({"slot": k, "sign": -1 if tok == "-" else 1,
+                          "gauss": gauss(amp_mv[tok == "-"], centre_ns, sigma_ns)})
+    sig = signal(every + list(pulses), slots=len(pattern.split(",")), seed=seed)
+    sig["tones"] = list(tones)
+    return sig
+
+
+def tone(f_hz, power_dbm, phase_deg=20.0, slots=None):
+    t = {"f_hz": f_hz, "amp_mv": tone_mv(power_dbm), "phase_deg": phase_deg}
+    if slots is not None:
+        t["slots"] = slots
+    return t
+
+
+def spectrum_cases():
+    out = {}
+    period = 1 / F_PRF
+
+    # Random +/- of a 120 mV Gaussian of sigma 0.66 ns: no line; the
+    # continuous PSD peaks at fc and misses the mask just past 400 MHz.
+    margin, offset = mask_pulse_margin(120.0, 0.66)
+    out["spectrum_gauss"] = {
+        "about": "random +/- Gaussian pulses, 120 mV, sigma 0.66 ns: PSD peak and mask margin",
+        "pattern": SPECTRUM_PATTERN,
+        "swapped": "h,h,w,-,-,+,+,0,-,0,+",
+        "signal": spectrum_signal([]),
+        "expect": {"psd_peak_dbm_mhz": dbm(gauss_density(120.0, 0.66, 0) * 1e6), "psd_peak_mhz": F_LO / 1e6,
+                   "mask_margin_pulse_db": margin, "mask_offset_mhz": offset / 1e6},
+        "tolerance": {"db": 0.02, "mhz": 0.01},
+    }
+
+    # Three + and one -: each sign weighs the same, so still no line.
+    out["spectrum_unequal"] = {
+        "about": "three + and one - slot: the mean over the signs, not over the slots",
+        "pattern": "x,w,+,+,+,-,0",
+        "signal": spectrum_signal([], pattern="x,w,+,+,+,-,0", seed=102),
+        "expect": {"psd_peak_dbm_mhz": dbm(gauss_density(120.0, 0.66, 0) * 1e6), "lines_margin_min_db": 60.0},
+        "tolerance": {"db": 0.02},
+    }
+
+    # + at 120 mV, - at 110 mV: random data sends 115 mV of signal and a
+    # 5 mV Gaussian in every slot, a line at fc on top of the PSD there.
+    peak = dbm(gauss_density(115.0, 0.66, 0) * 1e6)
+    line_margins = [peak + (-10.0 if n == 3 else -18.0) - dbm(gauss_line(5.0, 0.66, n * F_PRF))
+                    for n in range(3, 12)]
+    out["spectrum_mismatch"] = {
+        "about": "+ 120 mV, - 110 mV: a 5 mV line at fc over the 115 mV continuous PSD",
+        "pattern": SPECTRUM_PATTERN,
+        "swapped": "h,h,w,-,-,+,+,0,-,0,+",
+        "signal": spectrum_signal([], seed=103, amp_mv=(120.0, 110.0)),
+        "expect": {"psd_peak_dbm_mhz": peak,
+                   "fcc_3100_10600_margin_db": -41.3 - dbm(gauss_density(115.0, 0.66, 0) * 1e6
+                                                          + gauss_line(5.0, 0.66, 0)),
+                   "mask_margin_lines_db": min(line_margins)},
+        "tolerance": {"db": 0.02},
+    }
+
+    # 1 mV at 10 x PRF in every slot: a -50.0 dBm line at 1248 MHz.
+    out["spectrum_line"] = {
+        "about": "a 1 mV tone at 1248 MHz in every slot under random +/- pulses",
+        "pattern": SPECTRUM_PATTERN,
+        "signal": spectrum_signal([], seed=104, tones=[{"f_hz": 10 * F_PRF, "amp_mv": 1.0, "phase_deg": 20.0}]),
+        "expect": {"line_dbm": tone_dbm(1.0), "line_mhz": 1248.0, "margin_db": -75.3 - tone_dbm(1.0)},
+        "tolerance": {"db": 0.02, "mhz": 0.01},
+    }
+
+    # The least margin over frequencies and bands, first at the lower
+    # frequency and band, then at the higher. Each edge has a tone just
+    # inside a neighbouring band: 2995.2 and 3120.0 MHz about 3100,
+    # 10483.2 and 10608.0 about 10600, 1622.4 over 1610.
+    edges = [tone(24 * F_PRF, -52.3), tone(25 * F_PRF, -45.3), tone(84 * F_PRF, -44.3), tone(85 * F_PRF, -53.3)]
+    for order, levels, want in (
+            ("low", (-73.3, -76.3, -54.3), {"fcc_960_1610": (-2.0, 1123.2), "fcc_1610_1990": (1.0, 1622.4),
+                                            "oob": (-2.0, 1123.2)}),
+            ("high", (-76.3, -74.3, -50.3), {"fcc_960_1610": (-1.0, 1497.6), "fcc_1610_1990": (-3.0, 1622.4),
+                                             "oob": (-3.0, 1622.4)})):
+        tones = [tone(n * F_PRF, level) for n, level in zip((9, 12, 13), levels)] + edges
+        out[f"spectrum_oob_{order}"] = {
+            "about": f"tones in 960 to 1610 MHz, at 1622.4 MHz and about 3.1 and 10.6 GHz; the least at the {order} one",
+            "pattern": SPECTRUM_PATTERN,
+            "signal": spectrum_signal([], seed=105 if order == "low" else 106, tones=tones),
+            "expect": dict(want, fcc_1990_3100=(1.0, 2995.2), fcc_3100_10600=(3.0, 10483.2),
+                           fcc_above_10600=(2.0, 10608.0)),
+            "tolerance": {"db": 0.02, "mhz": 0.01},
+        }
+
+    # A tone in the 0 slots only is a line of random +/-/0 alone (a third
+    # of it); one in the +/- slots only is two thirds of it there. Either
+    # leaves E|S - M|^2 = 2/9 |a T / 2|^2 at its harmonic in the other.
+    def gated(power_dbm, share):
+        """(line W, continuous W/Hz) of a gated tone whose line is power_dbm."""
+        amp = tone_mv(power_dbm) * 1e-3 / share
+        return 10 ** (power_dbm / 10) * 1e-3, 2 * F_PRF * 2 / 9 * (amp * period / 2) ** 2 / 50
+
+    off_line, off_density = gated(-70.0, 1 / 3)
+    signs_line, signs_density = gated(-72.0 + 20 * math.log10(2 / 3), 2 / 3)
+    out["spectrum_off"] = {
+        "about": "a tone at 998.4 MHz in the 0 slots alone, read by random +/-/0 only",
+        "pattern": SPECTRUM_PATTERN,
+        "signal": spectrum_signal([], seed=107, tones=[
+            tone(11 * F_PRF, -80.0), dict(tone(8 * F_PRF, -70.0 + 20 * math.log10(3), slots=ZEROS))]),
+        "expect": {"line_960_1610": (-80.0, 1372.8), "line_off_960_1610": (-70.0, 998.4),
+                   "oob": (-75.3 - dbm(off_line + off_density * 1e6), 998.4), "oob_lines": (-5.3, 998.4)},
+        "tolerance": {"db": 0.02, "mhz": 0.01},
+    }
+    out["spectrum_signs"] = {
+        "about": "a tone at 998.4 MHz in the +/- slots alone, two thirds of it read by random +/-/0",
+        "pattern": SPECTRUM_PATTERN,
+        "signal": spectrum_signal([], seed=108, tones=[
+            tone(11 * F_PRF, -80.0), tone(8 * F_PRF, -72.0, slots=JUDGED_PM)]),
+        "expect": {"line_960_1610": (-72.0, 998.4), "line_off_960_1610": (dbm(signs_line), 998.4),
+                   "oob": (-3.3, 998.4), "oob_lines": (-3.3, 998.4),
+                   "off_total_dbm": dbm(signs_line + signs_density * 1e6)},
+        "tolerance": {"db": 0.02, "mhz": 0.01},
+    }
+
+    # Lines in the mask's two zones on a Gaussian of sigma 1.0 ns, whose
+    # own PSD clears the mask by 8 dB; the least first below fc, then
+    # above it.
+    peak = dbm(gauss_density(120.0, 1.0, 0) * 1e6)
+    pulse_margin, pulse_offset = mask_pulse_margin(120.0, 1.0)
+    for order, tones, want in (
+            ("low", ((-4, -14.0), (3, -13.0)), (-4, 3494.4)),
+            ("high", ((4, -15.0), (-3, -12.0), (-4, -20.0)), (4, 4492.8))):
+        totals = {}
+        for n, rel in tones:
+            df = abs(n) * F_PRF
+            limit = peak + (-10.0 if abs(n) == 3 else -18.0)
+            line = 10 ** ((peak + rel) / 10) * 1e-3
+            totals[n] = (limit - dbm(line + gauss_density(120.0, 1.0, df) * 1e6), limit - (peak + rel))
+        least = totals[want[0]]
+        out[f"spectrum_mask_{order}"] = {
+            "about": f"lines 374.4 and 499.2 MHz from fc over a Gaussian of sigma 1.0 ns; the least {order}",
+            "pattern": SPECTRUM_PATTERN,
+            "signal": spectrum_signal([], seed=109 if order == "low" else 110, sigma_ns=1.0, centre_ns=4.0,
+                                      tones=[tone(F_LO + n * F_PRF, peak + rel) for n, rel in tones]),
+            "expect": {"psd_peak_dbm_mhz": peak, "mask": (least[0], want[1]), "mask_lines": (least[1], want[1]),
+                       "mask_pulse_db": pulse_margin, "mask_pulse_offset_mhz": pulse_offset / 1e6,
+                       "others_db": sorted(v[0] for n, v in totals.items() if n != want[0])},
+            "tolerance": {"db": 0.02, "mhz": 0.01},
+        }
+
+    # GPS: random +/- of a second Gaussian (sigma 1.0 ns) on a 1200 MHz
+    # carrier, -60 dBm/MHz at its peak: -90 dBm in 1 kHz.
+    amp = 1.0 / math.sqrt(gauss_density(1.0, 1.0, 0) * 1e6 / (10 ** (-60 / 10) * 1e-3))
+    near = round(1200e6 / GRID) * GRID
+    second = [{"slot": k, "sign": -1 if tok == "-" else 1, "carrier_hz": 1200e6, "gauss": gauss(amp, 4.0, 1.0)}
+              for k, tok in enumerate(SPECTRUM_PATTERN.split(",")) if tok in "hw+-"]
+    low_edge = first_past(1559e6, True)
+    out["spectrum_gps"] = {
+        "about": "random +/- of a sigma 1.0 ns Gaussian at 1200 MHz, -60 dBm/MHz at its peak",
+        "pattern": SPECTRUM_PATTERN,
+        "signal": spectrum_signal(second, seed=111),
+        "expect": {"gps_1164_1240": (-85.3 - dbm(gauss_density(amp, 1.0, near - 1200e6) * 1e3), near / 1e6),
+                   "gps_1559_1610": (-85.3 - dbm(gauss_density(amp, 1.0, low_edge - 1200e6) * 1e3),
+                                     low_edge / 1e6),
+                   "fcc_960_1610": (-75.3 - dbm(gauss_density(amp, 1.0, near - 1200e6) * 1e6), near / 1e6)},
+        "tolerance": {"db": 0.02, "mhz": 0.01},
+    }
     return out
 
 

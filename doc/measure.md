@@ -1,6 +1,6 @@
 # Measurements (measure/)
 
-The benches' transients are read by six commands, Python with numpy and
+The benches' transients are read by seven commands, Python with numpy and
 scipy only. Each prints its figures on stdout as `name = number` and nothing
 else; notes go to stderr and never contain `=`. Each exits 1 with a message
 on stderr on a missing file, a missing column, a garbled or truncated line,
@@ -14,6 +14,7 @@ measured (a run that fails part-way prints none).
     python3 -m measure.stress --pattern h,h,w,+,-,0 FILE
     python3 -m measure.startup [--window T] FILE [FILE ...]
     python3 -m measure.core [--cycles N] POS NEG
+    python3 -m measure.spectrum --pattern h,h,w,+,+,-,-,0,+,0,- FILE
 
 `--help` on each lists its figures. Tests: `python3 -m pytest -q tests`.
 
@@ -188,6 +189,87 @@ with the same DFT as lo_leak_dbm, giving the peak amplitudes A+ and A-.
   over the column vt2 (2kT/q at the simulated temperature), each a mean
   over both windows; ib_mix_ua and ib_drv_ua the same way.
 
+## Figures of measure.spectrum
+
+The spectrum is read from the pulse bench's record (architecture section
+18). measure.pulse calls the same code and prints the same figures whenever
+its pattern holds a judged + and a judged - slot, so the rows oob_margin and
+mask_margin judge pulse.oob_margin_db and pulse.mask_margin_db.
+
+Each judged slot (+, - and 0) is rf_out over exactly one PRF period from
+its own prf_clk edge (the edges of measure.pulse), 8192 samples of dt
+interpolated linearly from the simulator's points. The LO is 32 times the
+PRF, so the carrier has the same phase at every edge, and whatever the
+slots share repeats every period. We read the record as a train of symbols
+drawn at random, every class as likely as any other whatever the number of
+its slots, and every slot of a class as likely as another. With S_k(f) the
+transform of slot k over its period and M(f) the mean over the classes of
+each class's mean:
+
+- The lines: the mean period m(t) has Fourier coefficients c_n, and the
+  line at n x 124.8 MHz carries 2 |c_n|^2 / 50 ohm (DC is left out).
+- The continuous PSD: 2 F_PRF E|S_k - M|^2 / 50 ohm, one-sided, in W/Hz.
+
+Two trains are read. Random + and - give the continuous PSD of the figures
+and the lines of what does not follow the sign. Random +, - and 0 (only when
+the pattern has a 0 slot) add the off slot, whose lines differ. For example,
+a tone that only the 0 slots carry is a third of itself in the second
+train's lines and absent from the first. model.spectrum's psd_dbm_mhz reads
+a long random train instead, and shares the line sum (line_powers). On a
+balanced random train of the same slots the two agree to 0.01 dB on the
+lines and 0.05 dB on the mean of the continuous PSD (a test). On the typical
+record below, a random train of 2400 periods drawn from its own slots read
+the lines within 0.27 dB and the continuous PSD with a median difference
+under 0.1 dB (a one-off check, not a test).
+
+The transforms are zero-padded to 128 periods, a 0.975 MHz grid on which
+every PRF harmonic falls exactly, and run from DC to 40 GHz. That is the top
+of the FCC's measurement range for a device under 10 GHz (47 CFR 15.33(a),
+the tenth harmonic or 40 GHz). The pulse bench's step of at most 4 ps reads
+a tone at 40 GHz up to about 0.7 dB low through the linear interpolation, and
+in the runs below every band above 10.6 GHz clears its limit by 29 dB or
+more.
+
+EIRP is the power into the 50 ohm load at 0 dBi. At every frequency the
+power in the band's resolution bandwidth is the continuous PSD times that
+bandwidth, plus the whole line where one falls. Each train is judged on its
+own, and each figure is the least over both.
+
+| Band | Limit |
+|---|---|
+| 960 to 1610 MHz | -75.3 dBm in 1 MHz |
+| 1610 to 1990 MHz | -53.3 dBm in 1 MHz |
+| 1990 to 3100 MHz | -51.3 dBm in 1 MHz |
+| 3100 to 10600 MHz | -41.3 dBm in 1 MHz |
+| 10600 MHz to 40 GHz | -51.3 dBm in 1 MHz |
+| 1164 to 1240 MHz and 1559 to 1610 MHz (GPS) | -85.3 dBm in 1 kHz |
+| mask, 325 MHz < \|f - 3993.6 MHz\| < 400 MHz | psd_peak_dbm_mhz - 10 dB in 1 MHz |
+| mask, \|f - 3993.6 MHz\| of 400 MHz or more | psd_peak_dbm_mhz - 18 dB in 1 MHz |
+
+These are 47 CFR 15.517(c) and (d) and the IEEE 802.15.4 HRP UWB transmit
+PSD mask (Tp = 2 ns). The bands are closed, so a frequency on a shared edge
+meets the stricter limit. Below 960 MHz 47 CFR 15.209 applies, which is not
+read here. The mask is read at every frequency of the grid but DC, below
+960 MHz too. No PRF harmonic falls inside either GPS band, so only the
+continuous PSD meets them.
+
+| Figure | Definition |
+|---|---|
+| psd_peak_dbm_mhz, psd_peak_mhz | peak of the continuous PSD of random + and - from 3.1 to 10.6 GHz, in dBm/MHz, and where (the mask's reference) |
+| oob_margin_db | least margin below 3.1 GHz and above 10.6 GHz, every FCC and GPS band |
+| mask_margin_db | least margin to the transmit mask |
+| oob_margin_lines_db, oob_margin_pulse_db, mask_margin_lines_db, mask_margin_pulse_db | the same for the lines alone and for the continuous PSD alone; the figure itself lies between the lesser of its parts and 3.01 dB under it |
+| \<band\>_margin_db | least margin in each band: fcc_960_1610, fcc_1610_1990, fcc_1990_3100, fcc_3100_10600, fcc_above_10600, gps_1164_1240, gps_1559_1610 |
+| *_margin_mhz | the frequency of each margin above |
+| line_960_1610_dbm, _mhz | largest line of random + and - from 960 to 1610 MHz |
+| line_off_960_1610_dbm, _mhz | the same for random +, - and 0 (only with a 0 slot) |
+
+A pattern without a judged + or - slot gives no spectrum (measure.spectrum
+exits 1, measure.pulse leaves the figures out). A slot whose period from
+its edge runs past the data is an error. measure.spectrum takes the
+pattern's signs as sent and does not read them, so on the bench a pulse of
+the wrong sign shows in measure.pulse's symbol_errors, not here.
+
 ## On the benches
 
 Two runs read sign_common, peak_min and edge_glitch on real records, both
@@ -222,9 +304,45 @@ slot 10. We read it as the start of the off-to-on handover rather than the
 pulse. A Gaussian of the pulse's fitted sigma (0.43 ns) about its energy
 centroid (2.13 ns) is about 0.06 mV at 0.5 ns.
 
+### Emission at four corners
+
+`signoff sim signoff/abipulse.toml pulse --corner C --out build/spec/C` at
+slow, tt, fast and slow_fast_rc, the design of commit e49eb3e read by
+measure.pulse of this change, with the extracted mixer core and every other
+cell on its schematic, nominal devices (about 1.5 minutes each). Each run
+had no symbol error.
+
+| Figure | slow | typical | fast | slow_fast_rc |
+|---|---|---|---|---|
+| psd_peak_dbm_mhz | -42.03 at 3979.0 MHz | -43.24 at 3993.6 MHz | -44.98 at 4025.8 MHz | -44.62 at 4005.3 MHz |
+| oob_margin_db | -3.04 at 1497.6 MHz | -12.63 at 998.4 MHz | -16.90 at 1248.0 MHz | -13.25 at 998.4 MHz |
+| oob_margin_lines_db | -3.02 | -12.63 | -16.90 | -13.25 |
+| oob_margin_pulse_db | 18.24 at 1054.0 MHz | 14.79 at 960.4 MHz | 11.70 at 1100.8 MHz | 13.00 at 994.5 MHz |
+| mask_margin_db | -4.90 at 7987.2 MHz | -7.54 at 3592.9 MHz | -12.28 at 4394.3 MHz | -10.47 at 7987.2 MHz |
+| mask_margin_lines_db | -4.90 at 7987.2 MHz | -6.78 at 7987.2 MHz | -8.72 at 7987.2 MHz | -10.47 at 7987.2 MHz |
+| mask_margin_pulse_db | 0.53 at 3668.0 MHz | -7.54 at 3592.9 MHz | -12.28 at 4394.3 MHz | -5.36 at 4394.3 MHz |
+| line_960_1610_dbm | -73.59 at 1372.8 MHz | -62.67 at 998.4 MHz | -58.40 at 1248.0 MHz | -62.05 at 998.4 MHz |
+| line_off_960_1610_dbm | -72.28 at 1497.6 MHz | -64.80 at 998.4 MHz | -59.89 at 1248.0 MHz | -65.39 at 998.4 MHz |
+| fcc_3100_10600_margin_db | 0.73 | 1.94 | 3.68 | 3.32 |
+| fcc_above_10600_margin_db | 29.56 | 32.33 | 33.98 | 35.02 |
+| gps_1164_1240_margin_db | 39.06 | 36.64 | 32.20 | 37.74 |
+
+A reading of CI's records of e49eb3e gave the largest line in 960 to 1610
+MHz as -73.6 / -62.7 / -58.4 / -62.0 dBm and the in-band peak as -42.0 /
+-43.2 / -45.0 / -44.6 dBm/MHz at slow / typical / fast / slow_fast_rc. These
+runs agree to 0.05 dB.
+
+The out-of-band margin is set by lines in 960 to 1610 MHz at every corner.
+At slow the off slot's line at 1497.6 MHz binds, 1.3 dB over the worst line
+of random + and -. The mask is set by the LO's second harmonic at 7987.2 MHz
+(-52.2 to -55.1 dBm at the four corners) at slow and slow_fast_rc, and by
+the pulse's own width 400 MHz from fc at typical and fast. At slow the
+pulse alone clears the mask by 0.5 dB, in the -10 dB zone 325.7 MHz below
+fc.
+
 ## Tests and what they show
 
-Run: `python3 -m pytest -q tests`, 205 tests, about 24 s (the whole
+Run: `python3 -m pytest -q tests`, 247 tests, about 45 s (the whole
 project's tests, of which the rows below are measure's).
 All signals are synthetic (tests/synth.py from the parameters in
 tests/cases/*.json, written by tests/cases/generate.py, with answers worked
@@ -259,6 +377,18 @@ what that run printed.
 | missing file, garbled line, missing column, truncated file, nan, time backwards, too few edges, last slot cut, flat clock, bad pattern | test_measure_reader | each exits 1 or raises, printing no figure |
 | core: A+ 132 mV and A- 128 mV over a DC level, a 2 f_LO tone and a dying start-up tone, in both orders | test_measure_core::test_known_amplitudes_in_both_orders | amplitudes within 0.1 %, mismatch 3.077 % and amp_diff +3.077 / -3.077 % within 0.01 |
 | core: a record still settling, one shorter than the window, a missing, garbled or truncated file, a missing column | test_measure_core | each exits 1, printing no figure |
+| spectrum: random +/- of a 120 mV Gaussian of sigma 0.66 ns; PSD peak 2 F_PRF (a sqrt(2 pi) sigma / 2)^2 / 50 ohm, and the mask 400.7 MHz from fc (the grid's first point past 400 MHz), where the PSD is 171.45 sigma^2 df^2 dB (ns, GHz) under its peak | test_measure_spectrum::test_random_bpsk_gaussian_reads_its_closed_form_psd | -43.083 dBm/MHz at 3993.6 MHz against -43.082; mask -6.007 dB against -6.007; no line over -120 dBm |
+| spectrum: the pattern's + and - swapped, on the Gaussian and on + 120 mV with - 110 mV | test_plus_and_minus_swapped_read_the_same | every figure equal within 1e-9 |
+| spectrum: three + and one - (pooled over the slots they would leave half the pulse in the lines and read the PSD 1.25 dB low) | test_each_sign_weighs_the_same_whatever_its_slots | -43.083 against -43.082 dBm/MHz; lines 67 dB under the mask |
+| spectrum: + 120 mV and - 110 mV, a 5 mV Gaussian line on the 115 mV PSD | test_amplitude_mismatch_is_a_line_on_the_continuous_psd | peak -43.453 against -43.451 dBm/MHz; margin at fc 1.233 against 1.231 dB; mask lines 6.740 against 6.741 dB |
+| spectrum: 1 mV at 10 x PRF in every slot | test_one_millivolt_at_ten_prf_is_a_minus_50_dbm_line | -50.000 dBm at 1248.0 MHz in both trains; margin -25.300 dB (0.02 dB allowed throughout) |
+| spectrum: tones at 1123.2, 1497.6 and 1622.4 MHz, the least first at the lower then at the higher frequency and band, and tones just either side of 3100 and 10600 MHz | test_least_margin_over_frequencies_and_bands_in_both_orders | -2.000 dB at 1123.2 MHz and -3.000 dB at 1622.4 MHz against -2.0 and -3.0; 1.001 dB at 2995.2 MHz and 2.012 dB at 10608 MHz against 1.0 and 2.0 (the tones at 3120.0 and 10483.2 MHz stay in band) |
+| spectrum: a tone in the 0 slots alone (a third of it in the +/-/0 lines) and one in the +/- slots alone (two thirds) | test_lines_of_random_plus_minus_and_of_plus_minus_zero | -70.000 and -75.521 dBm against -70.0 and -75.522; margins -5.369 and -3.300 dB against -5.369 and -3.3 (the continuous PSD of the gated tone adds 0.069 dB) |
+| spectrum: lines 374.4 MHz (-10 dB zone) and 499.2 MHz (-18 dB zone) from fc over a Gaussian of sigma 1.0 ns, the least below fc then above it | test_mask_lines_in_both_zones_and_orders | -4.007 dB at 3494.4 MHz and -3.006 dB at 4492.8 MHz against -4.006 and -3.007; the pulse alone 8.179 dB at 325.65 MHz from fc against 8.182 |
+| spectrum: random +/- of a Gaussian on 1200 MHz at -60 dBm/MHz, judged in 1 kHz in the GPS bands | test_gps_bands_count_one_kilohertz | 4.701 dB at 1200.2 MHz and 26.792 dB at 1559.0 MHz against 4.700 and 26.800; -15.299 dB in 960 to 1610 MHz against -15.300 |
+| spectrum: a balanced random train of 360 periods read by model.spectrum's psd_dbm_mhz | test_random_symbols_agree_with_the_models_long_train | lines within 0.002 dB (0.01 allowed), continuous PSD from 3 to 5 GHz 0.002 dB apart on average (0.05 allowed) |
+| spectrum: measure.pulse prints the same figures; a pattern without a - prints none of them | test_pulse_prints_the_same_figures, test_pulse_without_a_minus_slot_prints_no_spectrum | as stated |
+| spectrum: a record 0.5 ns short of the last slot's period (spectrum and pulse), no rf_out, a garbled or truncated file, no - slot, more tokens than edges | test_record_shorter_than_its_slots_fails, test_record_without_rf_out_fails, test_bad_input_fails | each exits 1, printing no figure |
 | the committed case files are the generator's | test_measure_cases | byte-equal |
 
 One end-to-end check of the file format was run outside the repository
@@ -288,3 +418,13 @@ history ignored, 0 counted as on, the time taken without the lobe's
 offset, normalised to A+ alone, x slots read for the glitch, a 1 ns window,
 a window before the edge, the real part for |e|, and a common part in the
 synthetic signal that follows the sign.
+
+The same was done for the spectrum: the continuous PSD at half its
+density, the lines at half their power, the mean pooled over the slots, the
+960 to 1610 MHz band to 1650 MHz, the 1990 to 3100 MHz band to 3200 MHz,
+the band above 10.6 GHz from 10.4 GHz, the second GPS band from 1575 MHz,
+the GPS bands in 1 MHz, -18 dB from 325 MHz, -10 dB beyond 400 MHz, the
+largest margin for the least, the larger of line and continuous PSD for
+their sum, the +/-/0 train left out, the first train's margin for the
+least of both, the mask's reference from the +/-/0 train, the slot taken
+from the falling edge, and no check that the last period fits.
