@@ -43,7 +43,7 @@ let vce_qna = v(xdut.out_p) - v(xdut.xmix.xcore.tn)
 let vce_qnb = v(xdut.out_n) - v(xdut.xmix.xcore.tn)
 let vce_qd = v(xdut.out_n) - v(xdut.xmix.xcore.dmp)
 let vce_qef = v(vdd) - v(xdut.xdrv.e)
-* trigen: the PTAT core (q1, q2a-h), the transconductor (qv1a, qv1b, qv2),
+* trigen: the PTAT core (q1a-d, q2_1-32), the transconductor (qv1a, qv1b, qv2),
 * the rest clamp, the turn detector's replica (qr1, qr2) and the CTAT loop's q5
 let vce_tq1 = v(xdut.trig_qb)
 let vce_tq2 = v(xdut.xtrig.pg) - v(xdut.xtrig.ep)

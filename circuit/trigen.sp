@@ -7,18 +7,49 @@
 .subckt trigen vdd vss clk_a ib_mix ib_drv bp_a bp_b bn_a bn_b qbs qbd c5 g12
 
 * ==== PTAT core =================================================================
-* q1: one npn13G2 Nx = 1, diode-connected, 20 uA
-xq1 qbs qbs vss vss npn13G2 Nx=1 selft=0
-* q2: eight separate npn13G2 Nx = 1 (ratio 8, each its own mismatch draw),
-* 2.5 uA each, emitters on R_p; collectors on the PMOS diode
-xq2a pg qbd ep vss npn13G2 Nx=1 selft=0
-xq2b pg qbd ep vss npn13G2 Nx=1 selft=0
-xq2c pg qbd ep vss npn13G2 Nx=1 selft=0
-xq2d pg qbd ep vss npn13G2 Nx=1 selft=0
-xq2e pg qbd ep vss npn13G2 Nx=1 selft=0
-xq2f pg qbd ep vss npn13G2 Nx=1 selft=0
-xq2g pg qbd ep vss npn13G2 Nx=1 selft=0
-xq2h pg qbd ep vss npn13G2 Nx=1 selft=0
+* q1: four npn13G2 Nx = 1, diode-connected, 5 uA each
+* q1 and q2 from 4 and 32 instances, not 1 and 8: the kit draws one 10 %
+* area factor per instance, and one draw each spread I_p by 5.1 % over
+* the seeds, which the pulse's peak follows; four times the instances
+* halve it at the same density ratio (doc/failures.md)
+xq1a qbs qbs vss vss npn13G2 Nx=1 selft=0
+xq1b qbs qbs vss vss npn13G2 Nx=1 selft=0
+xq1c qbs qbs vss vss npn13G2 Nx=1 selft=0
+xq1d qbs qbs vss vss npn13G2 Nx=1 selft=0
+* q2: 32 npn13G2 Nx = 1 (ratio 8), 0.63 uA each, emitters on R_p;
+* collectors on the PMOS diode
+xq2_1 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_2 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_3 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_4 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_5 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_6 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_7 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_8 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_9 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_10 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_11 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_12 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_13 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_14 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_15 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_16 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_17 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_18 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_19 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_20 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_21 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_22 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_23 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_24 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_25 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_26 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_27 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_28 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_29 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_30 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_31 pg qbd ep vss npn13G2 Nx=1 selft=0
+xq2_32 pg qbd ep vss npn13G2 Nx=1 selft=0
 * R_p = kT/q ln 8 / 20 uA = 2.69 kohm: rppd 2 um x 20.4 um
 xrp ep vss vss rppd w=2u l=20.4u
 * PMOS mirror, 20 um / 1 um (Vov about 0.16 V at 20 uA: the PMOS diode keeps
@@ -43,8 +74,8 @@ xmdrv ib_drv pg vdd vdd sg13_lv_pmos w=500u l=1u ng=50 as=9.8e-11 ad=9.5e-11 ps=
 xmmixp ib_mix pg vdd vdd sg13_lv_pmos w=94u l=1u ng=12 as=2.021e-11 ad=1.786e-11 ps=0.0001148 pd=9.856e-05
 * ramp charge current I_r = 4.8 I_p = 96 uA into x
 xmr x pg vdd vdd sg13_lv_pmos w=96u l=1u ng=12 as=2.064e-11 ad=1.824e-11 ps=0.0001172 pd=0.0001006
-* the NMOS bias diodes: I_p each
-xmnf nb pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05
+* the NMOS bias diodes: 8 I_p into nb, I_p into nb2
+xmnf nb pg vdd vdd sg13_lv_pmos w=160u l=1u ng=32 as=3.19e-11 ad=3.04e-11 ps=0.0001828 pd=0.0001722
 xmnf2 nb2 pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05
 * the CTAT loop's collector feed: I_p
 xm5f c5 pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3e-12 ad=3.8e-12 ps=3.212e-05 pd=2.152e-05
@@ -54,8 +85,11 @@ xm5f c5 pg vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=5.3e-12 ad=3.8e-12 ps=3.212e-
 * near 0.2 V, and nb2 (2 um long) for the copies whose drains sit near 1 V,
 * where a 0.5 um device's drain-induced barrier lowering added 60 % (first
 * simulation, doc/failures.md).
-xmnd nb nb vss vss sg13_lv_nmos w=4.4u l=0.5u ng=1 as=1.496e-12 ad=1.496e-12 ps=9.48e-06 pd=9.48e-06
-* tail I_T = 22.7 I_p = 470 uA, 100 um / 0.5 um: saturated down to 0.12 V
+* nb: eight 4.4 um fingers at 8 I_p, the copies' density: one finger's
+* Vth draw spread I_T by 4.2 % over the seeds
+xmnd nb nb vss vss sg13_lv_nmos w=35.2u l=0.5u ng=8 as=8.008e-12 ad=6.688e-12 ps=4.764e-05 pd=3.824e-05
+* tail I_T = 22.7 I_p = 470 uA, 100 um / 0.5 um against 35.2 um at 8 I_p:
+* saturated down to 0.12 V
 xmt t nb vss vss sg13_lv_nmos w=100u l=0.5u ng=20 as=2.05e-11 ad=1.9e-11 ps=0.0001182 pd=0.0001076
 xmnd2 nb2 nb2 vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72e-12 ad=1.52e-12 ps=1.736e-05 pd=8.76e-06
 * I_o into bn_a: 16 um against the 8 um diode, 2 I_p by ratio, 53 uA at
