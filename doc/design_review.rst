@@ -216,8 +216,9 @@ run. Schematic, extracted core or model is said for every figure.
      - turn_ring_nominal closed: 0.50 / 0.43 / 0.41 % at slow / typical /
        fast, 0.24 % at slow_fast_rc (CI, extracted core, self-heating on).
        sign_common open: 0.55 / 0.76 / 1.33 %, 0.79 % at slow_fast_rc; at
-       fast about half is rf_out's second harmonic and baseband passed by
-       the envelope's boxcar (signoff/pending)
+       fast about half is rf_out's baseband near 1 to 1.3 GHz, which the
+       one-period demodulator passes (the second harmonic adds about
+       0.1 mV; DR-40), and the rest in band (signoff/pending)
    * - DR-25. The turn comes early at every corner (r = -0.29 / -0.48 /
        -0.71, -1.02 at fast_slow_rc).
      - high

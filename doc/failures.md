@@ -319,10 +319,16 @@ One section per block: what failed, its cause and its fix.
   ramp's own R and C ahead of the edge detector): 0.38 % at slow.
 - **The common part at fast sits out of band.** At fast the common part
   reads 0.8 % without self-heating and 1.3 % with it, on the pulse's
-  falling side. The sign-independent part of rf_out there is mostly a
-  second harmonic (1.4 to 1.6 mV at 7.99 GHz) and baseband (0.6 to 0.8 mV
-  near 1 to 1.3 GHz), which the one-period boxcar passes as envelope when
-  the pulse's envelope moves fast. With rf_out band-limited to 2.5 to
+  falling side. The sign-independent part of rf_out there holds a second
+  harmonic (1.4 to 1.6 mV at 7.99 GHz) and baseband (0.6 to 0.8 mV near 1
+  to 1.3 GHz). What the one-period demodulator passes of it is the
+  baseband: a 1 mV burst at 1.0 to 1.3 GHz reads 0.47 to 0.60 mV through
+  it, and a 1 mV pulse at 7.99 GHz reads 0.074 mV (synthetic signals
+  through measure.envelope), so the second harmonic adds about 0.1 mV and
+  the baseband most of the rest. That baseband repeats in every slot and
+  is emitted as lines at multiples of 124.8 MHz (the out-of-band figures
+  of the pulse bench). sign_common keeps its definition, the envelope of
+  rf_out as it is. With rf_out band-limited to 2.5 to
   5.5 GHz before demodulation the same pairs read 0.56 / 0.39 / 0.65 % at
   typical / slow / fast (scratch readings of the match bench's files). A
   steeper output high-pass (C1 25 um square, L2 2.2 nH) took the fast
