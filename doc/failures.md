@@ -322,9 +322,10 @@ One section per block: what failed, its cause and its fix.
   falling side. The sign-independent part of rf_out there holds a second
   harmonic (1.4 to 1.6 mV at 7.99 GHz) and baseband (0.6 to 0.8 mV near 1
   to 1.3 GHz). What the one-period demodulator passes of it is the
-  baseband: a 1 mV burst at 1.0 to 1.3 GHz reads 0.47 to 0.60 mV through
-  it, and a 1 mV pulse at 7.99 GHz reads 0.074 mV (synthetic signals
-  through measure.envelope), so the second harmonic adds about 0.1 mV and
+  baseband: a 1 mV burst at 1.0 / 1.15 / 1.3 GHz (Gaussian, sigma 2 ns)
+  reads 0.48 / 0.55 / 0.61 mV through it, and a 1 mV pulse at 7.99 GHz
+  (sigma 0.6 ns) reads 0.053 mV (synthetic signals through
+  measure.envelope.demodulate), so the second harmonic adds about 0.1 mV and
   the baseband most of the rest. That baseband repeats in every slot and
   is emitted as lines at multiples of 124.8 MHz (the out-of-band figures
   of the pulse bench). sign_common keeps its definition, the envelope of
