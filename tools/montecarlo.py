@@ -13,6 +13,7 @@ SHOWN = [("amp_mismatch_pct", "+/- mismatch, %", "{:.2f}"),
          ("centroid_skew_ps", "skew, ps", "{:.1f}"),
          ("sign_common_pct", "common part, %", "{:.2f}"),
          ("peak_min_mv", "least peak, mV", "{:.1f}"),
+         ("bw10_min_mhz", "least bw10, MHz", "{:.0f}"),
          ("symbol_errors", "symbol errors", "{:.0f}")]
 
 
@@ -60,6 +61,14 @@ def sample_folders(run, corner, samples):
     return out
 
 
+def nominal_folder(run, corner):
+    """The run folder of the corner's nominal (mismatch-free) match run."""
+    folder = Path(run) / "spec" / "match" / corner
+    if not folder.is_dir():
+        raise RecordError(f"{folder}: missing (the nominal run, against which the peaks are read)")
+    return folder
+
+
 def stats(values):
     n = len(values)
     mean = sum(values) / n
@@ -72,8 +81,14 @@ def record(runs, samples):
     lines = ["| Corner | samples read | misses | worst +/- mismatch, % (sample) | mean, sigma, % "
              "| worst skew, ps | worst common part, % | least peak, mV (sample) |",
              "|---|---|---|---|---|---|---|---|"]
+    spread = ["| Corner | nominal peak, mV | least peak over the samples, % of nominal (sample) "
+              "| largest, % of nominal (sample) | least bw10, MHz (sample) | samples with a symbol error |",
+              "|---|---|---|---|---|---|"]
     detail = []
     for corner, run in runs:
+        nominal, nominal_miss = read_sample(nominal_folder(run, corner))
+        if nominal_miss is not None:
+            raise RecordError(f"{corner}: the nominal run missed: {nominal_miss}")
         read = {}
         misses = {}
         for k, folder in enumerate(sample_folders(run, corner, samples), 1):
@@ -91,8 +106,16 @@ def record(runs, samples):
                          f"| {mean:.2f}, {sigma:.2f} | {max(f['centroid_skew_ps'] for f in read.values()):.1f} "
                          f"| {max(f['sign_common_pct'] for f in read.values()):.2f} "
                          f"| {read[least]['peak_min_mv']:.1f} ({least}) |")
+            peak = {k: f["peak_min_mv"] / nominal["peak_min_mv"] * 100 - 100 for k, f in read.items()}
+            low, high = min(peak, key=peak.get), max(peak, key=peak.get)
+            narrow = min(read, key=lambda k: read[k]["bw10_min_mhz"])
+            wrong = sum(1 for f in read.values() if f["symbol_errors"] > 0) + len(misses)
+            spread.append(f"| {corner} | {nominal['peak_min_mv']:.1f} | {peak[low]:+.1f} ({low}) "
+                          f"| {peak[high]:+.1f} ({high}) | {read[narrow]['bw10_min_mhz']:.0f} ({narrow}) "
+                          f"| {wrong} |")
         else:
             lines.append(f"| {corner} | 0 | {len(misses)} | | | | | |")
+            spread.append(f"| {corner} | {nominal['peak_min_mv']:.1f} | | | | {len(misses)} |")
         detail.append(f"\n### {corner}\n")
         detail.append("| Sample | " + " | ".join(name for _, name, _ in SHOWN) + " |")
         detail.append("|---|" + "---|" * len(SHOWN))
@@ -101,7 +124,7 @@ def record(runs, samples):
                 detail.append(f"| {k} | miss: {misses[k]} |" + " |" * (len(SHOWN) - 1))
             else:
                 detail.append(f"| {k} | " + " | ".join(fmt.format(read[k][key]) for key, _, fmt in SHOWN) + " |")
-    return "\n".join(lines + detail) + "\n"
+    return "\n".join(lines + [""] + spread + detail) + "\n"
 
 
 def main(argv=None):
