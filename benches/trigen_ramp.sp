@@ -25,6 +25,7 @@ bvt vt2n 0 v=2*1.380649e-23*(temper+273.15)/1.602176634e-19
 
 .control
 save v(bp_a) v(bp_b) v(bn_a) v(bn_b) v(clk_a) v(vt2n) i(vmmix) i(vmdrv)
++ v(vdd) v(xtg.x) v(xtg.det) v(xtg.trip)
 run
 let r = (v(bp_a) - v(bn_b))/v(vt2n)
 let edge = 10.013e-9 + 50e-12
@@ -43,6 +44,14 @@ meas tran vna find v(bn_a) at=tpk
 meas tran vnb find v(bn_b) at=tpk
 meas tran imix avg i(vmmix) from=9n to=10n
 meas tran idrv avg i(vmdrv) from=9n to=10n
+* the turn detector: qr1's base-collector voltage at rest (x against det),
+* and r where the trip node rises through vdd/2 (DR-39, DR-41); a measure
+* that finds nothing leaves its name undefined and the let below fails
+let vbc_qr1 = v(xtg.x) - v(xtg.det)
+meas tran vbcr avg vbc_qr1 from=9n to=10n
+let trip_mid = v(xtg.trip) - v(vdd)/2
+meas tran ttrip when trip_mid=0 rise=1 from=10n
+meas tran rtrip find r at=ttrip
 let slope_rpns = 2/((t1 - t3)*1e9)
 let t_start_ns = (t3 - edge)*1e9
 let t_top_ns = (tpk - edge)*1e9
@@ -54,6 +63,8 @@ let voff_p = (vpa - vpb)/vtk - r_peak
 let voff_n = (vnb - vna)/vtk + r_peak
 let ib_mix_ua = imix*1e6
 let ib_drv_ua = idrv*1e6
+let vbc_qr1_rest = vbcr
+let r_trip = rtrip
 echo slope_rpns = $&slope_rpns
 echo t_start_ns = $&t_start_ns
 echo t_top_ns = $&t_top_ns
@@ -64,5 +75,7 @@ echo voff_p = $&voff_p
 echo voff_n = $&voff_n
 echo ib_mix_ua = $&ib_mix_ua
 echo ib_drv_ua = $&ib_drv_ua
+echo vbc_qr1_rest = $&vbc_qr1_rest
+echo r_trip = $&r_trip
 .endc
 .end

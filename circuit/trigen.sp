@@ -129,13 +129,28 @@ xqv2 dq vref t vss npn13G2 Nx=2 selft=0
 
 * ==== Turn detector =============================================================
 * A replica of the transconductor at half its tail: qr1 carries i/2 exactly
-* as qv1a does (same R_e, the same law against qr2 as qv1a against qv2) into
-* a PMOS diode, which holds its collector near vdd - 0.6 V, out of
-* saturation. Half-size copy of that diode against 2 I_p: the copy's drain
-* (trip) falls once i/2 is under 4 I_p, and two inverters square it into
-* resetb. Near the top i/2 falls by e every 0.1 to 0.15 ns (kT/q of x), so
-* the latch trips near r = -1.5 and the ramp turns a few kT/q of x later,
-* where r no longer follows x.
+* as qv1a does (same R_e, the same law against qr2 as qv1a against qv2).
+* qr1's collector det is loaded as qv1a's is: R_c from vdd, R_a's geometry
+* (1.00 kohm), so det rests R_c i/2 = 0.20 to 0.33 V under vdd while x rests
+* at vcl, 0.11 to 0.16 V under vdd: qr1's Vbc at rest is 0.09 to 0.17 V, out
+* of saturation (trigen_ramp, vbc_qr1_rest, at the corners and crossings).
+* (A PMOS diode on det held it 0.8 V under vdd: Vbc +0.68 V, DR-39.)
+* The comparison is a current: the common-gate pmos xmcg passes current from
+* det into trip once det rises to its source level, against a 2 I_p sink
+* (xmtn, 2.7 to 3.0 I_p at the trip's mid-rail drain). Its gate gb comes from
+* xmcb, the same device at I_b = 2 I_p, under R_b = 3.4 R_c from vdd, so
+* xmcg passes the sink's current where R_c (i/2 + I_s) falls to I_b R_b
+* (0.12 to 0.18 V): once i/2 is under about 4.1 I_p (4.0 to 4.6 I_p over
+* the corners and crossings, against 11.7 to 14.2 I_p at rest). That is a
+* ratio of resistors and of I_p copies, not a difference of large currents.
+* At rest xmcg passes 5 to 11 uA, a fifth of the sink's current or less,
+* and trip sits at ground; one inverter gives resetb.
+* Near the top i/2 falls by e every 0.1 to 0.15 ns (kT/q of x), so trip
+* rises through vdd/2 at r = -0.43 at slow and -0.35 at fast (-0.38
+* typical, -0.26 to -0.57 at slow_fast_rc and the crossings; schematic,
+* trigen_ramp's r_trip), resetb falls near r = -0.25, and the ramp turns a
+* few kT/q of x later, where r no longer follows x: the top lands at
+* r = -0.06 to -0.14 (DR-41).
 xqr1 det x er vss npn13G2 Nx=1 selft=0
 xrer er tr vss rppd w=2u l=6.5u
 xqr2 dr vref tr vss npn13G2 Nx=1 selft=0
@@ -143,13 +158,21 @@ xqr2 dr vref tr vss npn13G2 Nx=1 selft=0
 xmtr tr nb vss vss sg13_lv_nmos w=50u l=0.5u ng=10 as=1.1e-11 ad=9.5e-12 ps=6.22e-05 pd=5.19e-05
 * qr2's collector load, as qv2's
 xmpr dr dr vdd vdd sg13_lv_pmos w=50u l=0.3u ng=6 as=1.2e-11 ad=9.5e-12 ps=6.955e-05 pd=5.228e-05
-xmd det det vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4e-12 ad=1.9e-12 ps=2.136e-05 pd=1.076e-05
-xmtp trip det vdd vdd sg13_lv_pmos w=9u l=0.3u ng=2 as=3.06e-12 ad=1.71e-12 ps=1.936e-05 pd=9.76e-06
-xmtn trip nb vss vss sg13_lv_nmos w=8.8u l=0.5u ng=2 as=2.992e-12 ad=1.672e-12 ps=1.876e-05 pd=9.56e-06
-xt1n tripb trip vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
-xt1p tripb trip vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-xt2n resetb tripb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
-xt2p resetb tripb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=9.36e-06 pd=9.36e-06
+* R_c: qr1's collector load, 2 um x 7.42 um as R_a
+xrdt vdd det vss rppd w=2u l=7.42u
+* gb: R_b 2 um x 25 um, xmcb at I_b = 2 I_p; 1 pF to vdd holds gb against
+* xmcg's gate-source capacitance as det moves. The two 2 I_p nb2 copies are
+* 12.8 um in two fingers: in four (3.2 um, as xmv's) they carry 15 % less
+* and the trip came 0.1 in r later.
+xrdb vdd sb vss rppd w=2u l=25u
+xmcb gb gb sb vdd sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4e-12 ad=1.9e-12 ps=2.136e-05 pd=1.076e-05
+xmdb gb nb2 vss vss sg13_lv_nmos w=12.8u l=2u ng=2 as=4.352e-12 ad=2.432e-12 ps=2.696e-05 pd=1.356e-05
+xcgb gb vdd cap_cmim w=25.8u l=25.8u
+* the comparator: xmcg from det into trip against xmtn (2 I_p, nb2 copy)
+xmcg trip gb det vdd sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4e-12 ad=1.9e-12 ps=2.136e-05 pd=1.076e-05
+xmtn trip nb2 vss vss sg13_lv_nmos w=12.8u l=2u ng=2 as=4.352e-12 ad=2.432e-12 ps=2.696e-05 pd=1.356e-05
+xt1n resetb trip vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06
+xt1p resetb trip vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 * qv2's collector load
 xmpd dq dq vdd vdd sg13_lv_pmos w=100u l=0.3u ng=10 as=2.2e-11 ad=1.9e-11 ps=0.0001244 pd=0.0001038
 

@@ -27,10 +27,11 @@ rload rf_out 0 50
 .include ../circuit/mixer.sp
 * 2kT/q at the simulated temperature, for the reading only
 bvt vt2n 0 v=2*1.380649e-23*(temper+273.15)/1.602176634e-19
-* The step cap is a hair under the print step: with both at 2 ps ngspice
-* failed on its last point (timestep too small at 17.5 ns, on the turn
-* detector's replica qr1) at every corner, and with 1.9 ps it does not.
-.tran 2p 17.5n 0 1.9p
+* No step cap: with the turn detector's replica qr1 in saturation (DR-39)
+* ngspice stopped on its last point ('timestep too small' at 17.5 ns, on
+* qr1) unless the cap sat a hair under the print step (1.9 ps); with qr1's
+* collector on R_c it runs without one.
+.tran 2p 17.5n
 
 .control
 set num_threads=1
