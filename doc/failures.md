@@ -260,6 +260,59 @@ One section per block: what failed, its cause and its fix.
   measures at r = -1 found nothing and the bench failed (make crossings).
   Mended with the replica detector: r = -0.12 there (doc/trigen.md).
 
+- **qr1, the turn detector's replica, sat 0.7 V into saturation at rest
+  (DR-39).** Its collector det was held by a PMOS diode at about I_T/2, so
+  det sat 0.79 to 0.85 V under vdd while x, qr1's base, rests at vcl 0.11
+  to 0.16 V under vdd: Vbc +0.64 to +0.72 V at the seven cases (scratch
+  copies of trigen_ramp at e49eb3e, x and det saved), qr1's base current
+  0.65 uA against qv1a's 0.36 uA at fast, and the model bench's ramp deck
+  ran only with a 1.9 ps step cap (entry below, under the turn). The old
+  comment called it out of saturation. Cause: a diode's Vsg (over 0.5 V at
+  slow for any width) cannot hold a collector within 0.44 V of vdd. Fix:
+  det on R_c = 1.00 kohm from vdd (R_a's geometry, as qv1a is loaded) and a
+  common-gate pmos from det into the trip node against a 2 I_p sink, its
+  gate from a copy of it under R_b = 3.4 R_c (doc/trigen.md):
+  vbc_qr1_rest 0.09 to 0.17 V, the turn at r = -0.06 to -0.14 and no
+  later than before at any case, model/ramp.sp without its step cap
+  (`signoff sim signoff/abipulse.toml model --corner tt`, 7.63 %).
+- **The folded load made the threshold a difference of two large
+  currents.** qr1 at a quarter of the tail (R_e doubled) on a PMOS source
+  of 9 to 10 I_p, a common-gate pmos from there into the trip node against
+  an NMOS sink of about 7 I_p: the trip point is I_f - I_sink, and between
+  sink widths of 32 and 38 um the top moved from r = -0.18 to -0.04 at
+  fast, and at 44 um the detector tripped at rest at typical and slow and
+  the ramp stopped; between those widths the dwell was 0.2 to 3 ns over
+  tt, slow and fast. The cascode's gate bias (17 kohm) also followed the fold node
+  through the cascode's gate capacitance until it had its own 0.5 pF
+  (scratch copies of trigen_ramp at tt, slow, fast). Not kept.
+- **A level-shifted PMOS diode left the load in triode at the top.** The
+  diode's gate hung under det by a resistor or a pmos diode at I_p, so
+  det could sit 0.25 V under vdd at rest; but as i/2 fell the load's Vsg
+  fell under the shift, the load went into triode (Vsd under 0.1 V), the
+  copy no longer followed, and the top landed at r = -0.03 to -0.07 with
+  dwells of 1 to 3 ns; with a resistor shift, PTAT, the fast corner never
+  tripped and the ramp stopped at its top. Not kept.
+- **A regulated PMOS load let qr1 saturate on the ramp's return.** A
+  common-gate servo held det at a fixed level by moving the load's gate,
+  but on the return the gate node slewed on its 2 I_p sink and qr1 went
+  0.75 V into saturation for about 1 ns at typical. Not kept.
+- **Four narrow fingers moved the turn.** The two 2 I_p nb2 copies of the
+  chosen detector (the gate bias and the trip sink), 12.8 um in four
+  fingers of 3.2 um as xmv's, carry about 15 % less than in two fingers,
+  and the trip came at r = -0.22 instead of -0.32 at typical (dwell 1.0 ns,
+  1.3 ns at slow_fast_rc; signoff's trigen_ramp after the first cut).
+  Cause: the MOS model's narrow-width effect; the scratch copies that set
+  R_b had used two fingers. Fix: two fingers, R_b retuned.
+- **With 0.5 pF on the comparator's gate the fast corner turned 15 ps
+  later than before.** The gate follows det a little through xmcg's
+  gate-source capacitance, which holds the trip back by an amount that
+  follows the cap corner, so no R_b put every case no later than the
+  PMOS-diode detector without fast_slow_rc's top going under -0.15. Fix:
+  1 pF (xcgb 25.8 um): every case turns as early or earlier, fast_slow_rc
+  at r = -0.139 (was -0.122). A scratch variant with R_b 2 um x 27 um once
+  found no operating point at cold_high_supply ('timestep too small' on
+  q1 at the initial point); the chosen design finds it at all seven cases.
+
 ## trigen's turn and the sign-independent pulse
 
 - **A pulse part that does not follow the sign, 1.4 % of +/- at fast.**
