@@ -168,7 +168,7 @@ xqv2 dq vref t vss npn13G2 Nx=2 selft=0
 * (1.00 kohm), so det rests R_c i/2 = 0.20 to 0.33 V under vdd while x rests
 * at vcl, 0.11 to 0.16 V under vdd: qr1's Vbc at rest is 0.09 to 0.17 V, out
 * of saturation (trigen_ramp, vbc_qr1_rest, at the corners and crossings).
-* (A PMOS diode on det held it 0.8 V under vdd: Vbc +0.68 V, DR-39.)
+* (A PMOS diode on det held it 0.8 V under vdd: Vbc +0.68 V.)
 * The comparison is a current: the common-gate pmos xmcg passes current from
 * det into trip once det rises to its source level, against a 2 I_p sink
 * (xmtn, 2.7 to 3.0 I_p at the trip's mid-rail drain). Its gate gb comes from
@@ -184,7 +184,7 @@ xqv2 dq vref t vss npn13G2 Nx=2 selft=0
 * typical, -0.26 to -0.57 at slow_fast_rc and the crossings; schematic,
 * trigen_ramp's r_trip), resetb falls near r = -0.25, and the ramp turns a
 * few kT/q of x later, where r no longer follows x: the top lands at
-* r = -0.06 to -0.14 (DR-41).
+* r = -0.06 to -0.14.
 xqr1 det x er vss npn13G2 Nx=1 selft=0
 xrer er tr vss rppd w=2u l=6.5u
 xqr2 dr vref tr vss npn13G2 Nx=1 selft=0
