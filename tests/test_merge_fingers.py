@@ -1,4 +1,4 @@
-"""tools/merge_fingers.py: fingers summed side by side, npn names and selft carried, bad input refused."""
+"""tools/merge_fingers.py: fingers summed side by side, npns split back into the schematic's devices with their names and selft, bad input refused."""
 
 import os
 import subprocess
@@ -70,6 +70,53 @@ def test_npns_on_other_nets_keep_their_own_selft():
         "xd2 c b dmp vss npn13G2 Nx=8 selft=1", "xd2 c b dmp vss npn13G2 Nx=8 selft=0")
     _text, rows, _d, _f = merged(schematic=s)
     assert (rows["Xq"][1]["selft"], rows["Xd1"][1]["selft"], rows["Xd2"][1]["selft"]) == ("1", "0", "0")
+
+
+def test_units_extracted_as_one_device_split_back():
+    text, rows, _d, _f = merged()
+    units = [f"Xu{i}" for i in range(1, 5)]
+    for name in units:
+        assert rows[name][0] == ["c", "bu", "e", "vss", "npn13g2"]
+        assert rows[name][1] == {"nx": "1", "selft": "1"}
+    assert "X7" not in rows
+    assert [text.index(f"{u} ") for u in units] == sorted(text.index(f"{u} ") for u in units)
+    assert text.index("Xu4 ") < text.index("Cw0")
+
+
+@pytest.mark.parametrize("split", [["nx=2", "nx=2"], ["nx=1", "nx=3"], ["nx=1"] * 4])
+def test_units_extracted_in_any_split_give_the_same_devices(split):
+    lines = "".join(f"X{70 + i} c bu e vss npn13g2 {n}\n" for i, n in enumerate(split))
+    x = open(case_path("fingers_extracted.spice")).read().replace("X7 c bu e vss npn13g2 nx=4\n", lines)
+    _text, rows, _d, _f = merged(extracted=x)
+    assert sorted(n for n in rows if n.startswith("Xu")) == [f"Xu{i}" for i in range(1, 5)]
+    assert all(rows[f"Xu{i}"][1]["nx"] == "1" for i in range(1, 5))
+    assert not any(n.startswith("X7") for n in rows)
+
+
+def test_one_unit_short_fails():
+    x = open(case_path("fingers_extracted.spice")).read().replace("bu e vss npn13g2 nx=4", "bu e vss npn13g2 nx=3")
+    with pytest.raises(merge_fingers.NetlistError, match="3 emitters"):
+        merged(extracted=x)
+
+
+def test_named_npn_of_another_size_fails():
+    x = open(case_path("fingers_extracted.spice")).read().replace("Xq c b e vss npn13g2 nx=8", "Xq c b e vss npn13g2 nx=4")
+    with pytest.raises(merge_fingers.NetlistError, match="nx=4"):
+        merged(extracted=x)
+
+
+def test_split_members_that_disagree_fail():
+    x = open(case_path("fingers_extracted.spice")).read().replace(
+        "X7 c bu e vss npn13g2 nx=4\n", "X7 c bu e vss npn13g2 nx=2\nX8 c bu e vss npn13g2 nx=2 selft=0\n")
+    with pytest.raises(merge_fingers.NetlistError, match="not their parameters"):
+        merged(extracted=x)
+
+
+@pytest.mark.parametrize("bad", ["nx=0", "nx=1.5", "nx=four"])
+def test_garbled_emitter_count_fails(bad):
+    x = open(case_path("fingers_extracted.spice")).read().replace("bu e vss npn13g2 nx=4", f"bu e vss npn13g2 {bad}")
+    with pytest.raises(merge_fingers.NetlistError):
+        merged(extracted=x)
 
 
 def test_twins_that_disagree_fail():

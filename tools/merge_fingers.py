@@ -68,9 +68,16 @@ def subckt(text, name, where):
     raise NetlistError(f"{where}: no complete .subckt {name}")
 
 
+def emitters(params, where):
+    n = value(params.get("nx", "1"), where)
+    if n < 1 or n != int(n):
+        raise NetlistError(f"{where}: nx={params.get('nx')} is no emitter count")
+    return int(n)
+
+
 def schematic_devices(schematic_text, cell, where):
     """The instances of the models in CARRIED, in the schematic's order:
-    (name, nets, model, {carried parameter: value})."""
+    (name, nets, model, {carried parameter: value}, emitters)."""
     found = []
     for number, line in subckt(schematic_text, cell, where)[1:-1]:
         if not line[0] in "xX":
@@ -82,39 +89,51 @@ def schematic_devices(schematic_text, cell, where):
             if key not in params:
                 raise NetlistError(f"{where}:{number}: {name} ({model}) without {key}")
         found.append((name.lower(), [n.lower() for n in nets], model,
-                      {k: params[k] for k in CARRIED[model]}))
+                      {k: params[k] for k in CARRIED[model]}, emitters(params, f"{where}:{number}")))
     return found
 
 
 def match_devices(extracted, schematic, where):
-    """For each extracted (name, nets, model), the schematic device it is.
-    A device keeps its schematic name where Magic wrote it; one that Magic
-    numbered takes the first free schematic device of its model on the same
-    nets, and devices that share all their nets must carry equal parameters,
-    since nothing else tells them apart."""
+    """For each extracted (name, nets, model, emitters, other parameters), the schematic
+    devices that it stands for. A device keeps its schematic name where the
+    extraction wrote it. The others go by their nets: the extraction gives
+    the emitters of one set of nets as one or more devices, which are
+    replaced by the schematic's devices on those nets once the emitter
+    counts agree. Devices that share all their nets must carry equal
+    parameters, since nothing else tells them apart."""
     by_name = {d[0]: d for d in schematic}
     taken, found = set(), {}
-    for name, nets, model in extracted:
+    for name, nets, model, count, _other in extracted:
         d = by_name.get(name.lower())
         if d is None:
             continue
-        if d[1] != nets or d[2] != model:
-            raise NetlistError(f"{where}: {name} is {model} on {' '.join(nets)}, "
-                               f"but {d[1:3]} in the schematic")
+        if d[1] != nets or d[2] != model or d[4] != count:
+            raise NetlistError(f"{where}: {name} is {model} nx={count} on {' '.join(nets)}, "
+                               f"but {d[2]} nx={d[4]} on {' '.join(d[1])} in the schematic")
         taken.add(d[0])
-        found[name] = d
-    for name, nets, model in extracted:
-        if name in found:
-            continue
-        twins = [d for d in schematic if d[1] == nets and d[2] == model]
-        free = [d for d in twins if d[0] not in taken]
-        if not free:
-            raise NetlistError(f"{where}: no schematic {model} left on {' '.join(nets)} for {name}")
-        if any(d[3] != free[0][3] for d in twins):
+        found[name] = [d]
+    groups = {}
+    for name, nets, model, count, other in extracted:
+        if name not in found:
+            groups.setdefault((tuple(nets), model), []).append((name, count, other))
+    for (nets, model), members in groups.items():
+        if any(m[2] != members[0][2] for m in members):
+            raise NetlistError(f"{where}: {', '.join(m[0] for m in members)} share their nets "
+                               f"but not their parameters")
+        twins = [d for d in schematic if d[1] == list(nets) and d[2] == model and d[0] not in taken]
+        if not twins:
+            raise NetlistError(f"{where}: no schematic {model} left on {' '.join(nets)} for {members[0][0]}")
+        if any(d[3] != twins[0][3] for d in twins):
             raise NetlistError(f"{where}: {', '.join(d[0] for d in twins)} share their nets "
-                               f"but not their parameters, so {name} cannot be told apart")
-        taken.add(free[0][0])
-        found[name] = free[0]
+                               f"but not their parameters, so {members[0][0]} cannot be told apart")
+        drawn, drawn_as = sum(m[1] for m in members), sum(d[4] for d in twins)
+        if drawn != drawn_as:
+            raise NetlistError(f"{where}: {drawn} emitters of {model} on {' '.join(nets)}, "
+                               f"{drawn_as} in the schematic ({', '.join(d[0] for d in twins)})")
+        taken.update(d[0] for d in twins)
+        found[members[0][0]] = twins
+        for m in members[1:]:
+            found[m[0]] = []
     missing = [d[0] for d in schematic if d[0] not in taken]
     if missing:
         raise NetlistError(f"{where}: {', '.join(missing)} not in the extraction")
@@ -148,18 +167,22 @@ def merge(fingers, where):
 
 def merged_netlist(extracted_text, schematic_text, cell, where_x="extracted", where_s="schematic"):
     """Magic writes a MOS a finger; fingers on the same four nets, of one w
-    and l, become one device again. Bipolars get back their schematic
-    device's name and selft, which the extraction does not carry, so that
-    benches can reach a device (its thermal node) by name."""
+    and l, become one device again. Bipolars become the schematic's devices
+    again, with their names, emitter counts and selft, which the extraction
+    does not carry, so that each draws its own mismatch and benches can
+    reach a device (its thermal node) by name."""
     schematic = schematic_devices(schematic_text, cell, where_s)
     body = subckt(extracted_text, cell, where_x)
     parsed = []
     for number, line in body[1:-1]:
         where = f"{where_x}:{number}"
         parsed.append((where, line, instance(line, where) if line[0] in "xX" else None))
-    names = {p[2][0].lower() for p in parsed if p[2]}
-    bipolars = [(p[2][0], [n.lower() for n in p[2][1]], p[2][2]) for p in parsed if p[2] and p[2][2] in CARRIED]
+    bipolars = [(p[2][0], [n.lower() for n in p[2][1]], p[2][2], emitters(p[2][3], p[0]),
+                 {k: v for k, v in p[2][3].items() if k != "nx"})
+                for p in parsed if p[2] and p[2][2] in CARRIED]
     devices = match_devices(bipolars, schematic, where_x)
+    replaced = {b[0].lower() for b in bipolars}
+    names = {p[2][0].lower() for p in parsed if p[2]} - replaced
 
     groups, out = {}, []
     for where, line, inst in parsed:
@@ -177,18 +200,19 @@ def merged_netlist(extracted_text, schematic_text, cell, where_x="extracted", wh
                 out.append(key)
             groups[key].append((name, nets, model, params))
         elif model in CARRIED:
-            own, _nets, _model, carried = devices[name]
-            if own != name.lower():
+            kept = {k: v for k, v in params.items() if k != "nx"}
+            for own, _nets, _model, carried, count in devices[name]:
                 new = "X" + own[1:]
                 if new.lower() in names:
                     raise NetlistError(f"{where}: {name} would be renamed {new}, which is taken")
-                line = new + line[len(name):]
-            for k, v in carried.items():
-                if k in params and params[k] != v:
-                    raise NetlistError(f"{where}: {name} has {k}={params[k]}, the schematic {v}")
-                if k not in params:
-                    line += f" {k}={v}"
-            out.append(line)
+                words = [new, *nets, model, f"nx={count}"]
+                for k, v in kept.items():
+                    if k in carried and v != carried[k]:
+                        raise NetlistError(f"{where}: {name} has {k}={v}, the schematic {carried[k]}")
+                    if k not in carried:
+                        words.append(f"{k}={v}")
+                words += [f"{k}={v}" for k, v in carried.items()]
+                out.append(" ".join(words))
         else:
             out.append(line)
     lines = [body[0][1]]
