@@ -27,19 +27,24 @@ set wr_vecnames
 op
 let rest = (v(xdut.xmix.xcore.xqd1.t) + v(xdut.xmix.xcore.xqd2.t)) / 2
 set tq_b = $&rest
-alterparam tq_pb=$tq_b
-alterparam tq_nb=$tq_b
+alterparam tq_b=$tq_b
 reset
 save v(rf_out) v(prf_clk) v(vsup) v(vsupl) i(vvdd) i(vvddl)
 + @n.xrep_p.nsg13_lv_nmos[vds] @n.xrep_p.nsg13_lv_nmos[vdss] @n.xrep_p.nsg13_lv_nmos[ids]
 + @n.xrep_n.nsg13_lv_nmos[vds] @n.xrep_n.nsg13_lv_nmos[vdss] @n.xrep_n.nsg13_lv_nmos[ids]
-+ v(xdut.xmix.xcore.xqpa.t) v(xdut.xmix.xcore.xqpb.t) v(xdut.xmix.xcore.xqna.t)
-+ v(xdut.xmix.xcore.xqnb.t) v(xdut.xmix.xcore.xqd1.t) v(xdut.xmix.xcore.xqd2.t)
++ v(xdut.xmix.xcore.xqd1.t) v(xdut.xmix.xcore.xqd2.t)
+foreach u 1 2 3 4 5 6 7 8
+  save v(xdut.xmix.xcore.xqpa{$u}.t) v(xdut.xmix.xcore.xqpb{$u}.t) v(xdut.xmix.xcore.xqna{$u}.t) v(xdut.xmix.xcore.xqnb{$u}.t)
+end
 run
-* check the thermal start
-let start_k = abs(v(xdut.xmix.xcore.xqpb.t)[0] - $tq_b) + abs(v(xdut.xmix.xcore.xqnb.t)[0] - $tq_b)
-+ + abs(v(xdut.xmix.xcore.xqpa.t)[0]) + abs(v(xdut.xmix.xcore.xqna.t)[0])
-+ + abs(v(xdut.xmix.xcore.xqd1.t)[0]) + abs(v(xdut.xmix.xcore.xqd2.t)[0])
+* check the thermal start: d stays 1 for a unit that was not read
+let start_k = abs(v(xdut.xmix.xcore.xqd1.t)[0]) + abs(v(xdut.xmix.xcore.xqd2.t)[0])
+foreach u 1 2 3 4 5 6 7 8
+  let d = 1
+  let d = abs(v(xdut.xmix.xcore.xqpa{$u}.t)[0]) + abs(v(xdut.xmix.xcore.xqna{$u}.t)[0])
+  + + abs(v(xdut.xmix.xcore.xqpb{$u}.t)[0] - $tq_b) + abs(v(xdut.xmix.xcore.xqnb{$u}.t)[0] - $tq_b)
+  let start_k = start_k + d
+end
 if start_k > 1e-3
   echo Error: the thermal start missed the core npn13G2 nodes
 end

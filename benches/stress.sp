@@ -14,25 +14,30 @@ set wr_vecnames
 op
 let rest = (v(xdut.xmix.xcore.xqd1.t) + v(xdut.xmix.xcore.xqd2.t)) / 2
 set tq_b = $&rest
-alterparam tq_pb=$tq_b
-alterparam tq_nb=$tq_b
+alterparam tq_b=$tq_b
 reset
 save v(rf_out) v(prf_clk) v(vdd)
 + v(xdut.out_p) v(xdut.out_n) v(xdut.xmix.xcore.tp) v(xdut.xmix.xcore.tn) v(xdut.xmix.xcore.dmp) v(xdut.xdrv.e)
-+ @q.xdut.xmix.xcore.xqpa.qnpn13g2[ic] @q.xdut.xmix.xcore.xqpb.qnpn13g2[ic]
-+ @q.xdut.xmix.xcore.xqna.qnpn13g2[ic] @q.xdut.xmix.xcore.xqnb.qnpn13g2[ic]
++ @q.xdut.xmix.xcore.xqpa1.qnpn13g2[ic] @q.xdut.xmix.xcore.xqpb1.qnpn13g2[ic]
++ @q.xdut.xmix.xcore.xqna1.qnpn13g2[ic] @q.xdut.xmix.xcore.xqnb1.qnpn13g2[ic]
 + @q.xdut.xmix.xcore.xqd1.qnpn13g2[ic] @q.xdut.xmix.xcore.xqd2.qnpn13g2[ic]
 + @q.xdut.xdrv.xqef.qnpn13g2[ic]
 + v(xdut.trig_qb) v(xdut.xtrig.pg) v(xdut.xtrig.ep) v(xdut.bp_a) v(xdut.bn_a) v(xdut.xtrig.ea)
 + v(xdut.xtrig.eb) v(xdut.xtrig.dq) v(xdut.xtrig.t) v(xdut.xtrig.x) v(xdut.xtrig.ecc)
 + v(xdut.trig_c5) v(xdut.xtrig.det) v(xdut.xtrig.er) v(xdut.xtrig.dr) v(xdut.xtrig.tr)
-+ v(xdut.xmix.xcore.xqpa.t) v(xdut.xmix.xcore.xqpb.t) v(xdut.xmix.xcore.xqna.t)
-+ v(xdut.xmix.xcore.xqnb.t) v(xdut.xmix.xcore.xqd1.t) v(xdut.xmix.xcore.xqd2.t)
++ v(xdut.xmix.xcore.xqd1.t) v(xdut.xmix.xcore.xqd2.t)
+foreach u 1 2 3 4 5 6 7 8
+  save v(xdut.xmix.xcore.xqpa{$u}.t) v(xdut.xmix.xcore.xqpb{$u}.t) v(xdut.xmix.xcore.xqna{$u}.t) v(xdut.xmix.xcore.xqnb{$u}.t)
+end
 run
-* check the thermal start
-let start_k = abs(v(xdut.xmix.xcore.xqpb.t)[0] - $tq_b) + abs(v(xdut.xmix.xcore.xqnb.t)[0] - $tq_b)
-+ + abs(v(xdut.xmix.xcore.xqpa.t)[0]) + abs(v(xdut.xmix.xcore.xqna.t)[0])
-+ + abs(v(xdut.xmix.xcore.xqd1.t)[0]) + abs(v(xdut.xmix.xcore.xqd2.t)[0])
+* check the thermal start: d stays 1 for a unit that was not read
+let start_k = abs(v(xdut.xmix.xcore.xqd1.t)[0]) + abs(v(xdut.xmix.xcore.xqd2.t)[0])
+foreach u 1 2 3 4 5 6 7 8
+  let d = 1
+  let d = abs(v(xdut.xmix.xcore.xqpa{$u}.t)[0]) + abs(v(xdut.xmix.xcore.xqna{$u}.t)[0])
+  + + abs(v(xdut.xmix.xcore.xqpb{$u}.t)[0] - $tq_b) + abs(v(xdut.xmix.xcore.xqnb{$u}.t)[0] - $tq_b)
+  let start_k = start_k + d
+end
 if start_k > 1e-3
   echo Error: the thermal start missed the core npn13G2 nodes
 end
@@ -55,10 +60,11 @@ let vce_tqcd = v(vdd) - v(xdut.xtrig.ecc)
 let vce_tq5 = v(xdut.trig_c5)
 let vce_tqr1 = v(xdut.xtrig.det) - v(xdut.xtrig.er)
 let vce_tqr2 = v(xdut.xtrig.dr) - v(xdut.xtrig.tr)
-let icnx_qpa = @q.xdut.xmix.xcore.xqpa.qnpn13g2[ic]/8
-let icnx_qpb = @q.xdut.xmix.xcore.xqpb.qnpn13g2[ic]/8
-let icnx_qna = @q.xdut.xmix.xcore.xqna.qnpn13g2[ic]/8
-let icnx_qnb = @q.xdut.xmix.xcore.xqnb.qnpn13g2[ic]/8
+* one unit (Nx = 1) of each pair device: its eight units are equal here
+let icnx_qpa = @q.xdut.xmix.xcore.xqpa1.qnpn13g2[ic]
+let icnx_qpb = @q.xdut.xmix.xcore.xqpb1.qnpn13g2[ic]
+let icnx_qna = @q.xdut.xmix.xcore.xqna1.qnpn13g2[ic]
+let icnx_qnb = @q.xdut.xmix.xcore.xqnb1.qnpn13g2[ic]
 let icnx_qd1 = @q.xdut.xmix.xcore.xqd1.qnpn13g2[ic]/8
 let icnx_qd2 = @q.xdut.xmix.xcore.xqd2.qnpn13g2[ic]/8
 let icnx_qef = @q.xdut.xdrv.xqef.qnpn13g2[ic]/8

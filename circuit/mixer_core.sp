@@ -1,21 +1,51 @@
 * mixer_core: offset pairs, LO tail mirror, steering switches and dump
 .subckt mixer_core out_p out_n bp_a bp_b bn_a bn_b g_pos g_neg g_off ref gp gn vss
 
-* ---- Pairs P and N: four separate npn13G2, Nx = 8 -------------------------
-* Nx = 8, not the plan's 4: at 3 mA on Nx = 4 the emitter and base
+* ---- Pairs P and N: four devices of eight npn13G2, Nx = 1 ----------------
+* Nx = 8 a device, not the plan's 4: at 3 mA on Nx = 4 the emitter and base
 * resistances (about 30 ohm / Nx) took 14 mV of the 51.7 mV offset, so the
 * pairs split 0.81 : 0.19 where tanh(1) gives 0.88 : 0.12 (doc/failures.md).
 * Nx = 8 splits 0.84 : 0.16, halves ICMAX stress (6.5 mA crest at fast against
-* 3.5 mA/Nx, DR-12) and lowers Vbe (headroom, architecture 6). npn13G2
-* mismatch is one 10 % area draw per instance whatever Nx (kit notes).
-* Separate instances so that each draws its own mismatch.
+* 3.5 mA/Nx, DR-12) and lowers Vbe (headroom, architecture 6).
+* Eight separate Nx = 1 instances a device: npn13G2 mismatch is one 10 % area
+* draw per instance whatever Nx (kit notes), so eight draws average the
+* device's area error by sqrt(8). As one Nx = 8 instance each, one seed at
+* slow lost 24 % of the peak (doc/failures.md).
 * Self-heating on: the b devices run about 5 K over the a devices while
 * sending. The operating point at zero current prints the kit's NaN warning
 * once and converges by gmin stepping (doc/failures.md).
-xqpa out_p bp_a tp vss npn13G2 Nx=8 selft=1
-xqpb out_n bp_b tp vss npn13G2 Nx=8 selft=1
-xqna out_p bn_a tn vss npn13G2 Nx=8 selft=1
-xqnb out_n bn_b tn vss npn13G2 Nx=8 selft=1
+xqpa1 out_p bp_a tp vss npn13G2 Nx=1 selft=1
+xqpa2 out_p bp_a tp vss npn13G2 Nx=1 selft=1
+xqpa3 out_p bp_a tp vss npn13G2 Nx=1 selft=1
+xqpa4 out_p bp_a tp vss npn13G2 Nx=1 selft=1
+xqpa5 out_p bp_a tp vss npn13G2 Nx=1 selft=1
+xqpa6 out_p bp_a tp vss npn13G2 Nx=1 selft=1
+xqpa7 out_p bp_a tp vss npn13G2 Nx=1 selft=1
+xqpa8 out_p bp_a tp vss npn13G2 Nx=1 selft=1
+xqpb1 out_n bp_b tp vss npn13G2 Nx=1 selft=1
+xqpb2 out_n bp_b tp vss npn13G2 Nx=1 selft=1
+xqpb3 out_n bp_b tp vss npn13G2 Nx=1 selft=1
+xqpb4 out_n bp_b tp vss npn13G2 Nx=1 selft=1
+xqpb5 out_n bp_b tp vss npn13G2 Nx=1 selft=1
+xqpb6 out_n bp_b tp vss npn13G2 Nx=1 selft=1
+xqpb7 out_n bp_b tp vss npn13G2 Nx=1 selft=1
+xqpb8 out_n bp_b tp vss npn13G2 Nx=1 selft=1
+xqna1 out_p bn_a tn vss npn13G2 Nx=1 selft=1
+xqna2 out_p bn_a tn vss npn13G2 Nx=1 selft=1
+xqna3 out_p bn_a tn vss npn13G2 Nx=1 selft=1
+xqna4 out_p bn_a tn vss npn13G2 Nx=1 selft=1
+xqna5 out_p bn_a tn vss npn13G2 Nx=1 selft=1
+xqna6 out_p bn_a tn vss npn13G2 Nx=1 selft=1
+xqna7 out_p bn_a tn vss npn13G2 Nx=1 selft=1
+xqna8 out_p bn_a tn vss npn13G2 Nx=1 selft=1
+xqnb1 out_n bn_b tn vss npn13G2 Nx=1 selft=1
+xqnb2 out_n bn_b tn vss npn13G2 Nx=1 selft=1
+xqnb3 out_n bn_b tn vss npn13G2 Nx=1 selft=1
+xqnb4 out_n bn_b tn vss npn13G2 Nx=1 selft=1
+xqnb5 out_n bn_b tn vss npn13G2 Nx=1 selft=1
+xqnb6 out_n bn_b tn vss npn13G2 Nx=1 selft=1
+xqnb7 out_n bn_b tn vss npn13G2 Nx=1 selft=1
+xqnb8 out_n bn_b tn vss npn13G2 Nx=1 selft=1
 * Neutralisation: the a devices' collector-base capacitance (about 15 fF at
 * Nx = 8) feeds out_p's LO swing back into bp_a and bn_a, which trigen
 * drives through 1 kohm: without it the LO gain halved (doc/failures.md).

@@ -196,84 +196,182 @@ def emitter_strap(device, x1, x2, y_end):
     rect("Metal3", x1, y_end, x2, e2 + 0.05)
 
 
+# ---- npn13G2, Nx = 1: one unit of a pair device -------------------------
+# As npn() at Nx = 1; the emitter plate gets a via stack up to Metal5.
+def unit(x, y0, flipped):
+    trans = db.DTrans(db.DTrans.M0 if flipped else db.DTrans.R0, db.DVector(x, y0))
+    f = Frame(trans)
+    f.pcell("npn13G2", {"Nx": 1})
+    f.box("Metal1", -0.975, -2.2, 0.975, -1.02)
+    f.box("Metal2", -0.925, -2.2, 0.925, -1.1)
+    local_vias(f, "Via1", -0.925, -2.2, 0.925, -1.1)
+    f.box("Metal1", -0.925, 1.01, 0.925, 2.4)
+    f.box("Metal2", -0.925, 1.1, 0.925, 2.4)
+    local_vias(f, "Via1", -0.925, 1.1, 0.925, 2.4)
+    for x1, y1, x2, y2 in ((-3.15, -3.13, 3.15, -2.63), (-3.15, 3.08, 3.15, 3.58),
+                           (-3.15, -2.63, -2.65, 3.08), (2.65, -2.63, 3.15, 3.08)):
+        f.box("Metal1", x1, y1, x2, y2)
+        b = db.DBox(x1, y1, x2, y2).transformed(trans)
+        array("Cont", b.left, b.bottom, b.right, b.top, 0.16, 0.2, 0.17)
+    emitter = f.box("Metal2", -0.925, -0.785, 0.925, 0.77)
+    for level in (3, 4, 5):
+        rect(METALS[level - 1], emitter.left, emitter.bottom, emitter.right, emitter.top)
+        vias(CUTS[level - 2], emitter.left, emitter.bottom, emitter.right, emitter.top)
+    s = -1 if flipped else 1
+    return {"x": x, "emitter": emitter, "base": (y0 - s * 2.2, y0 - s * 1.1),
+            "collector": (y0 + s * 1.1, y0 + s * 2.4)}
+
+
 # ---- Floorplan (x = 0 is the axis of symmetry; the star is at 0, 0) -------
 # y: mirror block -24..21, dp/dn 22..26, switches 27..36, tails 36..43,
-# out_n bus, pair quad 45..62, out_p bus
+# out_n bus, pair array 45..62, out_p bus
 Y_DP, Y_DN = (22.0, 23.5), (24.1, 25.6)
 Y_SW = 28.8
 Y_TP, Y_TN, Y_DMP = (36.4, 38.0), (38.6, 40.2), (40.8, 42.4)
 Y_OUTN = (42.9, 44.9)
 Y_B = 49.1
 Y_A = Y_B + 9.8
-Y_T2, Y_T1 = (Y_B + 3.6, Y_B + 4.4), (Y_B + 5.0, Y_B + 5.8)
 Y_OUTP = (Y_A + 4.2, Y_A + 5.8)
-Y_CAP = 57.0
-RING = (-60.0, -25.8, 60.0, 66.4)
+RING = (-75.0, -25.8, 75.0, 66.4)
 STEM = 17.0
 SWITCH_SPAN = PITCH * 32 + 0.3
 
-# ---- Pair quad: P on one diagonal, N on the other; dump at the bottom ends --
-# Top row carries the a devices (collectors up to out_p), the bottom row is
+# ---- Pair array: 16 columns, each an a unit over a b unit of one pair -------
+# The top row holds the a units (collectors up to out_p), the bottom row is
 # flipped (collectors down to out_n), so every base faces the channel
-# between the rows, half-way between out_p and out_n.
-qpa = npn(-10, Y_A, False)
-qna = npn(10, Y_A, False)
-qd1 = npn(-30, Y_B, True)
-qnb = npn(-10, Y_B, True)
-qpb = npn(10, Y_B, True)
-qd2 = npn(30, Y_B, True)
+# between the rows. The columns go N P P N N P P N | P N N P P N N P: the
+# mirror about x = 0 turns every P unit into an N unit, and every device has
+# its centroid on the axis and one unit at each distance from it. A pair's
+# a and b units share their columns, so no gradient along the rows reaches
+# the a/b area ratio, and each a unit's emitter lane runs beside a b strap
+# of its own tail.
+UNIT_PITCH = 6.7
+COLUMNS = "NPPNNPPNPNNPPNNP"
+X_ROW = 8 * UNIT_PITCH
+Y_BA1, Y_BA2 = (Y_A - 2.2, Y_A - 1.4), (Y_A - 3.5, Y_A - 2.7)
+Y_BB1, Y_BB2 = (Y_B + 1.4, Y_B + 2.2), (Y_B + 2.7, Y_B + 3.5)
+LANE = (1.2, 2.7)
 
-# collector buses
-rect("Metal2", -17.4, Y_OUTP[0], 17.4, Y_OUTP[1])
-for q in (qpa, qna):
-    rect("Metal2", q["x"][0] + 0.5, q["collector"][0], q["x"][1] - 0.5, Y_OUTP[0] + 0.2)
-rect("Metal2", -37.4, Y_OUTN[0], 37.4, Y_OUTN[1])
-for q in (qd1, qnb, qpb, qd2):
+units = {}
+for k in range(16):
+    x = grid((k - 7.5) * UNIT_PITCH)
+    for row, y0 in (("a", Y_A), ("b", Y_B)):
+        device = f"q{COLUMNS[k].lower()}{row}"
+        number = sum(1 for u in units.values() if u["device"] == device) + 1
+        units[f"{device}{number}"] = {**unit(x, y0, row == "b"), "device": device, "row": row}
+
+# substrate rings joined along the rows
+for row, y0 in (("a", Y_A), ("b", Y_B)):
+    y1, y2 = (y0 - 3.13, y0 + 3.58) if row == "a" else (y0 - 3.58, y0 + 3.13)
+    for k in range(15):
+        x = (k - 7.5) * UNIT_PITCH
+        rect("Metal1", x + 2.65, y1, x + UNIT_PITCH - 2.65, y2)
+
+# dump: an Nx = 8 device beyond each end of the b row, base on bp_b
+X_DUMP = X_ROW + 9.825
+qd1 = npn(-X_DUMP, Y_B, True)
+qd2 = npn(X_DUMP, Y_B, True)
+for side in (-1, 1):
+    x1, x2 = sorted((side * (X_ROW - 0.7), side * (X_ROW + 0.7)))
+    rect("Metal1", x1, Y_B - 0.3, x2, Y_B + 0.3)
+    x1, x2 = sorted((side * (X_DUMP + 9.2), side * RING[2]))
+    rect("Metal1", x1, Y_B - 0.3, x2, Y_B + 0.3)
+    x1, x2 = sorted((side * (X_ROW - 0.7), side * RING[2]))
+    rect("Metal1", x1, Y_A - 0.3, x2, Y_A + 0.3)
+
+# collectors to their buses
+rect("Metal2", -X_ROW, Y_OUTP[0], X_ROW, Y_OUTP[1])
+rect("Metal2", -X_DUMP - 7.375, Y_OUTN[0], X_DUMP + 7.375, Y_OUTN[1])
+for u in units.values():
+    if u["row"] == "a":
+        rect("Metal2", u["x"] - 0.925, u["collector"][0], u["x"] + 0.925, Y_OUTP[0] + 0.2)
+    else:
+        rect("Metal2", u["x"] - 0.925, Y_OUTN[1] - 0.2, u["x"] + 0.925, u["collector"][0])
+for q in (qd1, qd2):
     rect("Metal2", q["x"][0] + 0.5, Y_OUTN[1] - 0.2, q["x"][1] - 0.5, q["collector"][0])
 
-# base channel: T1 carries the a bases out to the cmim, T2 joins bp_b
-rect("Metal2", -26.44, Y_T1[0], -2.7, Y_T1[1])
-rect("Metal2", 2.7, Y_T1[0], 26.44, Y_T1[1])
-rect("Metal2", -37.4, Y_T2[0], 37.4, Y_T2[1])
-for q in (qpa, qna):
-    rect("Metal2", q["x"][0] + 0.5, Y_T1[0], q["x"][1] - 0.5, q["base"][1])
-for q in (qd1, qpb, qd2):
-    rect("Metal2", q["x"][0] + 0.5, q["base"][0], q["x"][1] - 0.5, Y_T2[1])
+# ---- Base tracks (Metal3) in the channel ------------------------------------
+# Each row has a near track under its bases and a far one reached by a
+# Metal2 stub. The a tracks swap over at the axis: bp_a runs near on the
+# left and far on the right, bn_a the other way round, so the two a bases
+# see the same wiring.
+def base_net(u):
+    if u["row"] == "b":
+        return "bp_b" if u["device"] == "qpb" else "bn_b"
+    return "bp_a" if u["device"] == "qpa" else "bn_a"
 
-# emitter straps: a device on the inner half of its column, b on the outer
-emitter_strap(qpa, -9.8, -2.6, Y_TP[0])
-emitter_strap(qna, 2.6, 9.8, Y_TN[0])
-emitter_strap(qnb, -17.4, -10.2, Y_TN[0])
-emitter_strap(qpb, 10.2, 17.4, Y_TP[0])
-emitter_strap(qd1, -37.4, -26.5, Y_DMP[0])
-emitter_strap(qd2, 26.5, 37.4, Y_DMP[0])
-# qpa and qna land on their tracks through the vias of xs4's and xs3's risers
-for x1, x2, y in ((10.2, 17.4, Y_TP), (-17.4, -10.2, Y_TN), (-37.4, -26.5, Y_DMP), (26.5, 37.4, Y_DMP)):
-    vias("Via3", x1, y[0], x2, y[1])
 
-# substrate rings joined, and out to the guard ring
-for y in (Y_A, Y_B):
-    rect("Metal1", -0.9, y - 0.3, 0.9, y + 0.3)
-for x in (-20.0, 20.0):
-    rect("Metal1", x - 0.9, Y_B - 0.3, x + 0.9, Y_B + 0.3)
-rect("Metal1", RING[0], Y_B - 0.3, -39.3, Y_B + 0.3)
-rect("Metal1", 39.3, Y_B - 0.3, RING[2], Y_B + 0.3)
-rect("Metal1", RING[0], Y_A - 0.3, -19.3, Y_A + 0.3)
-rect("Metal1", 19.3, Y_A - 0.3, RING[2], Y_A + 0.3)
+def base_track(u):
+    if u["row"] == "b":
+        return Y_BB2 if base_net(u) == "bp_b" else Y_BB1
+    near = (base_net(u) == "bp_a") == (u["x"] < 0)
+    return Y_BA1 if near else Y_BA2
 
-# neutralisation cmim: Metal5 plate on the a base, TopMetal1 down to out_n
+
+for u in units.values():
+    track = base_track(u)
+    x1, x2 = u["x"] - 0.925, u["x"] + 0.925
+    if track in (Y_BA2, Y_BB2):
+        rect("Metal2", x1, min(track[0], *u["base"]), x2, max(track[1], *u["base"]))
+    vias("Via2", x1, track[0], x2, track[1])
+
+X_CAP = X_ROW + 2.2
+rect("Metal3", -X_CAP - 3.7, Y_BA1[0], -1.0, Y_BA1[1])
+rect("Metal3", -X_ROW, Y_BA2[0], 0.4, Y_BA2[1])
+rect("Metal3", -0.4, Y_BA2[0], 0.4, Y_BA1[1])
+rect("Metal3", -0.4, Y_BA1[0], X_CAP + 3.7, Y_BA1[1])
+rect("Metal3", 1.0, Y_BA2[0], X_ROW, Y_BA2[1])
+# bp_a crosses on Metal4
+vias("Via3", -1.9, Y_BA1[0], -1.0, Y_BA1[1])
+rect("Metal4", -1.9, Y_BA2[0], -1.0, Y_BA1[1])
+rect("Metal4", -1.9, Y_BA2[0], 1.9, Y_BA2[1])
+vias("Via3", 1.0, Y_BA2[0], 1.9, Y_BA2[1])
+rect("Metal3", -X_ROW, Y_BB1[0], X_ROW, Y_BB1[1])
+rect("Metal3", -X_DUMP - 7.375, Y_BB2[0], X_DUMP + 7.375, Y_BB2[1])
+for q in (qd1, qd2):
+    rect("Metal2", q["x"][0] + 0.5, min(q["base"]), q["x"][1] - 0.5, Y_BB2[1])
+    vias("Via2", q["x"][0] + 0.5, Y_BB2[0], q["x"][1] - 0.5, Y_BB2[1])
+
+# ---- Emitters to the tails --------------------------------------------------
+# A b unit drops on Metal5 straight from its emitter; an a unit leaves
+# sideways to a lane beside the b unit below (right for P, left for N, so
+# the mirror keeps) and drops there. Both land on Metal4 through Via4, over
+# the switches' Metal3 risers.
+def tail_of(u):
+    return Y_TP if u["device"].startswith("qp") else Y_TN
+
+
+for u in units.values():
+    e, track = u["emitter"], tail_of(u)
+    if u["row"] == "b":
+        x1, x2 = e.left, e.right
+    else:
+        side = 1 if u["device"] == "qpa" else -1
+        x1, x2 = sorted((u["x"] + side * LANE[0], u["x"] + side * LANE[1]))
+        rect("Metal5", min(e.left, x1), e.bottom, max(e.right, x2), e.top)
+    rect("Metal5", x1, track[0], x2, e.top)
+    vias("Via4", x1, track[0], x2, track[1])
+
+emitter_strap(qd1, -X_DUMP - 7.375, -X_DUMP + 2.0, Y_DMP[0])
+emitter_strap(qd2, X_DUMP - 2.0, X_DUMP + 7.375, Y_DMP[0])
+vias("Via3", -X_DUMP - 7.375, Y_DMP[0], -X_DUMP + 2.0, Y_DMP[1])
+vias("Via3", X_DUMP - 2.0, Y_DMP[0], X_DUMP + 7.375, Y_DMP[1])
+
+# ---- Neutralisation cmim at each end of the a row ---------------------------
+# Metal5 plate on the near a track (bp_a on the left, bn_a on the right),
+# TopMetal1 down to out_n
+Y_CAP = sum(Y_BA1) / 2 - 1.55
 for side in (-1, 1):
-    cx = -25.94 if side < 0 else 22.74
+    cx = -X_CAP - 3.1 if side < 0 else X_CAP
     Frame(db.DTrans(db.DVector(cx, Y_CAP))).pcell("cmim", {"w": "3.1u", "l": "3.1u"})
-    rect("Metal5", cx - 0.6, Y_T1[0] - 0.1, cx + 3.8, Y_CAP - 0.6)
-    stack(cx - 0.5, Y_T1[0], cx + 3.7, Y_T1[1], 2, 5)
+    stack(cx - 0.5, Y_BA1[0], cx + 3.6, Y_BA1[1], 3, 5)
     rect("TopMetal1", cx + 0.34, Y_OUTN[0], cx + 2.86, Y_CAP + 2.86)
     stack(cx + 0.34, Y_OUTN[0], cx + 2.86, Y_OUTN[1], 2, 6)
 
 # tail tracks
-rect("Metal4", -26.0, Y_TP[0], 17.4, Y_TP[1])
-rect("Metal4", -17.4, Y_TN[0], 26.0, Y_TN[1])
-rect("Metal4", -54.0, Y_DMP[0], 54.0, Y_DMP[1])
+rect("Metal4", -X_ROW, Y_TP[0], X_ROW, Y_TP[1])
+rect("Metal4", -X_ROW, Y_TN[0], X_ROW, Y_TN[1])
+rect("Metal4", -X_DUMP - 7.375, Y_DMP[0], X_DUMP + 7.375, Y_DMP[1])
 
 # ---- Steering switches: xs5 xs1 xs4 | xs3 xs2 xs6, mirrored -------------
 # (name, centre, tail, tail riser, mirror side, its riser, gate track)
@@ -430,10 +528,10 @@ stack(-1.0, y1, 1.0, y1 + 2.0, 1, 6)
 # ---- Labels ----------------------------------------------------------------
 label("out_p", "Metal2", 0, sum(Y_OUTP) / 2)
 label("out_n", "Metal2", 0, sum(Y_OUTN) / 2)
-label("bp_a", "Metal2", -20.0, sum(Y_T1) / 2)
-label("bn_a", "Metal2", 20.0, sum(Y_T1) / 2)
-label("bp_b", "Metal2", 0, sum(Y_T2) / 2)
-label("bn_b", "Metal2", -10.0, sum(qnb["base"]) / 2)
+label("bp_a", "Metal3", -20.0, sum(Y_BA1) / 2)
+label("bn_a", "Metal3", 20.0, sum(Y_BA1) / 2)
+label("bp_b", "Metal3", 0, sum(Y_BB2) / 2)
+label("bn_b", "Metal3", 0, sum(Y_BB1) / 2)
 for net, (a, b) in Y_GATE.items():
     label(net, "Metal5", 0, (a + b) / 2)
 label("ref", "Metal2", ref_pad.x, Y_ROW + W_M + 1.4)
@@ -473,6 +571,59 @@ for side in ("p", "n"):
     print(f"  xrs{side} (halves in parallel)  {typical:5.2f} / {high:5.2f}")
 if max(max(v) for v in returns.values()) >= 50 or len({round(v[1], 6) for v in returns.values()}) != 1:
     sys.exit("degeneration returns unequal or over 50 mohm")
+
+# ---- Pair routes --------------------------------------------------------------
+# Each unit's emitter route (its Metal5 from the pad's Via4 to the landing's
+# Via4 on the tail) and collector route (its Metal2 from the plate's Via1 to
+# the bus), found and measured on the drawn shapes.
+def drawn(layer):
+    return db.Region(top.begin_shapes_rec(index[layer])).merged()
+
+
+def cut_centre(cuts, box):
+    found = cuts & db.Region(box.to_itype(layout.dbu))
+    if found.is_empty():
+        return None
+    return found.bbox().to_dtype(layout.dbu).center()
+
+
+def covered(metal, points):
+    for a, b in zip(points, points[1:]):
+        path = db.DBox(min(a.x, b.x) - 0.05, min(a.y, b.y) - 0.05, max(a.x, b.x) + 0.05, max(a.y, b.y) + 0.05)
+        if not (db.Region(path.to_itype(layout.dbu)) - metal).is_empty():
+            return False
+    return True
+
+
+metal5, metal2, via4, via1 = drawn("Metal5"), drawn("Metal2"), drawn("Via4"), drawn("Via1")
+pads = {name: cut_centre(via4, u["emitter"]) for name, u in units.items()}
+lengths = {}
+for name, u in units.items():
+    track = tail_of(u)
+    strap = metal5.interacting(db.Region(db.DBox(pads[name], pads[name]).enlarged(0.05, 0.05).to_itype(layout.dbu)))
+    others = [n for n, p in pads.items() if n != name and not strap.interacting(
+        db.Region(db.DBox(p, p).enlarged(0.05, 0.05).to_itype(layout.dbu))).is_empty()]
+    landing = cut_centre(via4 & strap, db.DBox(-RING[2], track[0], RING[2], track[1]))
+    corner = db.DPoint(landing.x, pads[name].y) if landing else None
+    if landing is None or strap.count() != 1 or others or not covered(strap, [pads[name], corner, landing]):
+        sys.exit(f"{name}: the emitter route to its tail is broken or shared")
+    bus = Y_OUTP[0] if u["row"] == "a" else Y_OUTN[1]
+    plate = cut_centre(via1, db.DBox(u["x"] - 0.925, min(u["collector"]), u["x"] + 0.925, max(u["collector"])))
+    end = db.DPoint(plate.x, bus) if plate else None
+    if plate is None or not covered(metal2, [plate, end]):
+        sys.exit(f"{name}: the collector route to its bus is broken")
+    lengths[name] = (abs(pads[name].x - landing.x) + abs(pads[name].y - landing.y), abs(plate.y - bus))
+
+print("pair units, routes on the drawn metal (um): emitter to tail, collector to bus")
+worst = 0.0
+for device in ("qpa", "qpb", "qna", "qnb"):
+    mine = [v for n, v in lengths.items() if units[n]["device"] == device]
+    spread = [max(v[i] for v in mine) - min(v[i] for v in mine) for i in (0, 1)]
+    worst = max(worst, *spread)
+    print(f"  {device}  {len(mine)} units  {mine[0][0]:6.2f} / {mine[0][1]:5.2f}  "
+          f"largest difference {spread[0]:.3f} / {spread[1]:.3f}")
+if worst > 0.001:
+    sys.exit("pair units of one device with unequal routes")
 
 args = sys.argv[1:]
 png = args[args.index("--png") + 1] if "--png" in args else None

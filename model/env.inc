@@ -65,14 +65,42 @@ cw_bpb bp_b 0 12f
 
 * the blocks
 xmix vdd 0 lo_p lo_n ib_mix bp_a bp_b bn_a bn_b g_pos g_neg g_off cp cn mixer
-* The core's six npn13G2 held at the die's temperature (each thermal node at
+* The core's npn13G2 held at the die's temperature (each thermal node at
 * 0 K of rise). The splits are operating points, in which a self-heated
 * device would sit at the split's own steady rise, which a pulse of 1 ns
 * never reaches; the model's pairs follow the electrical law alone.
-vth_qpa xmix.xcore.xqpa.t 0 0
-vth_qpb xmix.xcore.xqpb.t 0 0
-vth_qna xmix.xcore.xqna.t 0 0
-vth_qnb xmix.xcore.xqnb.t 0 0
+vth_qpa1 xmix.xcore.xqpa1.t 0 0
+vth_qpa2 xmix.xcore.xqpa2.t 0 0
+vth_qpa3 xmix.xcore.xqpa3.t 0 0
+vth_qpa4 xmix.xcore.xqpa4.t 0 0
+vth_qpa5 xmix.xcore.xqpa5.t 0 0
+vth_qpa6 xmix.xcore.xqpa6.t 0 0
+vth_qpa7 xmix.xcore.xqpa7.t 0 0
+vth_qpa8 xmix.xcore.xqpa8.t 0 0
+vth_qpb1 xmix.xcore.xqpb1.t 0 0
+vth_qpb2 xmix.xcore.xqpb2.t 0 0
+vth_qpb3 xmix.xcore.xqpb3.t 0 0
+vth_qpb4 xmix.xcore.xqpb4.t 0 0
+vth_qpb5 xmix.xcore.xqpb5.t 0 0
+vth_qpb6 xmix.xcore.xqpb6.t 0 0
+vth_qpb7 xmix.xcore.xqpb7.t 0 0
+vth_qpb8 xmix.xcore.xqpb8.t 0 0
+vth_qna1 xmix.xcore.xqna1.t 0 0
+vth_qna2 xmix.xcore.xqna2.t 0 0
+vth_qna3 xmix.xcore.xqna3.t 0 0
+vth_qna4 xmix.xcore.xqna4.t 0 0
+vth_qna5 xmix.xcore.xqna5.t 0 0
+vth_qna6 xmix.xcore.xqna6.t 0 0
+vth_qna7 xmix.xcore.xqna7.t 0 0
+vth_qna8 xmix.xcore.xqna8.t 0 0
+vth_qnb1 xmix.xcore.xqnb1.t 0 0
+vth_qnb2 xmix.xcore.xqnb2.t 0 0
+vth_qnb3 xmix.xcore.xqnb3.t 0 0
+vth_qnb4 xmix.xcore.xqnb4.t 0 0
+vth_qnb5 xmix.xcore.xqnb5.t 0 0
+vth_qnb6 xmix.xcore.xqnb6.t 0 0
+vth_qnb7 xmix.xcore.xqnb7.t 0 0
+vth_qnb8 xmix.xcore.xqnb8.t 0 0
 vth_qd1 xmix.xcore.xqd1.t 0 0
 vth_qd2 xmix.xcore.xqd2.t 0 0
 xdrv vdd 0 cp ib_drv rf_out driver

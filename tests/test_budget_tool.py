@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import budget  # noqa: E402
 
 TOP = "xmix vdd 0 lo_p lo_n ib_mix bp_a bp_b bn_a bn_b g_pos g_neg g_off out_p out_n mixer"
-SIZES = {"mirror": 6, "pairs": 4, "switches": 6, "dump": 2, "lo": 8}
+SIZES = {"mirror": 6, "pairs": 32, "switches": 6, "dump": 2, "lo": 8}
 
 
 def mixer_lines(drop=None):
@@ -27,7 +27,8 @@ def test_groups_and_the_rest():
     assert sizes == {**SIZES, budget.REST: 12}
     assert ("xmix.xcore.xmn", "sg13_lv_nmos", "mirror") in found
     assert ("xmix.xccn", "cap_cmim", "lo") in found
-    assert budget.probe("xmix.xcore.xqpa", "npn13g2") == "@q.xmix.xcore.xqpa.qnpn13g2[area]"
+    assert ("xmix.xcore.xqnb8", "npn13g2", "pairs") in found
+    assert budget.probe("xmix.xcore.xqpa1", "npn13g2") == "@q.xmix.xcore.xqpa1.qnpn13g2[area]"
 
 
 @pytest.mark.parametrize("group", list(SIZES))
@@ -60,9 +61,10 @@ def test_all_on_leaves_the_netlist_alone():
     assert sum(line.endswith("mm_ok=0") for line in none) == sum(SIZES.values()) + 12
 
 
-def test_a_missing_group_member_fails():
-    with pytest.raises(budget.BudgetError, match="xmn"):
-        budget.devices(mixer_lines(drop="xmn"))
+@pytest.mark.parametrize("name", ["xmn", "xqnb8"])
+def test_a_missing_group_member_fails(name):
+    with pytest.raises(budget.BudgetError, match=name):
+        budget.devices(mixer_lines(drop=name))
 
 
 def test_an_unknown_kit_device_or_subcircuit_fails():

@@ -21,7 +21,7 @@ from measure.budget import budget, closure, signed_pairs, spread  # noqa: E402
 # ---- device groups by subcircuit and instance ----
 GROUPS = {
     "mirror": {"mixer_core": ["xmp", "xmn", "xmr", "xrsp", "xrsn", "xrsr"]},
-    "pairs": {"mixer_core": ["xqpa", "xqpb", "xqna", "xqnb"]},
+    "pairs": {"mixer_core": [f"x{device}{unit}" for device in ("qpa", "qpb", "qna", "qnb") for unit in range(1, 9)]},
     "switches": {"mixer_core": ["xs1", "xs2", "xs3", "xs4", "xs5", "xs6"]},
     "dump": {"mixer_core": ["xqd1", "xqd2"]},
     "lo": {"mixer": ["xrtp1", "xrtp2", "xrtn1", "xrtn2", "xccp", "xccn", "xrbp", "xrbn"]},
