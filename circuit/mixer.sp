@@ -31,14 +31,15 @@ xrbn ib_mix gn vss rppd w=5u l=9.35u
 * 4.07 GHz at the typical corner, not 3.99: peak_out binds at slow, where
 * the high cmim corner puts it at 3.89 GHz (3.81 GHz when centred), and
 * the drawn collector buses will pull it down further. On the extracted core
-* with the driver's L-section, 21.2 um on out_p and 20.78 um on out_n put
-* the tanks bench's centres at 3705 and 3890 MHz, typical (doc/margin.md).
+* with the driver's L-section and the pairs drawn as 32 units, 21.15 um on
+* out_p and 20.55 um on out_n put the tanks' centres at 3705 and 3890 MHz,
+* typical (doc/margin.md).
 xlp vdd out_p ind_q10 l=2.0n
 xrlp vdd out_p vss rppd w=5u l=3.85u
-xctp out_p vdd cap_cmim w=21.2u l=21.2u
+xctp out_p vdd cap_cmim w=21.15u l=21.15u
 xln vdd out_n ind_q10 l=2.0n
 xrln vdd out_n vss rppd w=5u l=3.85u
-xctn out_n vdd cap_cmim w=20.78u l=20.78u
+xctn out_n vdd cap_cmim w=20.55u l=20.55u
 
 xcore out_p out_n bp_a bp_b bn_a bn_b g_pos g_neg g_off ib_mix gp gn vss mixer_core
 
