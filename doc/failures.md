@@ -390,6 +390,48 @@ One section per block: what failed, its cause and its fix.
   Self-heating raised the figure at every corner (0.39 to 0.76 % at
   typical); we have not found why. The row stays in signoff/pending.
 
+## the peak over mismatch
+
+- **One seed at slow lost 24 % of the peak, and the pairs' area draws did
+  most of it.** Seed 9 of the match bench at slow gave 77.6 mV against
+  101.7 mV nominal, and the ten seeds spread from -24 % to +7 %. Its trigen
+  levels were close to nominal: the tails' DC and LO currents within 1 %
+  (the mirror's source nodes), the driver's gain out_p to rf_out 0.82 as
+  in every seed, r at the top 0.08 against 0.11. What was low was the LO
+  at out_p (95.9 mV against 125.4 mV), so the loss sits between the tails
+  and the collectors. Runs of seed 9's deck at LO phase 0 with groups'
+  mismatch switched off (mm_ok=0, from the end of the draw order
+  backwards so that the earlier draws stay put): driver off 77.4 mV;
+  driver and the core's six npn13G2 off 96.5 mV; driver and the whole
+  core off 96.6 mV; the mixer's passives too 96.3 mV; trigen too
+  101.9 mV. Inside the core qnb's draw alone (area 0.787, with a keeper
+  instance holding the later draws in place) cost 11.3 mV, qpa's (0.944)
+  most of the rest. The kit draws one 10 % area factor per npn13G2
+  instance whatever Nx, and the peak is steep in the pairs' offsets. The
+  neutralisation loop is not the cause: with the neutralisation cmim at
+  2.5 um seed 9 read 69.9 mV against 92.1 mV nominal, the same 76 %.
+  Self-heating is not either (75.4 mV with selft=0 on the core). Fix: each
+  pair device from eight Nx = 1 instances, drawn as a common-centroid
+  array (mixer_core section). A netlist trial before drawing, the six
+  core devices split into eight Nx = 1 each, gave seeds 1 to 10 at slow
+  90.2 to 103.3 mV around 100.8 mV nominal; split into four Nx = 2, 85.8
+  to 105.1 mV. Runs: scratch copies of the match deck with the internal
+  levels written out, extracted core of e49eb3e, slow.
+- **trigen's bias draws spread the peak and the width.** On the same
+  seeds trigen's draws cost seed 9 about 5.6 mV (96.3 against 101.9 mV
+  above). The PTAT core's single q1 and eight q2 spread I_p by about 5 %
+  and the nb diode's one finger spread I_T by about 4 % (design review).
+  Fix: q1 and q2 from 4 and 32 instances at the same density ratio, and
+  nb from eight 4.4 um fingers at 8 I_p, the copies' density (140 uA
+  more from vdd). With the split-core netlist above, seeds 1 to 10 at slow
+  then read 92.2 to 112.2 mV around 99.9 mV nominal (-7.8 % to +12.3 %)
+  and bw10 539 to 643 MHz. The peak now follows Voff, which moves with
+  I_p R_a and the R_a ladder's draws (the highest seed has I_p R_p 8 %
+  over nominal). trigen_ramp, startup, ptat_loop and ctat_loop met their
+  rows at tt, slow, fast and slow_fast_rc after the change (schematic
+  trigen, extracted core, commit 501954e and the merge of the new
+  detector).
+
 ## logic and flow
 
 - **The power grid did not build.** A core sized from utilisation (about
