@@ -132,19 +132,20 @@ budget-check: setup
 	$(PYTHON) tools/budget.py compare $(BUDGET_DIR)/plain/spec/match $(BUDGET_DIR)/match_tt/spec/budget
 
 # ---- match over seeds ----
-# Seeds 1 to MC_SAMPLES of the match bench (four LO phases each) at slow,
-# typical and fast, the three corners side by side with MC_JOBS cores each;
-# a seed that fails its measurement is kept as a miss.
+# Seeds 1 to MC_SAMPLES of the match bench (four LO phases each) at
+# MC_CORNERS, side by side with MC_JOBS cores each; a seed that fails its
+# measurement is kept as a miss.
 MC_DIR = build/montecarlo
 MC_SAMPLES ?= 30
+MC_CORNERS ?= slow tt fast
 MC_JOBS ?= 3
 
 montecarlo: setup extract
 	rm -rf $(MC_DIR) && mkdir -p $(MC_DIR)
-	for c in slow tt fast; do \
+	for c in $(MC_CORNERS); do \
 	  { signoff sim signoff/abipulse.toml match --corner $$c --samples $(MC_SAMPLES) -j $(MC_JOBS) \
 	    --out $(MC_DIR)/$$c > $(MC_DIR)/$$c.log 2>&1; echo $$? > $(MC_DIR)/$$c.rc; } & \
 	done; wait
-	$(PYTHON) tools/montecarlo.py --samples $(MC_SAMPLES) slow=$(MC_DIR)/slow tt=$(MC_DIR)/tt fast=$(MC_DIR)/fast \
+	$(PYTHON) tools/montecarlo.py --samples $(MC_SAMPLES) $(foreach c,$(MC_CORNERS),$(c)=$(MC_DIR)/$(c)) \
 	  > $(MC_DIR)/record.md
 	cat $(MC_DIR)/record.md
