@@ -432,6 +432,23 @@ One section per block: what failed, its cause and its fix.
   trigen, extracted core, commit 501954e and the merge of the new
   detector).
 
+## emission outside the band
+
+- **The supply's resonance sits in FCC's 960 to 1610 MHz band.** The
+  bench's 1 nH bond wire and the 24 pF of on-chip decoupling resonate near
+  1.03 GHz, and out_p is vdd plus the tank's voltage. At slow the least
+  out-of-band margin is an off slot's line at 1497.6 MHz (oob_margin_db
+  -3.0 dB against the 3 dB row, pulse bench, extracted core). A first
+  attempt, not kept: 20 pF more cmim in the damped branch (four more
+  57.7 um squares behind the 2.5 ohm), which moves the resonance to about
+  0.76 GHz. oob_margin_db went from -3.29 to +1.27 dB at slow and from
+  -12.7 to -11.1 dB at typical, where the core's own lines at 998.4 to
+  1248 MHz set it (a scratch copy of the pulse deck on the tree of
+  501954e with the extracted core of e49eb3e; the figures without it from
+  the pulse bench on edd67e6). The peak at slow moved by under 2 %. The
+  lines at typical and fast need the output network, which is costed
+  against peak_out at slow first (the out-of-band work's next step).
+
 ## logic and flow
 
 - **The power grid did not build.** A core sized from utilisation (about
