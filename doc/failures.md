@@ -441,11 +441,12 @@ One section per block: what failed, its cause and its fix.
   -3.0 dB against the 3 dB row, pulse bench, extracted core). A first
   attempt, not kept: 20 pF more cmim in the damped branch (four more
   57.7 um squares behind the 2.5 ohm), which moves the resonance to about
-  0.76 GHz. oob_margin_db went from -3.29 to +1.27 dB at slow and from
-  -12.7 to -11.1 dB at typical, where the core's own lines at 998.4 to
-  1248 MHz set it (a scratch copy of the pulse deck on the tree of
-  501954e with the extracted core of e49eb3e; the figures without it from
-  the pulse bench on edd67e6). The peak at slow moved by under 2 %. The
+  0.76 GHz. With it the pulse bench read oob_margin_db +1.27 dB at slow
+  and -11.1 dB at typical (a scratch copy of the tree of 501954e with the
+  extracted core of e49eb3e), against -3.04 and -12.6 dB without it on
+  e49eb3e, which differs only in trigen's bias draws; at typical the
+  core's own lines at 998.4 to 1248 MHz set the margin. The peak at slow
+  read 100.3 mV. The
   lines at typical and fast need the output network, which is costed
   against peak_out at slow first (the out-of-band work's next step).
 
