@@ -60,8 +60,10 @@ not cut into a pulse.
 | mixer_core | circuit/mixer_core.sp, layout/mixer_core.py | The two pairs, the LO tail mirror, six steering switches and the dump (drawn and extracted) |
 | driver | circuit/driver.sp | Class-A emitter follower on out_p, with C1 and L2 into rf_out |
 
-**trigen.** A self-biased delta-Vbe core (q1 against eight separate q2,
-R_p = 2.69 kohm) gives I_p = kT/q ln 8 / R_p, 20.5 uA at 27 C. Copies of
+**trigen.** A self-biased delta-Vbe core (q1 from four npn13G2 against
+q2 from 32, R_p = 2.69 kohm) gives I_p = kT/q ln 8 / R_p, 20.5 uA at
+27 C. The kit draws one area factor per instance, so the many instances
+keep I_p's spread over mismatch near 2 %. Copies of
 I_p give ib_drv (25 I_p, PTAT, 0.50 mA) and the PTAT part of ib_mix, and a
 Vbe-over-R loop adds the CTAT part, so ib_mix is a temperature-flat 1.08 V
 over rppd (283, 311 and 348 uA at slow, typical and fast). The triangle
@@ -75,15 +77,18 @@ charge current I_r and its 2 I_r discharge come from the same PTAT source,
 so both slopes track. A clk_a edge, delayed 0.6 ns by an RC of the ramp's
 own R and C, sets a latch that starts the ramp. The top is where i dies
 out (r = 0). A replica of the transconductor at half its tail carries i/2
-into a PMOS diode, and a copy of that diode against I_p trips the latch
-once i/2 is under about 2 I_p. By then r has nearly stopped following x,
+into a 1 kohm rppd from vdd, loaded as the transconductor itself is, so
+the replica stays out of saturation (Vbc 0.09 to 0.17 V at rest). A
+common-gate pmos passes current from that node into the trip node against
+a 2 I_p sink once i/2 is under about 4 I_p, a threshold set by a ratio of
+resistors and I_p copies. By then r has nearly stopped following x,
 so the few kT/q that x travels in the detector's delay land the turn at
-r = -0.06 to -0.12 at every corner and crossing, where the bell is flat.
+r = -0.06 to -0.14 at every corner and crossing, where the bell is flat.
 The peak then hardly follows the detector's delay, the pairs' offsets or
 their temperature. The current steering at the turn is slowed to about
 one LO period (5 kohm and 50 fF on the steering gates). A bipolar clamp
 holds x at rest. The slope is 3.2, 3.9 and 4.6 per ns at slow, typical
-and fast, and the top dwells 0.6 to 1.0 ns above r = -0.3 (doc/trigen.md).
+and fast, and the top dwells 0.5 to 0.95 ns above r = -0.3 (doc/trigen.md).
 
 **steer.** Each level shifter is a DCVS pair whose fast edge is the
 falling one, so every action starts on a falling edge. A gate driver turns
@@ -113,8 +118,11 @@ down (doc/margin.md).
 by the ratio of the outputs to the reference, 120 um against 12 um, with
 12 and 120 ohm of rppd degeneration). The LO at the gate, about 0.09 V
 peak, gives i_lo = Gm v_g with Gm = 1/(1/gm + R_s) = 1/(33 + 12) ohm, about
-2.0 mA or 0.67 I_B. The pairs are Nx = 8, four separate instances, so that
-each draws its own mismatch. The switches are six equal 160 um nmos, so a
+2.0 mA or 0.67 I_B. Each pair device is eight npn13G2 of Nx = 1, 32 units
+in a common-centroid array. The kit draws one 10 % area factor per
+instance whatever its size, and the pulse's peak is steep in the pairs'
+offsets: with one Nx = 8 instance a device, one seed in ten lost 24 % of
+the peak at slow (doc/failures.md). The switches are six equal 160 um nmos, so a
 switch turning off releases its channel charge into the tail from which
 the switch turning on takes it. The dump's two Nx = 8 devices carry 2 I_B
 at the current density of a pair device, with their bases on bp_b, so the
