@@ -273,6 +273,68 @@ run. Schematic, extracted core or model is said for every figure.
        over the seeds (project row peak_min_seeds, 80 mV at slow); make
        montecarlo records seeds 1 to 30 (doc/montecarlo.md).
      - match bench, 10 seeds at slow in CI; make montecarlo
-     - open: every seed sends every symbol in CI, but the least peak at
-       slow is 77.6 mV (seed 9, a wide pulse whose triangle rests at
-       r = -3.97; the other nine 89.7 to 109.2 mV; signoff/pending)
+     - closed in CI: every seed sends every symbol at slow, typical and
+       fast (symbol_errors_seeds), and the least peak over seeds 1 to 10 at
+       slow is 90.7 mV with the pairs from 32 units (DR-38). The 30-seed
+       record is not complete (doc/montecarlo.md)
+   * - DR-37. A seed that flips or drops an unpaired pulse passed every
+       seeded row.
+     - medium
+     - measure.match counts every judged slot, paired or not, and prints
+       every figure when only an unpaired slot is wrong; the project row
+       symbol_errors_seeds holds match.symbol_errors at 0 over the seeded
+       runs that CI already makes (no new simulation).
+     - tests/test_measure_match.py (slot 3 or 9 flipped or missing gives
+       symbol_errors = 1); match bench, 10 seeds at slow, typical and fast
+     - closed: 0 symbol errors over seeds 1 to 10 at slow, typical and fast
+       (CI, extracted core); the tests pass in ``make test``
+   * - DR-38. The least peak over seeds at slow is not set by trigen's nb
+       diode.
+     - high
+     - Cause found by switching groups' mismatch off on seed 9
+       (doc/failures.md): the pairs' npn13G2 area draws, one 10 % draw per
+       instance, to which the peak is steep. Each pair device is now eight
+       Nx = 1 units in a common-centroid array (doc/mixer_core.md); trigen's
+       q1 and q2 come from 4 and 32 instances and nb from eight fingers.
+       measure.match prints bw10_min_mhz, held by the project row
+       bw10_min_seeds (500 MHz, 10 seeds at slow).
+     - match bench, 10 seeds at slow (peak_min_seeds, bw10_min_seeds);
+       make montecarlo (doc/montecarlo.md)
+     - closed for the rows: the least pulse over seeds 1 to 10 at slow is
+       90.7 mV (seed 8, 77.6 mV before) and the largest 109.1 mV, -8.6 %
+       and +9.9 % of the pulse bench's nominal 99.2 mV; the least bw10 is
+       574 MHz (seed 10); peak_min_seeds and bw10_min_seeds met (CI,
+       extracted core). Open: the 30-seed record of make montecarlo was not
+       run to its end (doc/montecarlo.md)
+   * - DR-39. The detector's replica sat in saturation (Vbc +0.68 V).
+     - medium
+     - qr1's collector on a 1 kohm rppd from vdd, loaded as qv1a is, and a
+       common-gate pmos comparator against a 2 I_p sink; the model's ramp
+       deck runs without its step cap.
+     - trigen_ramp at every corner and the three other crossings
+       (vbc_qr1_rest, turn_top); model bench
+     - closed: Vbc at rest 0.09 to 0.17 V, r at the top -0.06 to -0.14
+       (schematic trigen, doc/trigen.md); the model bench runs without the
+       cap (model_agreement 7.44 / 5.53 / 3.91 % at slow / typical / fast, CI)
+   * - DR-40. The sign-independent part is baseband, and it is emitted.
+     - high
+     - sign_common keeps its definition; the pending reason and
+       doc/failures.md say that the one-period demodulator passes the
+       baseband near 1 to 1.3 GHz and little of the second harmonic. The
+       emission is measured on the pulse bench (measure/spectrum.py):
+       project rows oob_margin (3 dB) and mask_margin (0 dB). Its removal
+       by design is the out-of-band work's.
+     - pulse bench at every corner: oob_margin_db, mask_margin_db;
+       tests/test_measure_spectrum.py
+     - open: oob_margin_db -3.3 / -12.7 / -16.2 dB at slow / typical /
+       fast and -12.9 dB at slow_fast_rc, mask_margin_db -5.7 / -7.6 / -11.9
+       and -10.5 dB (CI, extracted core; signoff/pending)
+   * - DR-41. Records that disagreed with the circuit.
+     - low
+     - doc/montecarlo.md holds the record of a run; trigen.sp's detector
+       comment gives the threshold's ratio, the comparison current at rest
+       and where the trip node falls.
+     - make montecarlo; reading of circuit/trigen.sp
+     - partly closed: the detector comment is corrected; doc/montecarlo.md
+       holds the record of CI's own seeded match runs (seeds 1 to 10 at
+       slow, typical and fast), and the 30-seed run was not completed
