@@ -614,14 +614,17 @@ for name, u in units.items():
         sys.exit(f"{name}: the collector route to its bus is broken")
     lengths[name] = (abs(pads[name].x - landing.x) + abs(pads[name].y - landing.y), abs(plate.y - bus))
 
-print("pair units, routes on the drawn metal (um): emitter to tail, collector to bus")
+emitter_windows = db.Region(top.begin_shapes_rec(layout.layer(33, 0)))
+print("pair devices: emitter centroid (um); routes on the drawn metal (um), emitter to tail / collector to bus")
 worst = 0.0
 for device in ("qpa", "qpb", "qna", "qnb"):
     mine = [v for n, v in lengths.items() if units[n]["device"] == device]
     spread = [max(v[i] for v in mine) - min(v[i] for v in mine) for i in (0, 1)]
     worst = max(worst, *spread)
-    print(f"  {device}  {len(mine)} units  {mine[0][0]:6.2f} / {mine[0][1]:5.2f}  "
-          f"largest difference {spread[0]:.3f} / {spread[1]:.3f}")
+    windows = [cut_centre(emitter_windows, u["emitter"]) for u in units.values() if u["device"] == device]
+    cx, cy = (round(sum(getattr(p, a) for p in windows) / len(windows), 3) + 0.0 for a in "xy")
+    print(f"  {device}  {len(mine)} units  centroid {cx:6.3f}, {cy:6.3f}  routes {mine[0][0]:6.2f} / {mine[0][1]:5.2f}"
+          f"  largest difference {spread[0]:.3f} / {spread[1]:.3f}")
 if worst > 0.001:
     sys.exit("pair units of one device with unequal routes")
 
