@@ -46,15 +46,15 @@ xqnb5 out_n bn_b tn vss npn13G2 Nx=1 selft=1
 xqnb6 out_n bn_b tn vss npn13G2 Nx=1 selft=1
 xqnb7 out_n bn_b tn vss npn13G2 Nx=1 selft=1
 xqnb8 out_n bn_b tn vss npn13G2 Nx=1 selft=1
-* Neutralisation: the a devices' collector-base capacitance (about 15 fF at
-* Nx = 8) feeds out_p's LO swing back into bp_a and bn_a, which trigen
-* drives through 1 kohm: without it the LO gain halved (doc/failures.md).
+* Neutralisation: the a devices' collector-base capacitance (about 15 fF a
+* device, linear in Nx) feeds out_p's LO swing back into bp_a and bn_a, which
+* trigen drives through 1 kohm: without it the LO gain halved (doc/failures.md).
 * out_n swings in antiphase to out_p, so an equal cmim from out_n to each
 * a base cancels it. 3.1 um square: 14.4 fF, trimmed on the extracted core so
 * that the residual out_p-to-a-base coupling equals the schematic's.
 * That leaves about -6 fF, positive feedback worth about 9 % of the peak.
 * A trim to zero residual lost peak_crossing, and the a-base loop gain is
-* -10.5 dB or less at every corner without it (doc/margin.md).
+* -11.1 dB or less at every corner without it (doc/margin.md).
 xcnp out_n bp_a cap_cmim w=3.1u l=3.1u
 xcnn out_n bn_a cap_cmim w=3.1u l=3.1u
 
