@@ -301,8 +301,8 @@ run. Schematic, extracted core or model is said for every figure.
      - match bench, 10 seeds at slow (peak_min_seeds, bw10_min_seeds);
        make montecarlo (doc/montecarlo.md)
      - closed for the rows: the least pulse over seeds 1 to 10 at slow is
-       90.7 mV (seed 8, 77.6 mV before) and the largest 109.1 mV, -8.6 %
-       and +9.9 % of the pulse bench's nominal 99.2 mV; the least bw10 is
+       90.7 mV (seed 8, 77.6 mV before) and the largest 109.1 mV, -8.4 %
+       and +10.2 % of the nominal match run's 99.0 mV; the least bw10 is
        574 MHz (seed 10); peak_min_seeds and bw10_min_seeds met (CI,
        extracted core). Open: the 30-seed record of make montecarlo was not
        run to its end (doc/montecarlo.md)
