@@ -13,9 +13,9 @@ with RUN that run's build/signoff/abipulse.
 commit and stopped after four seeds at slow, for lack of time in the
 session: its seeds 1 to 4 at slow printed the same figures as the CI
 run's (peak_min_mv 106.192, 95.453, 97.629 and 109.070 mV). Seeds 11 to
-30 have not been run on this design. The earlier design's 30-seed reading
-at slow (one seed under 80 mV, peaks from 71 to 102 mV) is in
-doc/failures.md.
+30 have not been run on this design. An earlier design's 30-seed reading
+at slow (one seed under 80 mV, peaks from 71 to 102 mV) is quoted in the
+design review, DR-36.
 
 Every seed sends every symbol at the three corners. The least peak at
 slow is 8.4 % under nominal and the largest 10.2 % over, against -24 %
