@@ -34,62 +34,71 @@ and the dump) is drawn and extracted.
 ## Results
 
 Every figure below is from one run: `.ci/run` on a clean clone of commit
-1f31039 with an empty HOME (`signoff run` whole on signoff/abipulse.toml
-and signoff/mixer_core.toml), 42 minutes on 8 cores. Its verdicts are
-SIGNOFF OPEN for abipulse, where the two project rows sign_common and
-peak_min_seeds are missed and listed in signoff/pending, and SIGNOFF PASS
-for mixer_core. Every locked row is met.
+8af3850 with an empty HOME (`signoff run` whole on signoff/abipulse.toml
+and signoff/mixer_core.toml), @MIN@ minutes on 8 cores, part of it
+shared with other simulations on the machine. Its verdicts are SIGNOFF OPEN
+for abipulse, where the project rows sign_common, oob_margin and
+mask_margin are missed and listed in signoff/pending, and @MCV@ for
+mixer_core. Every locked row is met.
 The whole-circuit rows simulate the **extracted core** (Magic's capacitance
 extraction of the drawn mixer_core, each MOS's fingers merged back into
-one device) with every other block on its schematic; signoff's own table
-calls these "met on the schematic" because the other blocks are. The
-core's six npn13G2 run with the kit's self-heating, started at the
-transmitting state. Corners: slow (ss, wcs R, C and HBT, 1.425 V, -20 C,
-vddl 1.08 V), typical (tt, 1.5 V, 27 C), fast (ff, bcs, 1.575 V, 85 C,
-vddl 1.32 V), and the crossing slow_fast_rc (ss MOS, wcs HBT, bcs R and C,
-1.425 V, -20 C), which the project keeps as a corner of its own
-(doc/crossings.md).
+one device, each pair device as eight npn13G2 units) with every other
+block on its schematic; signoff's own table calls these "met on the
+schematic" because the other blocks are. The core's npn13G2 run with the
+kit's self-heating, started at the transmitting state. Corners: slow (ss,
+wcs R, C and HBT, 1.425 V, -20 C, vddl 1.08 V), typical (tt, 1.5 V, 27 C),
+fast (ff, bcs, 1.575 V, 85 C, vddl 1.32 V), and the crossing slow_fast_rc
+(ss MOS, wcs HBT, bcs R and C, 1.425 V, -20 C), which the project keeps as
+a corner of its own (doc/crossings.md). A seeded figure names its seed.
 
 | Row (limit) | slow | typical | fast | slow_fast_rc | Status |
 |---|---|---|---|---|---|
 | function_typ, function: symbols wrong in + + - - 0 + 0 - (0) | 0 | 0 | 0 | 0 | met |
-| amp_mismatch: +/- peak mismatch, worst of 10 seeds and 4 LO phases (5 %; stretch 2.5 %) | 1.25 % | 0.90 % | 1.13 % | | met, stretch met |
-| centroid_skew: worst of 10 seeds and 4 LO phases (20 ps) | 5.29 ps | 4.04 ps | 3.78 ps | | met |
-| lo_leak_off: LO at rf_out, off state, worst of 10 seeds (-45 dBm) | -71.7 dBm | -69.5 dBm | -70.3 dBm | | met |
-| bw10: pulse -10 dB bandwidth (500 MHz) | 609 MHz | 771 MHz | 958 MHz | 705 MHz | met |
-| peak_out: peak into 50 ohm, slow (80 mV) | 101.8 mV | 114.4 mV | 118.2 mV | | met (row at slow only) |
-| peak_crossing (project row, 80 mV) | | | | 86.2 mV | met |
-| power: both supplies, transmitting, typical (30 mW) | 17.1 mW | 21.9 mW | 28.2 mW | 20.3 mW | met (row at typical only) |
-| gauss_corr: envelope against a Gaussian, typical (stretch, 0.98) | 0.9950 | 0.9965 | 0.9971 | 0.9932 | met |
-| vce_max: largest npn13G2 Vce at 1.575 V (1.4 V) | 1.260 V | 1.286 V | 1.325 V | 1.261 V | met |
+| amp_mismatch: +/- peak mismatch, worst of 10 seeds and 4 LO phases (5 %; stretch 2.5 %) | 0.75 % (5) | 0.99 % (5) | 1.41 % (4) | | met, stretch met |
+| centroid_skew: worst of 10 seeds and 4 LO phases (20 ps) | 3.63 ps | 3.19 ps | 3.17 ps | | met |
+| lo_leak_off: LO at rf_out, off state, worst of 10 seeds (-45 dBm) | -74.4 dBm | -72.7 dBm | -71.3 dBm | | met |
+| bw10: pulse -10 dB bandwidth (500 MHz) | 624 MHz | 770 MHz | 941 MHz | 682 MHz | met |
+| peak_out: peak into 50 ohm, slow (80 mV) | 99.2 mV | 112.5 mV | 118.8 mV | | met (row at slow only) |
+| peak_crossing (project row, 80 mV) | | | | 84.7 mV | met |
+| power: both supplies, transmitting, typical (30 mW) | 17.1 mW | 22.0 mW | 28.4 mW | 20.3 mW | met (row at typical only) |
+| gauss_corr: envelope against a Gaussian, typical (stretch, 0.98) | 0.9959 | 0.9968 | 0.9971 | 0.9931 | met |
+| vce_max: largest npn13G2 Vce at 1.575 V (1.4 V) | 1.257 V | 1.282 V | 1.324 V | 1.255 V | met |
 | startup: failed starts over 10 ns, 1 us, 100 us ramps (0) | 0 | 0 | 0 | 0 | met |
-| ptat_loop: peak loop gain of the PTAT core (-3 dB) | -9.66 dB | -9.76 dB | -10.91 dB | -9.61 dB | met |
-| ctat_loop: phase margin of the Vbe-over-R loop (45 degrees) | 68.0 | 63.5 | 58.4 | 63.4 | met |
-| model_agreement: Verilog-A model against the transistors on the peak (10 %) | 7.27 % | 7.46 % | 5.72 % | 5.11 % | met |
-| model_peak_slow (project row): the model's own peak at slow (80 mV) | 108.0 mV | | | | met |
-| turn_ring_nominal (project row): nominal +/- mismatch, worst of 4 LO phases (1 %) | 0.50 % | 0.43 % | 0.41 % | 0.24 % | met |
-| sign_common (project row): sign-independent part of a +/- pair, nominal (0.5 %) | 0.55 % | 0.76 % | 1.33 % | 0.79 % | missed, pending |
-| peak_min_seeds (project row): least pulse over 10 seeds, slow (80 mV) | 77.6 mV | | | | missed, pending |
-| turn_top (project row): r at the top of the triangle (-0.15) | -0.092 | -0.077 | -0.063 | -0.067 | met |
-| abase_loop (project row): loop gain from the collectors through the a bases (-6 dB) | -11.07 dB | -11.42 dB | -11.75 dB | -10.74 dB | met |
-| core_amp_mismatch (mixer_core alone, Magic's netlist as it is): worst of 10 seeds (5 %) | 0.37 % | 0.43 % | 0.70 % | | met |
+| ptat_loop: peak loop gain of the PTAT core (-3 dB) | -9.81 dB | -9.96 dB | -11.43 dB | -9.80 dB | met |
+| ctat_loop: phase margin of the Vbe-over-R loop (45 degrees) | 68.2 | 63.7 | 58.3 | 63.7 | met |
+| model_agreement: Verilog-A model against the transistors on the peak (10 %) | 7.44 % | 5.53 % | 3.91 % | 3.49 % | met |
+| model_peak_slow (project row): the model's own peak at slow (80 mV) | 107.3 mV | | | | met |
+| turn_ring_nominal (project row): nominal +/- mismatch, worst of 4 LO phases (1 %) | 0.42 % | 0.29 % | 0.49 % | 0.29 % | met |
+| sign_common (project row): sign-independent part of a +/- pair, nominal (0.5 %) | 0.46 % | 0.59 % | 0.87 % | 0.65 % | missed, pending |
+| peak_min_seeds (project row): least pulse over 10 seeds, slow (80 mV) | 90.7 mV (8) | | | | met |
+| bw10_min_seeds (project row): least bw10 over 10 seeds, slow (500 MHz) | 574 MHz (10) | | | | met |
+| symbol_errors_seeds (project row): symbols wrong over 10 seeds (0) | 0 | 0 | 0 | | met |
+| turn_top (project row): r at the top of the triangle (-0.15) | -0.097 | -0.077 | -0.059 | -0.065 | met |
+| abase_loop (project row): loop gain from the collectors through the a bases (-6 dB) | -11.54 dB | -11.87 dB | -12.18 dB | -11.14 dB | met |
+| oob_margin (project row): least margin to FCC 15.517 outside 3.1 to 10.6 GHz, lines included (3 dB) | -3.3 dB | -12.7 dB | -16.2 dB | -12.9 dB | missed, pending |
+| mask_margin (project row): least margin to the HRP UWB transmit PSD mask (0 dB) | -5.7 dB | -7.6 dB | -11.9 dB | -10.5 dB | missed, pending |
+| in-band PSD peak, 0 dBi into 50 ohm (no row) | -42.5 dBm/MHz | -43.4 dBm/MHz | -44.8 dBm/MHz | -44.4 dBm/MHz | |
+| core_amp_mismatch (mixer_core alone, Magic's netlist as it is): worst of 10 seeds (5 %) | @CORE@ | | met |
 | logic_bench, logic_reset: failures, unknown outputs (0) | | 0, 0 | | | met (RTL, Icarus) |
 | setup_slack, hold_slack (0 ns), route_violations (0): routed pulse_ctrl, slow and fast Liberty, 5 % derate | | 0.043 ns, 0.097 ns, 0 | | | met |
-| mixer_core DRC, LVS, extraction | | | | | pass |
-| planted faults: start-up source unconnected, star return cut, LO taps at half their resistance, pulse_ctrl's resets all 0 | | | | | all four caught |
+| mixer_core DRC, LVS, extraction | | | | | @DRC@ |
+| planted faults: start-up source unconnected, star return cut, LO taps at half their resistance, pulse_ctrl's resets all 0 | | | | | @FAULTS@ |
 
 The +/- figure is what mismatch leaves. With nominal devices a + and a -
-pulse differ by 0.24 to 0.50 % at every corner, and the worst of 10 seeds
-and four LO phases is 1.25 % (slow, seed 7). In the earlier design the
-nominal pulses already differed by 1.6 % at fast, which set the seeded
-worst of 2.41 %: the triangle turned on the bell's slope at r = -0.3 to
--0.7, and the mirror gates' slow bias remembered the last pulse's sign.
-trigen now turns the triangle where the transconductor has let go of the
-bases (r = -0.06 to -0.12 at every corner and crossing), and the gate
-bias settles within a period (doc/trigen.md, doc/failures.md). The
-sign-independent part of a pair, which no LO phase can hide, is still
-0.55 to 1.33 %; at fast about half of it is rf_out's second harmonic and
-baseband, which the envelope's one-period boxcar passes.
+pulse differ by 0.29 to 0.49 % at every corner, and the worst of 10 seeds and
+four LO phases is 0.75 / 0.99 / 1.41 % at slow / typical / fast. Two changes took the seeded worst from 1.25 %
+(CI of 1f31039) to this. The pairs' offsets come from the npn13G2 area
+draws, one 10 % draw per instance whatever its size, and the pulse's
+peak is steep in them: each pair device is now eight Nx = 1 units in a
+common-centroid array, which averages its draw by about 2.8. trigen's
+PTAT core comes from 4 and 32 instances and its tail's bias diode from
+eight fingers, which narrows the spread of I_p and I_T. Over the seeds at
+slow the least pulse went from 77.6 mV (seed 9, -24 % of nominal) to
+90.7 mV (-8.4 %, seed 8), and the largest to +10.2 % (doc/montecarlo.md) (doc/failures.md, the peak over mismatch). The sign-independent
+part of a pair, which no LO phase can hide, is still 0.46 to 0.87 % with
+nominal devices. About half of it at fast is baseband near 1 to 1.3 GHz
+that the one-period demodulator passes, the same content that rf_out
+emits as lines at multiples of 124.8 MHz (oob_margin).
 
 One whole-circuit transient (the pulse bench, 11 PRF slots, typical)
 takes about 90 s on one thread on the extracted core with self-heating.
@@ -135,7 +144,8 @@ bench at the four crossings of the supply, temperature and passive
 corners (doc/crossings.md), `make budget` the error budget by device group
 (doc/error_budget.md), `make model-spectrum` the model's long record and
 its spectrum (doc/model.md), and `make montecarlo` the match bench over
-seeds 1 to 30 at slow, typical and fast (doc/montecarlo.md).
+seeds 1 to 30 at slow, typical and fast (MC_CORNERS, MC_SAMPLES; the
+record of what has run is doc/montecarlo.md).
 
 ## What is here
 
@@ -154,26 +164,28 @@ seeds 1 to 30 at slow, typical and fast (doc/montecarlo.md).
 | flow/ | pulse_ctrl through the stock OpenROAD flow (`make flow`; doc/logic.md) |
 | model/ | the Verilog-A model, its bench and block decks, and the long record's spectrum (doc/model.md) |
 | tools/budget.py, measure/budget.py, crossings/budget.toml | the error budget by device group, outside CI (`make budget`; doc/error_budget.md) |
-| tools/montecarlo.py | the record of the match bench over 30 seeds, outside CI (`make montecarlo`; doc/montecarlo.md) |
+| tools/montecarlo.py | the record of the match bench over many seeds, outside CI (`make montecarlo`; doc/montecarlo.md) |
 | benches/ | plain ngspice decks: pulse, match, lo_off, stress, startup, ptat_loop, ctat_loop, abase_loop, trigen_ramp (rows); core (mixer_core's own row, doc/core.md); steer_xfade, tanks (block benches); thermal.inc (the core's thermal start) |
 | crossings/ | the four crossing corners and the configurations that add them, for `make crossings` outside CI (doc/crossings.md), and the error budget's configuration |
-| measure/ | the measurements (Python), with their tests in tests/ |
+| measure/ | the measurements (Python), with their tests in tests/; measure/spectrum.py reads rf_out's spectrum against FCC 15.517 and the transmit mask |
 | signoff/ | the two configurations (abipulse, kind models; mixer_core, kind analog), the locked limits' copies, the pending list |
 | doc/ | the datasheet (datasheet.md), the review table (design_review.rst), design failures, the blocks' runs (trigen, steer, core, mixer_core layout), the margin at slow, the crossings, the measurements, the model, the logic, the error budget |
 
 ## Open items
 
 Everything not met is in `signoff/pending`, which CI prints:
-- sign_common: the sign-independent part of a +/- pair is 0.55 to 1.33 %
+- sign_common: the sign-independent part of a +/- pair is 0.46 to 0.87 %
   against the project's 0.5 %;
-- peak_min_seeds: one seed of ten at slow sends a 77.6 mV pulse, under
-  80 mV, with a wide pulse and a short triangle (doc/montecarlo.md has 30
-  seeds);
-- edge_glitch: each prf_clk edge puts 2.0 to 4.0 mV of carrier on rf_out
+- oob_margin and mask_margin: rf_out's lines at multiples of 124.8 MHz
+  break FCC 15.517 in 960 to 1610 MHz at every corner, and the second
+  harmonic's lines and, at typical and fast, the pulse's own width break
+  the standard's transmit mask (the out-of-band work, architecture 18);
+- edge_glitch: each prf_clk edge puts 2.3 to 4.5 mV of carrier on rf_out
   against a 0.3 mV goal;
 - steer's crossfade is shorter than the plan's (the rows it serves are
   met).
-The polarity-symmetric routes of the core, the simulated logic as routed
-and the crossings in full (match, lo_off and the model bench at the
-crossings outside the corners) are the next issue's. doc/design_review.rst
-lists every review finding with its status.
+`make montecarlo` has been run on this design only for seeds 1 to 4 at
+slow; doc/montecarlo.md holds the record of CI's seeds 1 to 10. The
+polarity-symmetric routes of the core, the simulated logic as routed and
+the crossings in full are the next issue's. doc/design_review.rst lists
+every review finding with its status.
