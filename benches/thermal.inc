@@ -4,6 +4,9 @@
 * collector and emitter levels: every b unit starts at the dump's rise,
 * the a units and the dump at the die's temperature, as in a train of
 * pulses (the a units' share of the pulses, up to 0.3 K, is left out).
+* A b unit carries an eighth of the dump's current at 6.5 times its thermal
+* resistance, so it settles about 20 % under that start within the h slots
+* (doc/margin.md).
 * The benches open with two h slots, pulses that are sent but not read, so
 * that the train stays near this start (two x slots, off, undid most of it:
 * doc/failures.md).

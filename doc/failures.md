@@ -61,6 +61,32 @@ One section per block: what failed, its cause and its fix.
   the loop row holds with 4.5 dB to spare. Runs: `signoff sim
   signoff/abipulse.toml pulse --corner C` with the cmim edited in the
   schematic and the merged extraction (doc/margin.md).
+- **One seed of ten at slow sent a 77.6 mV pulse (peak_min_seeds, 80 mV),
+  against 101.7 mV nominal.** Cause: the kit draws one 10 % (one sigma)
+  area factor per npn13G2 instance whatever its Nx, so each Nx = 8 pair
+  device carried one full-size draw, and the peak is steep in the pairs'
+  offsets, which the a/b area ratio shifts. The lead designer traced it on
+  seed 9's match deck (extracted core, slow, LO phase 0) by switching
+  mismatch off group by group from the end of the draw order backwards:
+  77.4 mV with the driver off, 96.5 mV with the core's six npn13G2 off as
+  well, 96.6 mV with the whole core off, 96.3 mV with the mixer's passives
+  off too and 101.9 mV with trigen off as well. Within the core qnb's draw
+  alone (area 0.787) cost 11.3 mV (88.7 mV with it nominal). qpa, qpb and
+  qna drew 0.944, 1.070 and 1.090. The neutralisation is not the cause:
+  with a 2.5 um cmim seed 9 still gave 76 % of nominal. On a netlist edit
+  (not drawn) the six core devices split into 8 x Nx = 1 gave -10.6 % to
+  +2.4 % about nominal over seeds 1 to 10 at slow (least 90.2 mV), and 4 x
+  Nx = 2 gave 85.8 to 105.1 mV. Fix: each pair device is eight Nx = 1
+  units, drawn as a common-centroid array (doc/mixer_core.md). The match
+  bench at slow (`signoff sim signoff/abipulse.toml match --corner slow
+  --samples 10 -j 3`, extracted core, commit ae19943) now gives 87.1 to
+  103.7 mV against 98.8 mV nominal (-11.8 % to +5.0 %), seed 9 92.0 mV.
+  With the same group switching (phase 0, scratch decks made from that run
+  with tools/budget.py's draw keepers), seed 10 gives 87.1 mV, 91.3 with
+  the pairs off, 91.7 with the whole core off and 98.8 with trigen off as
+  well. Seed 9 gives 92.0, 94.7, 94.4 and 100.0. trigen's draws are now
+  the larger part of the least peak, and all of seed 9's bw10_min (512.9
+  MHz, 599.3 with trigen off).
 
 ## mixer_core layout
 
@@ -77,6 +103,16 @@ One section per block: what failed, its cause and its fix.
   dp unmatched, with floating source/drain nets at the switches. Cause: the
   mirrored riser ranges were negated for the left half too. Fix: negate
   them only for the right half.
+- **P and N units in one column coupled the tails.** The first array put
+  the b units of the other pair under the a units, so each a unit's
+  emitter lane ran 0.28 um from the other tail's b strap for about 10 um.
+  The extraction gave 57.8 fF from tp to tn (12.0 fF on the quad). Fix:
+  each column holds one pair's a and b units, 23.4 fF. Runs: `make
+  extract`, the Cw lines of build/extracted/mixer_core.spice summed by
+  net (scratch script).
+- **signoff run took eight cores.** `signoff run signoff/mixer_core.toml`
+  without -j ran eight ngspice runs at once on this host. It was stopped
+  after a minute and rerun with `-j 3`.
 
 ## extracted core in the whole circuit
 
@@ -101,6 +137,19 @@ One section per block: what failed, its cause and its fix.
   devices, which Magic numbers, are named back by their nets). The same pulse run at tt with self-heating on
   the six core devices gave peak_mv 88.3 against 89.9 mV (a scratch
   configuration, not kept).
+- **The extraction gave the eight units of a device as one npn13g2 of
+  nx = 8.** The first `make extract` of the drawn units stopped in
+  tools/merge_fingers.py with xqpa2 to xqnb8 "not in the extraction".
+  Cause: signoff's extraction writes the emitters of one set of nets as
+  one device (its LVS compares those sums), so the units came out as four
+  devices of nx = 8, which would again draw one area factor each. Fix:
+  merge_fingers replaces each set of nets by the schematic's devices on
+  those nets once the emitter counts agree, with their names, Nx and
+  selft. The split comes from the schematic, since LVS cannot see it.
+  signoff/mixer_core.toml still simulates Magic's netlist, where the core
+  and tanks benches see one device of nx = 8 per pair. Its tanks bench
+  reads out_n 10 MHz higher than the merged netlist, and core_amp_mismatch
+  draws one area factor per pair device there.
 
 ## core bench
 

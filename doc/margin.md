@@ -381,3 +381,140 @@ is unchanged. DR-27's other measure, a residual within 2 fF, is not met
 Not run for this section: `signoff run signoff/mixer_core.toml` (the core
 did not change), the match bench and the seeded rows. The 2.5 um cmim was
 never drawn or extracted.
+
+## The pairs as 32 units
+
+Each pair device became eight npn13G2 units of Nx = 1 (doc/mixer_core.md,
+doc/failures.md), drawn in an array that is 30 um wider than the quad.
+Every figure in this section is from the extracted core in the whole
+circuit (the merged netlist of `make extract`, in which each pair device
+is eight units again) unless it names Magic's netlist. "Before" is the
+quad at commit 291c6c4, from the CI run of 1f31039 that the README
+quotes, or from doc/measure.md's runs at e49eb3e for the spectrum, where
+the row says so.
+
+### Tanks
+
+The array adds wiring on both collector nets (out_p 31.5 fF against
+16.5 fF, out_n 68.4 against 59.8), and eight units of Nx = 1 carry 1.5
+times the collector-substrate junction of one Nx = 8 device (the kit
+scales cjcp as Nx^0.8). The tuning cmims were trimmed on scratch copies
+of the tanks bench's tt deck (`signoff sim signoff/mixer_core.toml tanks
+--corner tt --samples 0 -j 1`) that include the merged netlist and sweep
+in 1 MHz steps. On that sweep the quad (commit 291c6c4) gave 3703 and
+3889 MHz.
+
+| xctp, xctn (um) | f0_p (MHz) | f0_n (MHz) |
+|---|---|---|
+| 21.2, 20.78 (before) | 3694 | 3855 |
+| 21.15, 20.6 | 3704 | 3882 |
+| 21.1, 20.5 | 3712 | 3897 |
+| 21.15, 20.55 (kept) | 3706 | 3890 |
+
+With 21.15 and 20.55 um the bench's own 5 MHz sweep gives 3705 and
+3890 MHz on the merged netlist, as before the change, and out_n's cmim is
+still the smaller one because out_n carries more wiring. The bench as
+signoff runs it (Magic's netlist, where each pair device is one nx = 8)
+reads 3705 and 3900 MHz at tt, 3550 and 3730 MHz at slow and 3885 and
+4095 MHz at fast (commit ae19943). drv_gain is unchanged (0.856 at tt).
+
+### Neutralisation and the a-base loop
+
+The kit scales the collector-base junction and its overlap linearly with
+Nx, so the pairs' Cbc did not change, and the neutralisation cmim stays at
+3.1 um. The core bench's residual coupling (`signoff sim
+signoff/mixer_core.toml core --corner C --samples 0 -j 1`, Magic's
+netlist, commit ae19943; the same command at 291c6c4 before) moved by
+about 0.5 fF:
+
+| Figure | tt before | tt after | slow after | fast after |
+|---|---|---|---|---|
+| c_res_bpa_ff | -5.55 | -5.07 | -5.13 | -4.97 |
+| c_res_bna_ff | -6.30 | -5.75 | -5.78 | -5.68 |
+| amp_pos_mv | 133.1 | 130.9 | 117.5 | 134.6 |
+
+The same tt deck on the merged netlist (scratch) gives -5.08 and
+-5.84 fF and 134.6 mV. The loop has more margin than before (`signoff sim
+signoff/abipulse.toml abase_loop --corner C`, extracted core, commit
+ae19943; the before column is the CI run of 1f31039):
+
+| Corner | gain_db before | gain_db after | gain_lo_db after | phase_lo_deg after |
+|---|---|---|---|---|
+| tt | -11.42 | -11.87 | -11.94 | 118.6 |
+| slow | -11.07 | -11.54 | -12.28 | 101.5 |
+| fast | -11.75 | -12.18 | -12.27 | 135.4 |
+| slow_fast_rc | -10.74 | -11.14 | -11.24 | 122.3 |
+
+### Pulse
+
+`signoff sim signoff/abipulse.toml pulse --corner C`, extracted core,
+commit ae19943, nominal devices; each run read every symbol right.
+
+| Figure | slow before | slow after | tt before | tt after | fast before | fast after | slow_fast_rc before | slow_fast_rc after |
+|---|---|---|---|---|---|---|---|---|
+| peak_mv | 101.8 | 98.82 | 114.4 | 111.71 | 118.2 | 116.29 | 86.2 | 83.99 |
+| bw10_mhz | 609 | 600.1 | 771 | 757.7 | 958 | 942.0 | 705 | 688.8 |
+| supply_mw | 17.1 | 17.03 | 21.9 | 21.83 | 28.2 | 28.07 | 20.3 | 20.19 |
+| gauss_corr | 0.9950 | 0.9947 | 0.9965 | 0.9963 | 0.9971 | 0.9970 | 0.9932 | 0.9929 |
+| psd_peak_dbm_mhz (e49eb3e before) | -42.03 | -42.10 | -43.24 | -43.26 | -44.98 | -44.96 | -44.62 | -44.57 |
+| oob_margin_db (e49eb3e before) | -3.04 | -2.92 | -12.63 | -12.66 | -16.90 | -16.83 | -13.25 | -13.08 |
+| oob_margin_pulse_db (e49eb3e before) | 18.24 | 18.37 | 14.79 | 14.74 | 11.70 | 11.65 | 13.00 | 13.13 |
+| mask_margin_db (e49eb3e before) | -4.90 | -5.41 | -7.54 | -7.21 | -12.28 | -11.85 | -10.47 | -10.57 |
+| mask_margin_pulse_db (e49eb3e before) | 0.53 | 0.93 | -7.54 | -7.21 | -12.28 | -11.85 | -5.36 | -4.29 |
+| line_960_1610_dbm (e49eb3e before) | -73.59 | -72.89 | -62.67 | -62.65 | -58.40 | -58.47 | -62.05 | -62.22 |
+| fcc_3100_10600_margin_db (e49eb3e before) | 0.73 | 0.80 | 1.94 | 1.96 | 3.68 | 3.66 | 3.32 | 3.27 |
+
+The peak fell by 1.6 to 2.9 %, and peak_crossing keeps 4 mV over its
+80 mV. The lead designer's netlist trial, which split the six core
+devices without drawing them, had already lost 0.9 % at slow (100.8
+against 101.7 mV), so the rest goes with the array's wiring, which we did
+not split further. The steady LO gain at the window centre did not fall
+(the core bench's amp_pos, above). The emission rows oob_margin and
+mask_margin, which are pending, stay missed by about the same margins.
+
+### Mismatch at slow
+
+`signoff sim signoff/abipulse.toml match --corner slow --samples 10 -j 3`,
+extracted core, commit ae19943, about 28 minutes on three cores.
+
+| Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| peak_min_mv | 101.13 | 103.67 | 101.01 | 102.65 | 92.26 | 99.43 | 94.11 | 94.44 | 91.98 | 87.14 |
+| amp_mismatch_pct | 0.90 | 0.42 | 0.45 | 0.63 | 1.00 | 0.26 | 1.35 | 1.18 | 0.63 | 0.59 |
+| centroid_skew_ps | 2.64 | 2.38 | 2.75 | 3.44 | 3.20 | 2.07 | 3.16 | 2.83 | 3.74 | 3.78 |
+| bw10_min_mhz | 579.1 | 626.0 | 579.7 | 556.5 | 570.8 | 608.3 | 549.2 | 623.4 | 512.3 | 582.0 |
+
+The nominal run gives peak_min_mv 98.77, so the seeds lie from -11.8 %
+to +5.0 % of it (-24 % to +7 % before), and peak_min_seeds (80 mV) is met
+by 7.1 mV. The other figures over the seeds: amp_mismatch_pct 0.26 to
+1.35 % (1.25 % before), centroid_skew_ps 2.07 to 3.78 (5.29 before),
+symbol_errors 0, bw10_min_mhz 512.3 to 626.0 (row bw10_min_seeds,
+500 MHz), sign_common_pct 0.55 to 1.08. With nominal devices
+turn_ring_nominal reads 0.43 % (0.50 % before) and sign_common 0.54 %
+(0.55 % before, a pending row). Seed 10's shortfall is mostly trigen's
+(doc/failures.md): 87.1 mV with every draw, 91.3 mV with the pairs' draws
+off and 98.8 mV with the whole core's and trigen's off.
+
+### Stress
+
+`signoff sim signoff/abipulse.toml stress --corner fast` (at the row's
+1.575 V), extracted core, commit ae19943: vce_max_v 1.320 V (1.325 V
+before), icnx_max_ma 1.245 mA, symbol_errors 0. The pair units each carry
+an eighth of their device's current, and the eight units of a device are
+equal in a nominal run, so the bench reads unit 1 of each device.
+
+### Thermal start
+
+benches/thermal.inc still starts every b unit at the dump's rise. The kit
+gives an Nx = 1 unit 8^0.9 = 6.5 times the thermal resistance of an Nx = 8
+device, at an eighth of the power, so a b unit settles about 20 % lower. A
+scratch copy of the pulse bench's tt deck (extracted core, commit ae19943)
+that writes the thermal nodes shows it: the b units start at 4.68 K, read
+3.93 K at the first slot's edge and 3.50 to 3.76 K from slot 3, the first
+judged slot, to the end. The a units rise to 0.49 K (qpa) and 0.07 K (qna)
+while sending. The h slots absorb the difference, so the start was left as
+it was.
+
+Not run for this change: lo_off and its seeded row, the model bench,
+trigen's benches (trigen is unchanged) and the crossings other than
+slow_fast_rc.

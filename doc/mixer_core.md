@@ -7,28 +7,82 @@ the kit's PCells one by one and draws the straps for this block only
 (`make layout` writes build/layout/mixer_core.gds, `make layout-png` the
 picture above). Everything is mirrored about the vertical axis x = 0, and
 the mirror turns pair P into pair N, tail P into tail N and LO+ into LO-.
-From the top down the block holds the out_p bus, the pair quad, the out_n
+From the top down the block holds the out_p bus, the pair array, the out_n
 bus, the three tail tracks, the row of six switches, the dp and dn tracks
 and, in the stem of the T, the LO tail mirror with its star.
 
 ## Pairs and dump
 
-The four pair devices form a 2 x 2 quad, with P on one diagonal (qpa top
-left, qpb bottom right) and N on the other (qna top right, qnb bottom
-left), so both pairs share one centroid. The top row holds the a devices,
-whose collectors go up to the out_p bus. The bottom row is flipped, so its
-collectors go down to the out_n bus and every base faces the channel
-between the rows. The a-base line (bp_a on the left, bn_a on the right)
-runs in that channel, about as far from out_p as from out_n, and ends on
-the Metal5 plate of its neutralisation cmim at the end of the top row. The
-cmim's TopMetal1 plate drops straight down to the out_n bus. The dump
-devices qd1 and qd2 sit at the ends of the bottom row, next to the b
-devices whose base (bp_b) they share.
+Each pair device is eight npn13G2 units of Nx = 1, each its own PCell and
+its own instance, so each unit draws its own mismatch. The 32 units stand
+in two rows of 16 at a pitch of 6.7 um, where the units' pSD edges meet.
+The top row holds the a units, whose collectors go up to the out_p bus.
+The bottom row is flipped, so its collectors go down to the out_n bus and
+every base faces the channel between the rows. Each column holds one
+pair's a unit over its b unit, and the columns run
 
-Each npn13G2 keeps its own instance (its own mismatch draw). Its substrate
-ring is contacted and tied to vss, and the emitters leave on Metal3 straps
-down to the tail tracks: the a device uses the inner half of its column,
-the b device below it the outer half.
+    N P P N N P P N | P N N P P N N P
+
+from left to right, with the axis x = 0 at the bar. The mirror about the
+axis turns every P column into an N column. Every device has its centroid
+on the axis and one unit at each distance from it, from 0.5 to 7.5
+pitches, and one unit at an end of its row. A gradient along the rows
+therefore moves no device against another to first order. Because a
+pair's a and b units share their columns, the a/b area ratio, which sets
+the pair's offset, sees no gradient along the rows at all. A gradient
+across the rows moves the a units of both pairs against their b units
+alike. Note that the kit's mismatch model has no gradient. In simulation
+the gain comes from the eight independent area draws of a device, which
+average its area error by sqrt(8). The placement is for the silicon.
+
+The channel holds four Metal3 tracks. Each row has a near track under its
+base plates, reached by Via2 straight down, and a far one reached by a
+Metal2 stub. The a tracks cross over at the axis (bp_a jumps on Metal4
+over 3.8 um), so that bp_a runs near on the left and far on the right and
+bn_a the other way round, and both a bases see nearly the same wiring. bp_b runs on
+the far b track, which goes on to the dump, and bn_b on the near one.
+
+Every emitter plate carries a via stack up to Metal5. A b unit drops on
+Metal5 straight to its tail track. An a unit leaves sideways to a lane
+1.2 to 2.7 um from its column's centre (right for P, left for N) and drops
+there, beside the b strap of its own tail. The straps land on the Metal4
+tail tracks through Via4 and cross the other tracks and the switches'
+Metal3 risers without contact. The tail tracks now span the array. They
+are 107 um of 1.6 um Metal4, about 6 ohm end to end at 88 mohm/sq (by
+hand), which no simulation sees since the extraction is capacitance only.
+A pair's a and b units land in the same column, so the track's drop moves
+the a and b units of a column alike and only shifts current between
+columns.
+
+`make layout` finds each unit's routes on the drawn shapes and prints
+them. The emitter route is the unit's own Metal5 polygon, followed from
+its pad's Via4 to its landing's Via4 on the right tail, and it must touch
+no other unit's pad. The collector route is the Metal2 from the plate's
+Via1 to the bus edge. A difference over 1 nm within a device stops the
+script. The centroids are taken over the emitter windows of the kit's
+cells. The table is that print (`make layout`, drawn layout, commit
+fc493cc), with x = 0 on the axis and y = 0 at the star.
+
+| Device | Units | Centroid x, y (um) | Emitter to tail (um) | Collector to bus (um) | Largest difference (um) |
+|---|---|---|---|---|---|
+| qpa | 8 | 0.000, 58.900 | 23.64 | 2.45 | 0.000 / 0.000 |
+| qpb | 8 | 0.000, 49.100 | 11.91 | 2.45 | 0.000 / 0.000 |
+| qna | 8 | 0.000, 58.900 | 21.44 | 2.45 | 0.000 / 0.000 |
+| qnb | 8 | 0.000, 49.100 | 9.71 | 2.45 | 0.000 / 0.000 |
+
+The P units land on tp, the lowest track, so their straps are 2.2 um
+longer than the N units'. The rows carry no dummy units. Every unit sits
+in the substrate ring of the kit's cell, whose contacts and Metal1 the
+script adds and joins to the neighbours', and every device has one unit at
+a row end.
+
+The dump devices qd1 and qd2 (Nx = 8) sit beyond the ends of the b row,
+next to the b units whose base (bp_b) they share. Their bases rise on
+Metal2 to bp_b's track and their emitters leave on Metal3 straps over
+their outer part down to the dmp track. The neutralisation cmim sits at
+each end of the a row, its Metal5 plate straight on the near a track
+(bp_a on the left, bn_a on the right), and its TopMetal1 plate drops over
+the dump to the out_n bus.
 
 ## Switches
 
@@ -77,9 +131,9 @@ a little higher still, which raises I_B by under 1 % for MP and MN alike.
 
 | Net | Metal | Place |
 |---|---|---|
-| out_p, out_n | Metal2 | collector buses above and below the quad |
-| bp_a, bn_a | Metal2 | base channel, left and right |
-| bp_b, bn_b | Metal2 | base channel, qnb's base |
+| out_p, out_n | Metal2 | collector buses above and below the array |
+| bp_a, bn_a | Metal3 | near a track in the base channel, left and right of the axis |
+| bp_b, bn_b | Metal3 | far and near b tracks in the base channel |
 | g_pos, g_neg, g_off | Metal5 | gate lines over the switch row |
 | ref | Metal2 | MR's drain bar |
 | gp, gn | Metal4, Metal5 | gate loops round the mirror, bottom |
@@ -96,44 +150,56 @@ benches can probe v(xdut.xmix.xcore.dp) and the like.
 `signoff extract signoff/mixer_core.toml mixer_core` (extracted layout,
 capacitance only) gives 274 devices: 261 sg13_lv_nmos fingers (every MOS
 comes out finger by finger, 192 for the switches, 60 for MP and MN, 3 for
-MR and the 6 dummies), 6 npn13g2, 5 rppd and 2 cap_cmim. A finger carries
-its own mismatch draw in a Monte Carlo run, so the spread of the +/- rows
-should be compared between the schematic and the extracted core.
+MR and the 6 dummies), 6 npn13g2, 5 rppd and 2 cap_cmim. The extraction
+writes the emitters of one set of nets as one npn13g2, so the eight units
+of a pair device come out as one device of nx = 8 (the dump, two Nx = 8
+devices on one set of nets, as two). A finger carries its own mismatch
+draw in a Monte Carlo run, so the spread of the +/- rows should be
+compared between the schematic and the extracted core.
 
 The wiring capacitances below are the Cw lines of
-build/extracted/mixer_core.spice summed by net.
+build/extracted/mixer_core.spice summed by net (`make extract` at commit
+acba6fb, scratch script). The quad's figures are the same sum at commit
+291c6c4.
 
-| Net | Total wiring C (fF) | Of it to vss (fF) | Schematic estimate (fF) |
-|---|---|---|---|
-| out_p | 16.5 | 9.6 | 12 |
-| out_n | 59.8 | 21.3 | 12 |
-| tp, tn | 92.7, 95.5 | 7.1, 6.5 | 10 |
-| dmp | 94.6 | 13.8 | 8 |
-| dp, dn | 131.3, 129.4 | 25.0, 23.7 | 8 |
-| g_pos, g_neg, g_off | 36.0, 27.4, 37.0 | 11.7, 11.5, 14.2 | 15 |
+| Net | Total wiring C (fF) | Of it to vss (fF) | On the quad (fF) | Schematic estimate (fF) |
+|---|---|---|---|---|
+| out_p | 31.5 | 22.5 | 16.5 | 12 |
+| out_n | 68.4 | 33.5 | 59.8 | 12 |
+| tp, tn | 124.9, 131.4 | 16.7, 16.1 | 92.7, 95.5 | 10 |
+| dmp | 120.2 | 14.3 | 94.6 | 8 |
+| dp, dn | 131.4, 129.5 | 25.0, 23.7 | 131.3, 129.4 | 8 |
+| g_pos, g_neg, g_off | 36.1, 27.3, 37.1 | 11.4, 11.3, 14.1 | 36.0, 27.4, 37.0 | 15 |
+| bp_a, bn_a | 27.8, 27.7 | 8.4, 8.4 | 13.1, 13.1 | |
+| bp_b, bn_b | 40.7, 25.6 | 14.2, 6.6 | 29.4, 6.4 | |
 
 Most of the tail and dp/dn figures is the wiring across each switch
 (about 20 fF from drain to source stripes), in parallel with the
-switch's own capacitance. The coupling from out_p to each a base is
-0.14 fF, which at the plan's review figure (DR-16, about 4 % of the peak
-per fF) costs about 0.6 % of the peak.
-out_n couples 0.84 fF to each a base, mostly where the cmim's TopMetal1
-strap crosses its own bottom plate. (These figures are from the first
-drawing, with 3.2 um cmim.) Once out_n's tank was re-tuned for its extra
-48 fF, out_n swung closer to antiphase and the a bases came out about
-1 fF more over-neutralised than on the schematic, so the cmim was cut to
-3.1 um (14.4 fF), which brought the core bench's residual coupling back
-to within 0.3 fF of the schematic's (doc/core.md).
+switch's own capacitance. The tails gained the tracks' length and the
+Metal5 straps, and tp and tn couple by 23.4 fF (12.0 fF on the quad).
+11.1 fF of the a bases' wiring lies between bp_a and bn_a, which trigen
+moves together (its transconductor feeds both the same i/2), so it loads
+neither. The coupling from out_p to each a base is 0.20 fF (0.14 fF on
+the quad), which at the plan's review figure (DR-16, about 4 % of the
+peak per fF) costs about 0.8 % of the peak. out_n couples 0.40 fF to each
+a base (0.85 fF on the quad), mostly where the cmim's TopMetal1 strap
+crosses its own bottom plate. The core bench's residual coupling moved by
+less than 0.6 fF, so the neutralisation cmim stays at 3.1 um
+(doc/margin.md).
 
 The whole-circuit benches do not simulate this netlist as it is: `make
-extract` merges each MOS's fingers back into one device of ng fingers
-(tools/merge_fingers.py), which cut a pulse run at tt from 206 s to 87 s
-(doc/failures.md). signoff/mixer_core.toml keeps Magic's netlist.
+extract` merges each MOS's fingers back into one device of ng fingers and
+splits each pair device back into its eight units with their schematic
+names and selft (tools/merge_fingers.py). signoff/mixer_core.toml keeps
+Magic's netlist, so its core and tanks benches see each pair device as one
+npn13g2 of nx = 8, with one area draw.
 
 ## Area
 
-The bounding box is 120.2 x 92.4 um, 11,106 um2 (signoff's
-mixer_core.area_um2, `signoff run signoff/mixer_core.toml --only
-drc,lvs,pex`). The guard ring is a T, so the two corners beside the
-mirror (about 43 x 46 um each) are free for the mixer's terminations and
+The bounding box is 150.2 x 92.4 um, 13,878 um2 (signoff's
+mixer_core.area_um2, `signoff run signoff/mixer_core.toml -j 3` at commit
+ae19943), against 11,106 um2 for the quad of Nx = 8 devices. The 16
+columns at 6.7 um take 107 um, and the dump devices beyond them widen the
+block by 30 um. The guard ring is a T, so the two corners beside the
+mirror (about 58 x 46 um each) are free for the mixer's terminations and
 taps.
