@@ -110,9 +110,11 @@ One section per block: what failed, its cause and its fix.
   each column holds one pair's a and b units, 23.4 fF. Runs: `make
   extract`, the Cw lines of build/extracted/mixer_core.spice summed by
   net (scratch script).
-- **signoff run took eight cores.** `signoff run signoff/mixer_core.toml`
-  without -j ran eight ngspice runs at once on this host. It was stopped
-  after a minute and rerun with `-j 3`.
+- **signoff without -j took eight cores.** `signoff run
+  signoff/mixer_core.toml` ran eight ngspice runs at once on this host;
+  it was stopped after a minute and rerun with `-j 3`. A later `signoff
+  sim signoff/abipulse.toml lo_off --corner tt`, whose row has 10 samples,
+  did the same for about a minute and a half. Every seeded run needs -j.
 
 ## extracted core in the whole circuit
 

@@ -495,6 +495,33 @@ turn_ring_nominal reads 0.43 % (0.50 % before) and sign_common 0.54 %
 (doc/failures.md): 87.1 mV with every draw, 91.3 mV with the pairs' draws
 off and 98.8 mV with the whole core's and trigen's off.
 
+### Mismatch at tt and fast
+
+The seeded rows amp_mismatch and centroid_skew also hold at tt and fast.
+Four `signoff sim signoff/abipulse.toml match --corner C --samples 10
+-j 3` runs (one at tt, three at fast) were ended from outside the
+session (exit 143) before their
+tables, so these figures come from the decks that signoff wrote for them
+(extracted core, commit ae19943), run by ngspice one by one with the same
+.spiceinit and read by `python3 -m measure.match` with the bench's
+pattern. At tt that is samples 1 to 9 of the signoff run and seed 10
+run alone, and at fast seeds 1 to 10 from sample 1's deck with the seed
+changed, which is the only line in which signoff's sample decks differ.
+The nominal runs are the same decks on the kit's libraries without
+mismatch.
+
+| Figure | tt | tt before | fast | fast before |
+|---|---|---|---|---|
+| amp_mismatch_pct, worst seed (5 %, stretch 2.5 %) | 1.03 | 0.90 | 1.08 | 1.13 |
+| centroid_skew_ps, worst seed (20 ps) | 3.21 | 4.04 | 3.00 | 3.78 |
+| symbol_errors, every seed | 0 | | 0 | |
+| peak_min_mv, least seed | 98.96 | | 103.94 | |
+| peak_min_mv, nominal | 111.68 | | 115.97 | |
+| turn_ring_nominal (amp_mismatch_pct, nominal, 1 %) | 0.30 | 0.43 | 0.41 | 0.41 |
+| sign_common_pct, nominal | 0.68 | 0.76 | 1.31 | 1.33 |
+
+The least seed lies 11.4 % under nominal at tt and 10.4 % at fast.
+
 ### Stress
 
 `signoff sim signoff/abipulse.toml stress --corner fast` (at the row's
@@ -515,6 +542,26 @@ judged slot, to the end. The a units rise to 0.49 K (qpa) and 0.07 K (qna)
 while sending. The h slots absorb the difference, so the start was left as
 it was.
 
-Not run for this change: lo_off and its seeded row, the model bench,
-trigen's benches (trigen is unchanged) and the crossings other than
-slow_fast_rc.
+The pulse, match and stress benches save all 34 thermal nodes, and their
+check reads every unit's start (a unit that was not read adds 1 K). The
+same tt pulse deck ran 110 s with these saves and 106 s without the 32
+unit saves (one pair of runs side by side on a loaded host, scratch), and
+without them the check reported the missed start as it should.
+
+### Model
+
+`signoff sim signoff/abipulse.toml model --corner slow` (extracted core,
+commit f7c5a3d, with model/env.inc holding every unit's thermal node):
+model_agreement 5.05 % (7.27 % before, 10 % allowed) and model_peak_slow
+104.2 mV (108.0 mV before), with the whole circuit's short run at
+99.2 mV.
+
+### LO leakage
+
+`signoff sim signoff/abipulse.toml lo_off --corner tt` (10 seeds,
+extracted core, commit f7c5a3d): lo_leak_dbm -78.7 to -69.7 dBm (row
+lo_leak_off, -45 dBm; -69.5 dBm before).
+
+Not run for this change: lo_off at slow and fast, the model bench at the
+other corners, trigen's benches (trigen is unchanged) and the crossings
+other than slow_fast_rc.

@@ -178,12 +178,11 @@ Most of the tail and dp/dn figures is the wiring across each switch
 switch's own capacitance. The tails gained the tracks' length and the
 Metal5 straps, and tp and tn couple by 23.4 fF (12.0 fF on the quad).
 11.1 fF of the a bases' wiring lies between bp_a and bn_a, which trigen
-moves together (its transconductor feeds both the same i/2), so it loads
-neither. The coupling from out_p to each a base is 0.20 fF (0.14 fF on
+moves together (its transconductor feeds both the same i/2), so it hardly
+loads either. The coupling from out_p to each a base is 0.20 fF (0.14 fF on
 the quad), which at the plan's review figure (DR-16, about 4 % of the
 peak per fF) costs about 0.8 % of the peak. out_n couples 0.40 fF to each
-a base (0.85 fF on the quad), mostly where the cmim's TopMetal1 strap
-crosses its own bottom plate. The core bench's residual coupling moved by
+a base (0.85 fF on the quad). The core bench's residual coupling moved by
 less than 0.6 fF, so the neutralisation cmim stays at 3.1 um
 (doc/margin.md).
 
