@@ -156,38 +156,44 @@ with pol = 1 at the LO phase in use.
 ## Results
 
 Every figure in this table is from one run, `.ci/run` on a clean clone of
-commit 1f31039 with an empty HOME (`signoff run` whole on
-signoff/abipulse.toml and signoff/mixer_core.toml: SIGNOFF OPEN, with the
-project rows sign_common and peak_min_seeds pending, and SIGNOFF PASS).
+commit 8af3850 with an empty HOME (`signoff run` whole on
+signoff/abipulse.toml and signoff/mixer_core.toml: SIGNOFF OPEN for
+abipulse, with the project rows sign_common, oob_margin and mask_margin
+pending, and @MCV@ for mixer_core).
 The whole-circuit rows simulate the extracted core (Magic's capacitance
 extraction of the drawn mixer_core, each MOS's fingers merged back into
-one device) with every other block on its schematic, and the core's six
-npn13G2 self-heating from the transmitting state. Corners: slow (ss, wcs
-R, C and HBT, 1.425 V, -20 C, vddl 1.08 V), typical (tt, 1.5 V, 27 C),
-fast (ff, bcs, 1.575 V, 85 C, vddl 1.32 V), and slow_fast_rc (ss MOS, wcs
-HBT, bcs R and C, 1.425 V, -20 C).
+one device, each pair device eight npn13G2 units) with every other block
+on its schematic, and the core's npn13G2 self-heating from the
+transmitting state. Corners: slow (ss, wcs R, C and HBT, 1.425 V, -20 C,
+vddl 1.08 V), typical (tt, 1.5 V, 27 C), fast (ff, bcs, 1.575 V, 85 C,
+vddl 1.32 V), and slow_fast_rc (ss MOS, wcs HBT, bcs R and C, 1.425 V,
+-20 C).
 
 | Row (limit) | View | slow | typical | fast | slow_fast_rc |
 |---|---|---|---|---|---|
 | function: symbols wrong in + + - - 0 + 0 - (0) | extracted core | 0 | 0 | 0 | 0 |
-| amp_mismatch: +/- peak mismatch, worst of 10 seeds and 4 LO phases (5 %, stretch 2.5 %) | extracted core | 1.25 % | 0.90 % | 1.13 % | |
-| centroid_skew, worst of 10 seeds and 4 LO phases (20 ps) | extracted core | 5.29 ps | 4.04 ps | 3.78 ps | |
-| lo_leak_off: LO at rf_out in the off state, worst of 10 seeds (-45 dBm) | extracted core | -71.7 dBm | -69.5 dBm | -70.3 dBm | |
-| bw10: -10 dB bandwidth (500 MHz) | extracted core | 609 MHz | 771 MHz | 958 MHz | 705 MHz |
-| peak_out: peak into 50 ohm (80 mV, at slow) | extracted core | 101.8 mV | 114.4 mV | 118.2 mV | 86.2 mV |
-| power: both supplies, transmitting (30 mW, at typical) | extracted core | 17.1 mW | 21.9 mW | 28.2 mW | 20.3 mW |
-| gauss_corr: correlation with a Gaussian (stretch 0.98, at typical) | extracted core | 0.9950 | 0.9965 | 0.9971 | 0.9932 |
-| vce_max: largest npn13G2 Vce at 1.575 V (1.4 V) | extracted core | 1.260 V | 1.286 V | 1.325 V | 1.261 V |
+| amp_mismatch: +/- peak mismatch, worst of 10 seeds and 4 LO phases (5 %, stretch 2.5 %) | extracted core | 0.75 % | 0.99 % | 1.41 % | |
+| centroid_skew, worst of 10 seeds and 4 LO phases (20 ps) | extracted core | 3.63 ps | 3.19 ps | 3.17 ps | |
+| lo_leak_off: LO at rf_out in the off state, worst of 10 seeds (-45 dBm) | extracted core | -74.4 dBm | -72.7 dBm | -71.3 dBm | |
+| bw10: -10 dB bandwidth (500 MHz) | extracted core | 624 MHz | 770 MHz | 941 MHz | 682 MHz |
+| peak_out: peak into 50 ohm (80 mV, at slow) | extracted core | 99.2 mV | 112.5 mV | 118.8 mV | 84.7 mV |
+| power: both supplies, transmitting (30 mW, at typical) | extracted core | 17.1 mW | 22.0 mW | 28.4 mW | 20.3 mW |
+| gauss_corr: correlation with a Gaussian (stretch 0.98, at typical) | extracted core | 0.9959 | 0.9968 | 0.9971 | 0.9931 |
+| vce_max: largest npn13G2 Vce at 1.575 V (1.4 V) | extracted core | 1.257 V | 1.282 V | 1.324 V | 1.255 V |
 | startup: failed starts (0) | schematic (trigen) | 0 | 0 | 0 | 0 |
-| ptat_loop: peak loop gain (-3 dB) | schematic (trigen) | -9.66 dB | -9.76 dB | -10.91 dB | -9.61 dB |
-| ctat_loop: phase margin (45 degrees) | schematic (trigen) | 68.0 | 63.5 | 58.4 | 63.4 |
-| model_agreement: model against transistors on the peak (10 %) | model, extracted core | 7.27 % | 7.46 % | 5.72 % | 5.11 % |
-| model_peak_slow (project row, 80 mV) | model | 108.0 mV | 121.5 mV | 123.7 mV | 89.5 mV |
-| turn_ring_nominal (project row, 1 %) | extracted core | 0.50 % | 0.43 % | 0.41 % | 0.24 % |
-| sign_common (project row, 0.5 %, pending) | extracted core | 0.55 % | 0.76 % | 1.33 % | 0.79 % |
-| peak_min_seeds: least pulse over 10 seeds (project row, 80 mV, pending) | extracted core | 77.6 mV | | | |
-| turn_top: r at the triangle's top (project row, -0.15) | schematic (trigen) | -0.092 | -0.077 | -0.063 | -0.067 |
-| abase_loop: loop gain through the a bases (project row, -6 dB) | extracted core | -11.07 dB | -11.42 dB | -11.75 dB | -10.74 dB |
+| ptat_loop: peak loop gain (-3 dB) | schematic (trigen) | -9.81 dB | -9.96 dB | -11.43 dB | -9.80 dB |
+| ctat_loop: phase margin (45 degrees) | schematic (trigen) | 68.2 | 63.7 | 58.3 | 63.7 |
+| model_agreement: model against transistors on the peak (10 %) | model, extracted core | 7.44 % | 5.53 % | 3.91 % | 3.49 % |
+| model_peak_slow (project row, 80 mV) | model | 107.3 mV | 119.2 mV | 124.0 mV | 88.2 mV |
+| turn_ring_nominal (project row, 1 %) | extracted core | 0.42 % | 0.29 % | 0.49 % | 0.29 % |
+| sign_common (project row, 0.5 %, pending) | extracted core | 0.46 % | 0.59 % | 0.87 % | 0.65 % |
+| peak_min_seeds: least pulse over 10 seeds (project row, 80 mV) | extracted core | 90.7 mV | | | |
+| bw10_min_seeds: least bw10 over 10 seeds (project row, 500 MHz) | extracted core | 574 MHz | | | |
+| symbol_errors_seeds: symbols wrong over 10 seeds (project row, 0) | extracted core | 0 | 0 | 0 | |
+| turn_top: r at the triangle's top (project row, -0.15) | schematic (trigen) | -0.097 | -0.077 | -0.059 | -0.065 |
+| abase_loop: loop gain through the a bases (project row, -6 dB) | extracted core | -11.54 dB | -11.87 dB | -12.18 dB | -11.14 dB |
+| oob_margin: margin to FCC 15.517 outside 3.1 to 10.6 GHz (project row, 3 dB, pending) | extracted core | -3.3 dB | -12.7 dB | -16.2 dB | -12.9 dB |
+| mask_margin: margin to the HRP UWB transmit mask (project row, 0 dB, pending) | extracted core | -5.7 dB | -7.6 dB | -11.9 dB | -10.5 dB |
 | core_amp_mismatch: the core alone, worst of 10 seeds (5 %) | extracted core | 0.37 % | 0.43 % | 0.70 % | |
 | logic_bench failures, logic_reset unknown outputs (0, 0) | RTL | | 0, 0 | | |
 | setup_slack, hold_slack (0 ns), route_violations (0) | routed logic, slow and fast Liberty, 5 % derate | | 0.043 ns, 0.097 ns, 0 | | |

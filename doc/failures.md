@@ -65,7 +65,7 @@ One section per block: what failed, its cause and its fix.
   against 101.7 mV nominal.** Cause: the kit draws one 10 % (one sigma)
   area factor per npn13G2 instance whatever its Nx, so each Nx = 8 pair
   device carried one full-size draw, and the peak is steep in the pairs'
-  offsets, which the a/b area ratio shifts. The lead designer traced it on
+  offsets, which the a/b area ratio shifts. It was traced on
   seed 9's match deck (extracted core, slow, LO phase 0) by switching
   mismatch off group by group from the end of the draw order backwards:
   77.4 mV with the driver off, 96.5 mV with the core's six npn13G2 off as
@@ -444,30 +444,14 @@ One section per block: what failed, its cause and its fix.
 ## the peak over mismatch
 
 - **One seed at slow lost 24 % of the peak, and the pairs' area draws did
-  most of it.** Seed 9 of the match bench at slow gave 77.6 mV against
-  101.7 mV nominal, and the ten seeds spread from -24 % to +7 %. Its trigen
-  levels were close to nominal: the tails' DC and LO currents within 1 %
-  (the mirror's source nodes), the driver's gain out_p to rf_out 0.82 as
-  in every seed, r at the top 0.08 against 0.11. What was low was the LO
-  at out_p (95.9 mV against 125.4 mV), so the loss sits between the tails
-  and the collectors. Runs of seed 9's deck at LO phase 0 with groups'
-  mismatch switched off (mm_ok=0, from the end of the draw order
-  backwards so that the earlier draws stay put): driver off 77.4 mV;
-  driver and the core's six npn13G2 off 96.5 mV; driver and the whole
-  core off 96.6 mV; the mixer's passives too 96.3 mV; trigen too
-  101.9 mV. Inside the core qnb's draw alone (area 0.787, with a keeper
-  instance holding the later draws in place) cost 11.3 mV, qpa's (0.944)
-  most of the rest. The kit draws one 10 % area factor per npn13G2
-  instance whatever Nx, and the peak is steep in the pairs' offsets. The
-  neutralisation loop is not the cause: with the neutralisation cmim at
-  2.5 um seed 9 read 69.9 mV against 92.1 mV nominal, the same 76 %.
-  Self-heating is not either (75.4 mV with selft=0 on the core). Fix: each
-  pair device from eight Nx = 1 instances, drawn as a common-centroid
-  array (mixer_core section). A netlist trial before drawing, the six
-  core devices split into eight Nx = 1 each, gave seeds 1 to 10 at slow
-  90.2 to 103.3 mV around 100.8 mV nominal; split into four Nx = 2, 85.8
-  to 105.1 mV. Runs: scratch copies of the match deck with the internal
-  levels written out, extracted core of e49eb3e, slow.
+  most of it.** The runs and the fix are in the mixer_core section above.
+  Before the group switching, seed 9's trigen levels were read against
+  nominal: the tails' DC and LO currents within 1 % (the mirror's source
+  nodes), the driver's gain out_p to rf_out 0.82 as in every seed, r at
+  the top 0.08 against 0.11, while the LO at out_p was 95.9 mV against
+  125.4 mV, so the loss sat between the tails and the collectors.
+  Self-heating is not the cause either (75.4 mV with selft=0 on the
+  core).
 - **trigen's bias draws spread the peak and the width.** On the same
   seeds trigen's draws cost seed 9 about 5.6 mV (96.3 against 101.9 mV
   above). The PTAT core's single q1 and eight q2 spread I_p by about 5 %
