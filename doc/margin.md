@@ -465,7 +465,7 @@ commit ae19943, nominal devices; each run read every symbol right.
 | fcc_3100_10600_margin_db (e49eb3e before) | 0.73 | 0.80 | 1.94 | 1.96 | 3.68 | 3.66 | 3.32 | 3.27 |
 
 The peak fell by 1.6 to 2.9 %, and peak_crossing keeps 4 mV over its
-80 mV. The lead designer's netlist trial, which split the six core
+80 mV. A netlist trial, which split the six core
 devices without drawing them, had already lost 0.9 % at slow (100.8
 against 101.7 mV), so the rest goes with the array's wiring, which we did
 not split further. The steady LO gain at the window centre did not fall
