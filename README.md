@@ -35,10 +35,10 @@ and the dump) is drawn and extracted.
 
 Every figure below is from one run: `.ci/run` on a clean clone of commit
 8af3850 with an empty HOME (`signoff run` whole on signoff/abipulse.toml
-and signoff/mixer_core.toml), @MIN@ minutes on 8 cores, part of it
-shared with other simulations on the machine. Its verdicts are SIGNOFF OPEN
+and signoff/mixer_core.toml), 93 minutes on 8 cores, most of it
+shared with other simulations on the machine (the spec stage alone 82 minutes). Its verdicts are SIGNOFF OPEN
 for abipulse, where the project rows sign_common, oob_margin and
-mask_margin are missed and listed in signoff/pending, and @MCV@ for
+mask_margin are missed and listed in signoff/pending, and SIGNOFF PASS for
 mixer_core. Every locked row is met.
 The whole-circuit rows simulate the **extracted core** (Magic's capacitance
 extraction of the drawn mixer_core, each MOS's fingers merged back into
@@ -78,11 +78,11 @@ a corner of its own (doc/crossings.md). A seeded figure names its seed.
 | oob_margin (project row): least margin to FCC 15.517 outside 3.1 to 10.6 GHz, lines included (3 dB) | -3.3 dB | -12.7 dB | -16.2 dB | -12.9 dB | missed, pending |
 | mask_margin (project row): least margin to the HRP UWB transmit PSD mask (0 dB) | -5.7 dB | -7.6 dB | -11.9 dB | -10.5 dB | missed, pending |
 | in-band PSD peak, 0 dBi into 50 ohm (no row) | -42.5 dBm/MHz | -43.4 dBm/MHz | -44.8 dBm/MHz | -44.4 dBm/MHz | |
-| core_amp_mismatch (mixer_core alone, Magic's netlist as it is): worst of 10 seeds (5 %) | @CORE@ | | met |
+| core_amp_mismatch (mixer_core alone, Magic's netlist as it is): worst of 10 seeds (5 %) | 0.49 % | 0.67 % | 1.03 % | | met |
 | logic_bench, logic_reset: failures, unknown outputs (0) | | 0, 0 | | | met (RTL, Icarus) |
 | setup_slack, hold_slack (0 ns), route_violations (0): routed pulse_ctrl, slow and fast Liberty, 5 % derate | | 0.043 ns, 0.097 ns, 0 | | | met |
-| mixer_core DRC, LVS, extraction | | | | | @DRC@ |
-| planted faults: start-up source unconnected, star return cut, LO taps at half their resistance, pulse_ctrl's resets all 0 | | | | | @FAULTS@ |
+| mixer_core DRC, LVS, extraction | | | | | pass |
+| planted faults: start-up source unconnected, star return cut, LO taps at half their resistance, pulse_ctrl's resets all 0 | | | | | all four caught |
 
 The +/- figure is what mismatch leaves. With nominal devices a + and a -
 pulse differ by 0.29 to 0.49 % at every corner, and the worst of 10 seeds and

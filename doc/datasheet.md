@@ -159,7 +159,7 @@ Every figure in this table is from one run, `.ci/run` on a clean clone of
 commit 8af3850 with an empty HOME (`signoff run` whole on
 signoff/abipulse.toml and signoff/mixer_core.toml: SIGNOFF OPEN for
 abipulse, with the project rows sign_common, oob_margin and mask_margin
-pending, and @MCV@ for mixer_core).
+pending, and SIGNOFF PASS for mixer_core).
 The whole-circuit rows simulate the extracted core (Magic's capacitance
 extraction of the drawn mixer_core, each MOS's fingers merged back into
 one device, each pair device eight npn13G2 units) with every other block
@@ -194,15 +194,15 @@ vddl 1.32 V), and slow_fast_rc (ss MOS, wcs HBT, bcs R and C, 1.425 V,
 | abase_loop: loop gain through the a bases (project row, -6 dB) | extracted core | -11.54 dB | -11.87 dB | -12.18 dB | -11.14 dB |
 | oob_margin: margin to FCC 15.517 outside 3.1 to 10.6 GHz (project row, 3 dB, pending) | extracted core | -3.3 dB | -12.7 dB | -16.2 dB | -12.9 dB |
 | mask_margin: margin to the HRP UWB transmit mask (project row, 0 dB, pending) | extracted core | -5.7 dB | -7.6 dB | -11.9 dB | -10.5 dB |
-| core_amp_mismatch: the core alone, worst of 10 seeds (5 %) | extracted core | 0.37 % | 0.43 % | 0.70 % | |
+| core_amp_mismatch: the core alone, worst of 10 seeds (5 %) | extracted core (Magic's netlist, one draw a pair device) | 0.49 % | 0.67 % | 1.03 % | |
 | logic_bench failures, logic_reset unknown outputs (0, 0) | RTL | | 0, 0 | | |
 | setup_slack, hold_slack (0 ns), route_violations (0) | routed logic, slow and fast Liberty, 5 % derate | | 0.043 ns, 0.097 ns, 0 | | |
 
 mixer_core's own configuration also passes DRC, LVS and extraction, and
 each of the four planted faults was caught: trigen's start-up source left
-unconnected (startup, 3 failed starts at slow), the core's star return cut
+unconnected (startup, 3 failed starts), the core's star return cut
 short (LVS), the LO taps' 16.5 ohm legs at half their resistance
-(model_peak_slow, 61.4 mV), and every register of pulse_ctrl reset to 0
+(model_peak_slow, 61.0 mV), and every register of pulse_ctrl reset to 0
 (logic_bench, 1212 failures).
 
 Other figures of the same run (the pulse bench, nominal):
