@@ -9,13 +9,16 @@ from the seeded and nominal match runs of the CI run of commit 8af3850
 that is `python3 tools/montecarlo.py --samples 10 slow=RUN tt=RUN fast=RUN`
 with RUN that run's build/signoff/abipulse.
 
-`make montecarlo` (seeds 1 to 30 at every corner) was started on the same
-commit and stopped after four seeds at slow, for lack of time in the
-session: its seeds 1 to 4 at slow printed the same figures as the CI
-run's (peak_min_mv 106.192, 95.453, 97.629 and 109.070 mV). Seeds 11 to
-30 have not been run on this design. An earlier design's 30-seed reading
-at slow (one seed under 80 mV, peaks from 71 to 102 mV) is quoted in the
-design review, DR-36.
+`make montecarlo MC_CORNERS=slow MC_JOBS=8` was run on commit e0745c5
+(the circuits of 8af3850; later commits changed comments and documents)
+and stopped after seeds 1 to 16 at slow, for lack of time in the session.
+Its seeds 1 to 10 printed the CI run's figures exactly. The second record
+below is its seeds 1 to 16 at slow, read by tools/montecarlo.py against
+the nominal slow match run of the CI run (the 16-seed run had not reached
+its own nominal run). Seeds 17 to 30 at slow, and 11 to 30 at typical and
+fast, have not been run on this design. An earlier design's 30-seed
+reading at slow (one seed under 80 mV, peaks from 71 to 102 mV) is quoted
+in the design review, DR-36.
 
 Every seed sends every symbol at the three corners. The least peak at
 slow is 8.4 % under nominal and the largest 10.2 % over, against -24 %
@@ -79,3 +82,34 @@ slow and typical.
 | 8 | 0.83 | 2.4 | 0.89 | 111.3 | 918 | 0 |
 | 9 | 0.46 | 2.8 | 0.83 | 116.7 | 938 | 0 |
 | 10 | 0.55 | 3.2 | 0.79 | 111.4 | 883 | 0 |
+
+## Seeds 1 to 16 at slow (make montecarlo, stopped)
+
+| Corner | samples read | misses | worst +/- mismatch, % (sample) | mean, sigma, % | worst skew, ps | worst common part, % | least peak, mV (sample) |
+|---|---|---|---|---|---|---|---|
+| slow | 16 | 0 | 0.75 (5) | 0.50, 0.17 | 3.6 | 0.82 | 90.7 (8) |
+
+| Corner | nominal peak, mV | least peak over the samples, % of nominal (sample) | largest, % of nominal (sample) | least bw10, MHz (sample) | samples with a symbol error |
+|---|---|---|---|---|---|
+| slow | 99.0 | -8.4 (8) | +10.2 (4) | 574 (10) | 0 |
+
+### slow
+
+| Sample | +/- mismatch, % | skew, ps | common part, % | least peak, mV | least bw10, MHz | symbol errors |
+|---|---|---|---|---|---|---|
+| 1 | 0.17 | 3.2 | 0.51 | 106.2 | 576 | 0 |
+| 2 | 0.29 | 3.1 | 0.53 | 95.5 | 642 | 0 |
+| 3 | 0.29 | 3.0 | 0.55 | 97.6 | 653 | 0 |
+| 4 | 0.55 | 3.3 | 0.57 | 109.1 | 690 | 0 |
+| 5 | 0.75 | 3.6 | 0.82 | 99.1 | 592 | 0 |
+| 6 | 0.64 | 3.1 | 0.52 | 98.1 | 629 | 0 |
+| 7 | 0.58 | 3.0 | 0.53 | 92.8 | 605 | 0 |
+| 8 | 0.40 | 3.2 | 0.57 | 90.7 | 599 | 0 |
+| 9 | 0.70 | 3.3 | 0.49 | 96.0 | 609 | 0 |
+| 10 | 0.67 | 3.1 | 0.53 | 91.2 | 574 | 0 |
+| 11 | 0.63 | 3.3 | 0.43 | 105.9 | 643 | 0 |
+| 12 | 0.43 | 3.4 | 0.53 | 97.1 | 601 | 0 |
+| 13 | 0.45 | 2.9 | 0.62 | 96.8 | 599 | 0 |
+| 14 | 0.32 | 2.9 | 0.47 | 102.7 | 645 | 0 |
+| 15 | 0.57 | 3.1 | 0.52 | 105.0 | 620 | 0 |
+| 16 | 0.49 | 3.2 | 0.53 | 100.4 | 649 | 0 |
