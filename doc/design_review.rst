@@ -337,4 +337,5 @@ run. Schematic, extracted core or model is said for every figure.
      - make montecarlo; reading of circuit/trigen.sp
      - partly closed: the detector comment is corrected; doc/montecarlo.md
        holds the record of CI's own seeded match runs (seeds 1 to 10 at
-       slow, typical and fast), and the 30-seed run was not completed
+       slow, typical and fast) and of make montecarlo at slow, seeds 1 to
+       16; the 30-seed run was not completed

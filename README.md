@@ -184,8 +184,9 @@ Everything not met is in `signoff/pending`, which CI prints:
   against a 0.3 mV goal;
 - steer's crossfade is shorter than the plan's (the rows it serves are
   met).
-`make montecarlo` has been run on this design only for seeds 1 to 4 at
-slow; doc/montecarlo.md holds the record of CI's seeds 1 to 10. The
+`make montecarlo` has been run on this design only for seeds 1 to 16 at
+slow; doc/montecarlo.md holds that record and CI's seeds 1 to 10 at three
+corners. The
 polarity-symmetric routes of the core, the simulated logic as routed and
 the crossings in full are the next issue's. doc/design_review.rst lists
 every review finding with its status.
