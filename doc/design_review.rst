@@ -81,9 +81,9 @@ run. Schematic, extracted core or model is said for every figure.
        match pattern followed a 0.
      - medium
      - Equal switches handing over by crossfade; match compares + and -
-       with like predecessors in + - + - 0 + 0 -.
+       of mirrored predecessors in + - + - 0 + 0 -.
      - match bench; pulse bench zero_slot_db
-     - closed: amp_mismatch 2.41 % and centroid_skew 8.15 ps worst of 30 draws over the like-predecessor pairs (extracted core, CI)
+     - closed: amp_mismatch 2.41 % and centroid_skew 8.15 ps worst of 30 draws over the mirrored-predecessor pairs (extracted core, CI)
    * - DR-10. vddl at 1.08 V against vdd at 1.575 V half-turns a switch,
        and the stress bench could report a circuit that does not pulse.
      - high
@@ -339,3 +339,10 @@ run. Schematic, extracted core or model is said for every figure.
        holds the record of CI's own seeded match runs (seeds 1 to 10 at
        slow, typical and fast) and of make montecarlo at slow, seeds 1 to
        16; the 30-seed run was not completed
+   * - DR-42. Documents called the match pairs like-predecessor and gave
+       no power-up wait.
+     - low
+     - Datasheet and README name the mirrored pairing; the datasheet asks
+       2 us before the first pulse.
+     - reading of measure/match.py, benches/startup.sp
+     - closed

@@ -16,7 +16,7 @@ from .train import read_train
 from .wrdata import read_wrdata
 
 HELP = """\
-pairs as measure.match (a + and a - of like predecessors).
+pairs as measure.match (a + and a - of mirrored predecessors and like history).
 figures (each `name = number` on stdout):
   symbol_errors           judged slots wrong, as measure.pulse counts
   <class>_p<k>_m<j>_amp_diff_pct   (A+ - A-) / ((A+ + A-)/2) * 100, signed
@@ -33,7 +33,7 @@ def signed_pairs(path, pattern):
     """{pair name: (amp_diff_pct, skew_diff_ps)} of one record."""
     plan = pairs(parse_pattern(pattern))
     if not plan:
-        raise MeasureError("pattern: no + and - with like predecessors to pair")
+        raise MeasureError("pattern: no + and - of mirrored predecessor and like history to pair")
     train = read_train(read_wrdata(path), pattern, path)
     bad = [k for _, kp, km in plan for k in (kp, km) if k in train.errors]
     if bad:

@@ -1,6 +1,6 @@
 """python3 -m measure.match --pattern h,h,w,+,-,+,-,0,+,-,0,- FILE [FILE ...]
 
-Matching of + and - pulses of like predecessor and recent history: the
+Matching of + and - pulses of mirrored predecessor and recent history: the
 worst amplitude mismatch, centroid skew and sign-independent part over
 every pair in every file (the files are one circuit at several LO-to-prf_clk
 phases), and the least peak and bandwidth of every judged pulse."""
@@ -64,8 +64,8 @@ def history(tokens, k):
 
 
 def pairs(tokens):
-    """[(class, k_plus, k_minus)]: every + with every - of like predecessor
-    and history."""
+    """[(class, k_plus, k_minus)]: every + with every - of mirrored
+    predecessor and like history."""
     out = []
     for kp, tok in enumerate(tokens):
         pp = predecessor(tokens, kp)
@@ -131,7 +131,7 @@ def body(argv):
 
     plan = pairs(parse_pattern(args.pattern))
     if not plan:
-        raise MeasureError("pattern: no + and - of like predecessor and history to pair")
+        raise MeasureError("pattern: no + and - of mirrored predecessor and like history to pair")
     paired = {k for _, kp, km in plan for k in (kp, km)}
 
     trains = [read_train(read_wrdata(f), args.pattern, f) for f in args.files]

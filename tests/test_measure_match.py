@@ -14,7 +14,7 @@ OLD_PATTERN = "x,x,w,+,-,+,-,0,+,0,-"
 BENCH_PATTERN = "h,h,w,+,-,+,-,0,+,-,0,-"
 
 
-def test_pairs_have_like_predecessors_and_history():
+def test_pairs_have_mirrored_predecessors_and_like_history():
     assert pairs(parse_pattern(PATTERN)) == [("after_minus", 5, 6), ("after_zero", 8, 11)]
     # the old pattern: the - of slot 4 follows x, w, + (off, on, on) against
     # w, +, - before the + of slot 5, and the after_zero pair differs in slot 7

@@ -184,7 +184,7 @@ def cases():
             "tolerance": {"zero_db": 0.6},
         }
 
-    # match: pairs of like predecessor and history in the bench's pattern
+    # match: pairs of mirrored predecessor and like history in the bench's pattern
     # x,x,w,+,-,+,-,0,+,-,0,- are after_minus (+5 with -6) and after_zero
     # (+8 with -11).
     pattern = MATCH_PATTERN.split(",")

@@ -54,8 +54,8 @@ a corner of its own (doc/crossings.md). A seeded figure names its seed.
 | Row (limit) | slow | typical | fast | slow_fast_rc | Status |
 |---|---|---|---|---|---|
 | function_typ, function: symbols wrong in + + - - 0 + 0 - (0) | 0 | 0 | 0 | 0 | met |
-| amp_mismatch: +/- peak mismatch, worst of 10 seeds and 4 LO phases (5 %; stretch 2.5 %) | 0.75 % (5) | 0.99 % (5) | 1.41 % (4) | | met, stretch met |
-| centroid_skew: worst of 10 seeds and 4 LO phases (20 ps) | 3.63 ps | 3.19 ps | 3.17 ps | | met |
+| amp_mismatch: +/- peak mismatch, + against - of mirrored history, worst of 10 seeds and 4 LO phases (5 %; stretch 2.5 %) | 0.75 % (5) | 0.99 % (5) | 1.41 % (4) | | met, stretch met |
+| centroid_skew: + against - of mirrored history, worst of 10 seeds and 4 LO phases (20 ps) | 3.63 ps | 3.19 ps | 3.17 ps | | met |
 | lo_leak_off: LO at rf_out, off state, worst of 10 seeds (-45 dBm) | -74.4 dBm | -72.7 dBm | -71.3 dBm | | met |
 | bw10: pulse -10 dB bandwidth (500 MHz) | 624 MHz | 770 MHz | 941 MHz | 682 MHz | met |
 | peak_out: peak into 50 ohm, slow (80 mV) | 99.2 mV | 112.5 mV | 118.8 mV | | met (row at slow only) |

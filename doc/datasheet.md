@@ -150,6 +150,11 @@ rf_out's DC path to vss.
 | rst_n | input | vddl CMOS, active low | asynchronous, holds the off state |
 | rf_out | output | 50 ohm, single-ended | pulses of about 0.1 V peak; DC path to vss through L2 |
 
+After vdd is up, allow 2 us before the first pulse. The startup bench
+(schematic trigen with its loads) judges trigen's bias 1.8 to 2.0 us after
+the end of vdd's ramp, and pulses asked for before the bias has started
+are lost.
+
 The sign of a pulse is relative: + is the carrier phase of a pulse sent
 with pol = 1 at the LO phase in use.
 
@@ -172,8 +177,8 @@ vddl 1.32 V), and slow_fast_rc (ss MOS, wcs HBT, bcs R and C, 1.425 V,
 | Row (limit) | View | slow | typical | fast | slow_fast_rc |
 |---|---|---|---|---|---|
 | function: symbols wrong in + + - - 0 + 0 - (0) | extracted core | 0 | 0 | 0 | 0 |
-| amp_mismatch: +/- peak mismatch, worst of 10 seeds and 4 LO phases (5 %, stretch 2.5 %) | extracted core | 0.75 % | 0.99 % | 1.41 % | |
-| centroid_skew, worst of 10 seeds and 4 LO phases (20 ps) | extracted core | 3.63 ps | 3.19 ps | 3.17 ps | |
+| amp_mismatch: +/- peak mismatch, + against - of mirrored history, worst of 10 seeds and 4 LO phases (5 %, stretch 2.5 %) | extracted core | 0.75 % | 0.99 % | 1.41 % | |
+| centroid_skew: + against - of mirrored history, worst of 10 seeds and 4 LO phases (20 ps) | extracted core | 3.63 ps | 3.19 ps | 3.17 ps | |
 | lo_leak_off: LO at rf_out in the off state, worst of 10 seeds (-45 dBm) | extracted core | -74.4 dBm | -72.7 dBm | -71.3 dBm | |
 | bw10: -10 dB bandwidth (500 MHz) | extracted core | 624 MHz | 770 MHz | 941 MHz | 682 MHz |
 | peak_out: peak into 50 ohm (80 mV, at slow) | extracted core | 99.2 mV | 112.5 mV | 118.8 mV | 84.7 mV |
@@ -433,7 +438,7 @@ Self-heating).
 | Bench | Stimulus | Figures |
 |---|---|---|
 | pulse | two h slots, a warm-up +, then + + - - 0 + 0 - | symbol_errors, peak_mv, bw10_mhz, sigma_ns, gauss_corr, zero_slot_db, supply_mw, mirror_headroom_mv, tail_min_ma, carrier_mv, edge_glitch_mv |
-| match | two h slots, a warm-up +, then + - + - 0 + - 0 -, at LO phases of 0, 45, 90 and 135 degrees with one mismatch sample | amp_mismatch_pct, centroid_skew_ps and sign_common_pct, worst over pairs of + and - of like predecessor and three-slot history and over the phases; peak_min_mv |
+| match | two h slots, a warm-up +, then + - + - 0 + - 0 -, at LO phases of 0, 45, 90 and 135 degrees with one mismatch sample | amp_mismatch_pct, centroid_skew_ps and sign_common_pct, worst over pairs of + and - of mirrored predecessor (+ after + against - after -, + after - against - after +, + after 0 against - after 0) and like on/off history over the three slots before, and over the phases; peak_min_mv |
 | lo_off | en = 0, clock and triangle running | lo_leak_dbm, the DFT of rf_out at 3993.6 MHz over 64 LO cycles |
 | stress | two h slots, a warm-up +, then + - 0 at vdd = 1.575 V | vce_max_v over every npn13G2 (only when every symbol was right), icnx_max_ma |
 | startup | trigen and its loads on vdd ramps of 10 ns, 1 us and 100 us | failed_starts |

@@ -140,7 +140,7 @@ Two checks show that the draws line up:
 
 The bench is the match bench at LO phase 0 only (the CI bench runs 0, 45,
 90 and 135 degrees). The figures are the signed ones: for each pair of a +
-and a - with like predecessors (as measure.match pairs them),
+and a - of mirrored predecessors (as measure.match pairs them),
 amp_diff = (A+ - A-) / ((A+ + A-) / 2) and skew_diff = c+ - c-. Each seed's
 figure is the mean of the three pairs. Sigma is taken over the seeds, and
 "worst abs" is the largest magnitude over the seeds and the three pairs,

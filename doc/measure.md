@@ -375,7 +375,7 @@ what that run printed.
 | wrong sign and a pulse at a third of its size | test_missing_pulse_and_wrong_sign_are_symbol_errors | 2 symbol errors |
 | match: A+ > A-, A+ < A-, worst pair first or last, over one or two files | test_measure_match::test_worst_pair_in_every_order | 4.881 / 5.130 / 8.697 / 8.695 % against 4.878 / 5.128 / 8.696 / 8.696 % |
 | match: c+ later and earlier, worst pair first or last | same | 18.00 / 18.00 / 25.00 / 25.00 ps against 18 / 18 / 25 / 25 |
-| match pairing by predecessor and history, in the bench's pattern, the older one and others; a pattern with no such pair exits 1 | test_pairs_have_like_predecessors_and_history, test_pattern_without_like_history_fails | as stated |
+| match pairing by predecessor and history, in the bench's pattern, the older one and others; a pattern with no such pair exits 1 | test_pairs_have_mirrored_predecessors_and_like_history, test_pattern_without_like_history_fails | as stated |
 | a paired pulse wrong or missing exits 1; an unpaired error does not; a garbled, truncated, missing or short file exits 1 | test_paired_pulse_read_with_the_wrong_sign_fails, test_missing_paired_pulse_fails, test_unpaired_error_is_counted_and_figures_still_printed, test_garbled_or_truncated_file_fails_with_no_figure, test_file_cut_inside_a_pair_fails_with_no_figure | as stated, no figure printed on exit 1 |
 | sign_common: e+ = g + c, e- = -g + c, g 120 mV (sigma 0.66 ns at 3.1 ns), c 1.5 mV (sigma 0.3 ns at 2.4 ns, 70 degrees from g), carrier at 30 and 200 degrees | test_common_part_at_two_lo_phases | 1.2246 / 1.2255 % at 2.399 / 2.398 ns against 1.2219 % (both Gaussians' boxcar losses) at 2.4 ns (1 % and 20 ps allowed) |
 | sign_common: 1.5 mV in one pair and 0.8 mV in the other, worst first or last, over one or two files | test_common_part_worst_pair_in_both_orders, ..._worst_over_files_in_both_orders | 1.2245 and 0.6536 % against 1.2219 and 0.6517 % |
