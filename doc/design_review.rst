@@ -339,8 +339,8 @@ run. Schematic, extracted core or model is said for every figure.
        holds the record of CI's own seeded match runs (seeds 1 to 10 at
        slow, typical and fast) and of make montecarlo at slow, seeds 1 to
        16; the 30-seed run was not completed
-   * - DR-42. Documents called the match pairs like-predecessor and gave
-       no power-up wait.
+   * - Also noted: documents called the match pairs like-predecessor and
+       gave no power-up wait.
      - low
      - Datasheet and README name the mirrored pairing; the datasheet asks
        2 us before the first pulse.
