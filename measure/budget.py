@@ -10,8 +10,7 @@ import numpy as np
 
 from . import MeasureError
 from .cli import Figures, note, parser, run
-from .envelope import parse_pattern
-from .match import pairs
+from .match import pair_plan
 from .train import read_train
 from .wrdata import read_wrdata
 
@@ -31,9 +30,7 @@ def amp_diff_pct(a_plus, a_minus):
 
 def signed_pairs(path, pattern):
     """{pair name: (amp_diff_pct, skew_diff_ps)} of one record."""
-    plan = pairs(parse_pattern(pattern))
-    if not plan:
-        raise MeasureError("pattern: no + and - of mirrored predecessor and like history to pair")
+    plan = pair_plan(pattern)
     train = read_train(read_wrdata(path), pattern, path)
     bad = [k for _, kp, km in plan for k in (kp, km) if k in train.errors]
     if bad:

@@ -78,6 +78,14 @@ def pairs(tokens):
     return out
 
 
+def pair_plan(pattern):
+    """pairs() of a pattern string; a pattern with no pair is an error."""
+    plan = pairs(parse_pattern(pattern))
+    if not plan:
+        raise MeasureError("pattern: no + and - of mirrored predecessor and like history to pair")
+    return plan
+
+
 def amp_mismatch_pct(a_plus, a_minus):
     return abs(a_plus - a_minus) / ((a_plus + a_minus) / 2) * 100
 
@@ -129,9 +137,7 @@ def body(argv):
     ap.add_argument("files", nargs="+", metavar="FILE")
     args = ap.parse_args(argv)
 
-    plan = pairs(parse_pattern(args.pattern))
-    if not plan:
-        raise MeasureError("pattern: no + and - of mirrored predecessor and like history to pair")
+    plan = pair_plan(args.pattern)
     paired = {k for _, kp, km in plan for k in (kp, km)}
 
     trains = [read_train(read_wrdata(f), args.pattern, f) for f in args.files]
