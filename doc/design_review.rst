@@ -122,7 +122,7 @@ run. Schematic, extracted core or model is said for every figure.
      - medium
      - Whole-circuit transients timed; faults aimed at short benches.
      - the closing note's CI wall time
-     - closed: CI 44 minutes on 8 cores with the model bench at four corners, the logic's bench and flow and four planted faults (run of a8e482c, alone on the machine), against a 60-minute ceiling
+     - open: CI took 44 minutes on 8 cores in the run of a8e482c (alone on the machine) and 129 minutes in the run of 8080ec7 (alone on the machine), against the 30-minute aim (signoff/pending: DR-35)
    * - Also noted: timing margin at slow.
      - low
      - None needed.
