@@ -13,7 +13,7 @@ STIMS = pulse:h,h,w,+,+,-,-,0,+,0,- match:h,h,w,+,-,+,-,0,+,-,0,- \
         lo_off:x,x,0,0,0,0 stress:h,h,w,+,-,0 model:x,w,+,-
 
 .PHONY: setup typical test check-generated ctrl stim layout extract layout-png crossings crossing-runs \
-        logic flow model model-spectrum budget budget-check montecarlo
+        logic flow model model-spectrum budget budget-check montecarlo match-phases
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -124,15 +124,15 @@ budget: setup
 	$(PYTHON) tools/budget.py summary core $(BUDGET_DIR)/core_*/spec/budget_core >> $(BUDGET_DIR)/summary.md
 	cat $(BUDGET_DIR)/summary.md
 
-# Seeds 1 and 2 of the plain match bench (four phases) against phase 0 of budget's all-on runs
+# Seeds 1 and 2 of the plain match bench at LO phase 0 against budget's all-on runs
 budget-check: setup
 	rm -rf $(BUDGET_DIR)/plain
-	signoff sim signoff/abipulse.toml match --schematic --corner tt --samples 2 -j 2 --out $(BUDGET_DIR)/plain \
+	signoff sim signoff/abipulse.toml match --schematic --corner tt --samples 2 --at lo_ph=0 -j 2 --out $(BUDGET_DIR)/plain \
 	  > $(BUDGET_DIR)/plain.log 2>&1 || { tail -5 $(BUDGET_DIR)/plain.log; exit 1; }
 	$(PYTHON) tools/budget.py compare $(BUDGET_DIR)/plain/spec/match $(BUDGET_DIR)/match_tt/spec/budget
 
 # ---- match over seeds ----
-# Seeds 1 to MC_SAMPLES of the match bench (four LO phases each) at
+# Seeds 1 to MC_SAMPLES of the match bench (at its LO phase, 135 degrees) at
 # MC_CORNERS, side by side with MC_JOBS cores each; a seed that fails its
 # measurement is kept as a miss.
 MC_DIR = build/montecarlo
@@ -149,3 +149,17 @@ montecarlo: setup extract
 	$(PYTHON) tools/montecarlo.py --samples $(MC_SAMPLES) $(foreach c,$(MC_CORNERS),$(c)=$(MC_DIR)/$(c)) \
 	  > $(MC_DIR)/record.md
 	cat $(MC_DIR)/record.md
+
+# ---- seeds at four LO phases ----
+# CI runs the seeds at the match deck's phase and the nominal rows at all
+# four; this runs seeds 1 to 10 at all four, one corner after another, and
+# prints signoff's tables (results in doc/montecarlo.md).
+PH_DIR = build/match-phases
+PH_CORNERS ?= slow tt fast
+
+match-phases: setup extract
+	rm -rf $(PH_DIR) && mkdir -p $(PH_DIR)
+	st=0; for c in $(PH_CORNERS); do \
+	  signoff sim signoff/abipulse.toml match --corner $$c --samples 10 --at lo_ph=0,45,90,135 -j $(MC_JOBS) \
+	    --out $(PH_DIR)/$$c > $(PH_DIR)/$$c.log 2>&1 || st=1; tail -n 25 $(PH_DIR)/$$c.log; \
+	done; exit $$st

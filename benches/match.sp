@@ -1,7 +1,10 @@
 match: positive/negative matching of the whole abipulse, + - + - 0 + 0 -
-* one mismatch sample across the four LO phases (alterparam and reset)
+* one mismatch sample at one LO phase
 * vdd and vddl: the corner's, set by signoff
-.param tper={1/124.8e6} t0=2n lo_ph=0
+* lo_ph: 135 degrees for the seeded rows, where seeds 1 to 10 read their
+* worst +/- mismatch at slow and fast with four phases run (doc/montecarlo.md);
+* the nominal rows set 0, 45, 90 and 135 through signoff's at
+.param tper={1/124.8e6} t0=2n lo_ph=135
 .include stim_match.inc
 .include harness.inc
 .include ../circuit/abipulse.sp
@@ -34,18 +37,6 @@ end
 if start_k > 1e-3
   echo Error: the thermal start missed the core npn13G2 nodes
 end
-wrdata match_ph0.dat rf_out prf_clk
-alterparam lo_ph=45
-reset
-run
-wrdata match_ph45.dat rf_out prf_clk
-alterparam lo_ph=90
-reset
-run
-wrdata match_ph90.dat rf_out prf_clk
-alterparam lo_ph=135
-reset
-run
-wrdata match_ph135.dat rf_out prf_clk
+wrdata match.dat rf_out prf_clk
 .endc
 .end

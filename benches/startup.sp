@@ -28,21 +28,24 @@ rload rf_out 0 50
 set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vmmix) i(vmdrv)
-tran 20p 2.01u
+* steps of at most 1 ns, 5 ns and 100 ns: the core starts in 0.2 to 0.7 us
+* and nothing is clocked; at 20 ps, 1 ns and 10 ns the slow corner took
+* 5.2 minutes, against 21 s, for the same currents (doc/failures.md)
+tran 20p 2.01u 0 1n
 let ib_mix = i(vmmix)
 let ib_drv = i(vmdrv)
 wrdata startup_10n.dat vdd ib_drv ib_mix
 alterparam tramp=1u
 reset
 save v(vdd) i(vmmix) i(vmdrv)
-tran 1n 3u
+tran 1n 3u 0 5n
 let ib_mix = i(vmmix)
 let ib_drv = i(vmdrv)
 wrdata startup_1u.dat vdd ib_drv ib_mix
 alterparam tramp=100u
 reset
 save v(vdd) i(vmmix) i(vmdrv)
-tran 10n 102u
+tran 10n 102u 0 100n
 let ib_mix = i(vmmix)
 let ib_drv = i(vmdrv)
 wrdata startup_100u.dat vdd ib_drv ib_mix

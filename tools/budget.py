@@ -42,8 +42,8 @@ KIT_DEVICE = re.compile(r"(?i)sg13_(lv|hv)_[np]mos|npn13g2\w*|pnpmpa|rppd|rsil|r
 
 # ---- the benches ----
 BENCHES = {
-    "match": {"config": "signoff/abipulse.toml", "deck": "benches/match.sp", "first_run_only": True},
-    "core": {"config": "signoff/mixer_core.toml", "deck": "benches/core.sp", "first_run_only": False},
+    "match": {"config": "signoff/abipulse.toml", "deck": "benches/match.sp", "first_run_only": True, "params": "lo_ph=0"},
+    "core": {"config": "signoff/mixer_core.toml", "deck": "benches/core.sp", "first_run_only": False, "params": ""},
 }
 
 
@@ -257,7 +257,7 @@ def core_figures(folder):
 
 
 def match_figures(folder, pattern):
-    signed, _ = signed_pairs(str(folder / "match_ph0.dat"), pattern)
+    signed, _ = signed_pairs(str(folder / "match.dat"), pattern)
     return {pair: {"amp": amp, "skew": skew} for pair, (amp, skew) in signed.items()}
 
 
@@ -279,8 +279,8 @@ def sample(bench):
     probes = [probe(path, model) for path, model, _ in found]
     # the corner's parameters last, as signoff's own decks have them
     told = {"CORNER", "PROCESS", "TEMP", "RES", "CAP", "HBT", "SEED", "DIR", "NETLIST", "HEADER"}
-    params = " ".join(f"{key[8:].lower()}={value}" for key, value in sorted(os.environ.items())
-                      if key.startswith("SIGNOFF_") and key[8:] not in told)
+    params = " ".join([f"{key[8:].lower()}={value}" for key, value in sorted(os.environ.items())
+                       if key.startswith("SIGNOFF_") and key[8:] not in told] + settings["params"].split())
     pattern = pattern_of(settings["config"]) if bench == "match" else None
 
     records, probed, seconds = {}, {}, {}
@@ -358,9 +358,9 @@ def compare(plain, ours, tolerance):
     """Each seed's plain match run at phase 0 against the budget's all-on run."""
     pattern = pattern_of(BENCHES["match"]["config"])
     checked = []
-    for path in sorted(Path(plain).glob("*_sample_*/match_ph0.dat")):
+    for path in sorted(Path(plain).glob("*_lo_ph_0.0_sample_*/match.dat")):
         seed = path.parent.name.rsplit("_", 1)[1]
-        mine = Path(ours) / path.parent.name / "all" / "match_ph0.dat"
+        mine = Path(ours) / path.parent.name.replace("_lo_ph_0.0", "") / "all" / "match.dat"
         if not mine.exists():
             continue
         a, _ = signed_pairs(str(path), pattern)
