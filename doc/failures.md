@@ -605,3 +605,58 @@ One section per block: what failed, its cause and its fix.
   was tried as a cheaper keeper, and the draws no longer matched the
   all-on run. Fix: each keeper is of its device's own type, at about 70 %
   more run time.
+
+## CI's time
+
+- **CI ran past the landing's two-hour limit.** `.ci/run` on a clean clone
+  of 16c0608 took 126 minutes on 8 cores here, and the landing's CI
+  stopped it at 7,200 s. The spec stage of signoff/abipulse.toml was 107
+  of those minutes. Its match deck ran the four LO phases one after
+  another, 17 to 21 minutes a run, and CI ran it 34 times (10 seeds at
+  three corners, the nominal run at four): about 647 of the stage's 790
+  core-minutes, from the file times of that run's folders. The nominal
+  runs came last and kept four cores busy for 17 minutes while the rest
+  stood idle. Fix: one phase a run. The seeded rows run at the deck's 135
+  degrees, where seeds 1 to 10 read their worst +/- mismatch at slow and
+  fast (doc/montecarlo.md). The nominal rows turn_ring_nominal and
+  sign_common run 0, 45, 90 and 135 through signoff's at, each phase its
+  own run. `make match-phases` runs the seeds at all four.
+- **Options tried on one phase.** These runs used scratch copies of that
+  CI run's tt match deck, phase 0 alone, one ngspice thread each, six
+  side by side. As it was, the deck took 271 s: 25,032 time points at
+  about 3.5 ms an iteration. The variants:
+  - KLU: 235 s, every figure the same to six digits.
+  - 8 ps steps: 198 s, peak_min 1.2 % lower. Not kept.
+  - no step limit: 236 s, peak_min 1.4 % lower. Not kept.
+  - reltol 1e-3: no faster.
+  - without the 32 unit saves: 256 s. The saves stay, because the
+    thermal start's check reads them.
+  - without self-heating: 251 s.
+
+  lo_off with 4 slots in place of 6 read -76.50 against -76.93 dBm (tt,
+  seed 1), because its window had not yet settled. Not kept.
+- **KLU took the slow corner's operating point another way.** KLU went
+  into CI at first, and the CI run of d708508 gave the nominal match runs
+  at slow a centroid skew of 7.2 to 7.9 ps at every phase. The run of
+  16c0608 gave 2.5 to 3.2 ps there. The + and - pulses were of the same
+  size, peak_min 98.8 to 99.0 mV. The slow lo_ph 0 deck of that run,
+  run again here: with KLU, 7.63 ps, 0.262 % and a sign-independent part
+  of 0.537 % at 4.56 ns. Without it, 3.24 ps, 0.121 % and 0.457 % at
+  3.19 ns.
+
+  With KLU the operating point warns of a singular matrix at trigen's
+  det and goes through gmin stepping; without KLU it does neither. At
+  tt, fast, slow_fast_rc and in the seeded runs, KLU gave the earlier
+  figures. Cause: the detector's regeneration leaves its rest level to
+  the operating point's path, as without self-heating (the self-heating
+  section above), and the choice lasts through the judged slots. Fix: KLU
+  is out, and CI keeps the solver that every recorded figure came from.
+  The whole circuit's two starting states are not traced further
+  (signoff/pending: det_start).
+- **The startup bench ran its 10 ns ramp for 2 us at 20 ps steps.** In a
+  scratch copy of that CI run's slow deck, this ramp took 273 of the
+  bench's 315 s. The planted fault startup_unconnected runs this bench
+  too, and took 6.8 of the faults stage's 9 minutes. Fix: steps of at
+  most 1, 5 and 100 ns for the three ramps. The deck now takes 21 s and
+  gives the same currents to four digits, with the same start-up
+  waveform (ib_mix read at 0.1 to 1.5 us).
