@@ -122,7 +122,7 @@ run. Schematic, extracted core or model is said for every figure.
      - medium
      - Whole-circuit transients timed; faults aimed at short benches.
      - the closing note's CI wall time
-     - open: CI took 44 minutes on 8 cores in the run of a8e482c (alone on the machine) and 129 minutes in the run of 8080ec7 (alone on the machine), against the 30-minute aim (signoff/pending: DR-35)
+     - open: CI took 44 minutes on 8 cores in the run of a8e482c, 126 minutes in the run of 16c0608 (past the landing's two-hour limit) and 57 minutes in the run of c804af7, with the match bench at one LO phase a run, each alone on the machine, against the 30-minute aim (signoff/pending: DR-35)
    * - Also noted: timing margin at slow.
      - low
      - None needed.
@@ -134,7 +134,7 @@ run. Schematic, extracted core or model is said for every figure.
        LO phase).
      - medium
      - The ramp current crosses over 0.25 ns at the turn; the match bench
-       runs four LO phases and reports the worst.
+       runs at four LO phases and the row takes the worst.
      - match bench at tt with nominal devices (project row
        turn_ring_nominal, 1 %)
      - closed: the row now holds every corner (DR-23 below); 0.43 % at tt (CI, extracted core, self-heating on; 0.97 % before the crossfade, schematic)

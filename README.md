@@ -34,9 +34,9 @@ and the dump) is drawn and extracted.
 ## Results
 
 Every figure below is from one run: `.ci/run` on a clean clone of commit
-8af3850 with an empty HOME (`signoff run` whole on signoff/abipulse.toml
-and signoff/mixer_core.toml), 93 minutes on 8 cores, most of it
-shared with other simulations on the machine (the spec stage alone 82 minutes). Its verdicts are SIGNOFF OPEN
+c804af7 with an empty HOME (`signoff run` whole on signoff/abipulse.toml
+and signoff/mixer_core.toml), 57 minutes on 8 cores with nothing else
+running (the spec stage alone 47 minutes). Its verdicts are SIGNOFF OPEN
 for abipulse, where the project rows sign_common, oob_margin and
 mask_margin are missed and listed in signoff/pending, and SIGNOFF PASS for
 mixer_core. Every locked row is met.
@@ -54,8 +54,8 @@ a corner of its own (doc/crossings.md). A seeded figure names its seed.
 | Row (limit) | slow | typical | fast | slow_fast_rc | Status |
 |---|---|---|---|---|---|
 | function_typ, function: symbols wrong in + + - - 0 + 0 - (0) | 0 | 0 | 0 | 0 | met |
-| amp_mismatch: +/- peak mismatch, + against - of mirrored history, worst of 10 seeds and 4 LO phases (5 %; stretch 2.5 %) | 0.75 % (5) | 0.99 % (5) | 1.41 % (4) | | met, stretch met |
-| centroid_skew: + against - of mirrored history, worst of 10 seeds and 4 LO phases (20 ps) | 3.63 ps | 3.19 ps | 3.17 ps | | met |
+| amp_mismatch: +/- peak mismatch, + against - of mirrored history, worst of 10 seeds at LO phase 135 degrees (5 %; stretch 2.5 %) | 0.75 % (5) | 0.95 % (5) | 1.41 % (4) | | met, stretch met |
+| centroid_skew: + against - of mirrored history, worst of 10 seeds at LO phase 135 degrees (20 ps) | 2.98 ps (8) | 2.65 ps (8) | 2.40 ps (8) | | met |
 | lo_leak_off: LO at rf_out, off state, worst of 10 seeds (-45 dBm) | -74.4 dBm | -72.7 dBm | -71.3 dBm | | met |
 | bw10: pulse -10 dB bandwidth (500 MHz) | 624 MHz | 770 MHz | 941 MHz | 682 MHz | met |
 | peak_out: peak into 50 ohm, slow (80 mV) | 99.2 mV | 112.5 mV | 118.8 mV | | met (row at slow only) |
@@ -70,9 +70,9 @@ a corner of its own (doc/crossings.md). A seeded figure names its seed.
 | model_peak_slow (project row): the model's own peak at slow (80 mV) | 107.3 mV | | | | met |
 | turn_ring_nominal (project row): nominal +/- mismatch, worst of 4 LO phases (1 %) | 0.42 % | 0.29 % | 0.49 % | 0.29 % | met |
 | sign_common (project row): sign-independent part of a +/- pair, nominal (0.5 %) | 0.46 % | 0.59 % | 0.87 % | 0.65 % | missed, pending |
-| peak_min_seeds (project row): least pulse over 10 seeds, slow (80 mV) | 90.7 mV (8) | | | | met |
-| bw10_min_seeds (project row): least bw10 over 10 seeds, slow (500 MHz) | 574 MHz (10) | | | | met |
-| symbol_errors_seeds (project row): symbols wrong over 10 seeds (0) | 0 | 0 | 0 | | met |
+| peak_min_seeds (project row): least pulse over 10 seeds at LO phase 135 degrees, slow (80 mV) | 90.7 mV (8) | | | | met |
+| bw10_min_seeds (project row): least bw10 over 10 seeds at LO phase 135 degrees, slow (500 MHz) | 575 MHz (10) | | | | met |
+| symbol_errors_seeds (project row): symbols wrong over 10 seeds at LO phase 135 degrees (0) | 0 | 0 | 0 | | met |
 | turn_top (project row): r at the top of the triangle (-0.15) | -0.097 | -0.077 | -0.059 | -0.065 | met |
 | abase_loop (project row): loop gain from the collectors through the a bases (-6 dB) | -11.54 dB | -11.87 dB | -12.18 dB | -11.14 dB | met |
 | oob_margin (project row): least margin to FCC 15.517 outside 3.1 to 10.6 GHz, lines included (3 dB) | -3.3 dB | -12.7 dB | -16.2 dB | -12.9 dB | missed, pending |
@@ -85,8 +85,10 @@ a corner of its own (doc/crossings.md). A seeded figure names its seed.
 | planted faults: start-up source unconnected, star return cut, LO taps at half their resistance, pulse_ctrl's resets all 0 | | | | | all four caught |
 
 The +/- figure is what mismatch leaves. With nominal devices a + and a -
-pulse differ by 0.29 to 0.49 % at every corner, and the worst of 10 seeds and
-four LO phases is 0.75 / 0.99 / 1.41 % at slow / typical / fast. Two changes took the seeded worst from 1.25 %
+pulse differ by 0.29 to 0.49 % at every corner, and the worst of 10 seeds
+at LO phase 135 degrees is 0.75 / 0.95 / 1.41 % at slow / typical / fast
+(0.75 / 0.99 / 1.41 % over four phases, CI of 16c0608, doc/montecarlo.md).
+Two changes took the seeded worst from 1.25 %
 (CI of 1f31039) to this. The pairs' offsets come from the npn13G2 area
 draws, one 10 % draw per instance whatever its size, and the pulse's
 peak is steep in them: each pair device is now eight Nx = 1 units in a
@@ -143,9 +145,11 @@ the core's own row over 10 seeds, the layout fault), and prints
 bench at the four crossings of the supply, temperature and passive
 corners (doc/crossings.md), `make budget` the error budget by device group
 (doc/error_budget.md), `make model-spectrum` the model's long record and
-its spectrum (doc/model.md), and `make montecarlo` the match bench over
+its spectrum (doc/model.md), `make montecarlo` the match bench over
 seeds 1 to 30 at slow, typical and fast (MC_CORNERS, MC_SAMPLES; the
-record of what has run is doc/montecarlo.md).
+record of what has run is doc/montecarlo.md), and `make match-phases`
+seeds 1 to 10 at the four LO phases that CI runs only with nominal
+devices (PH_CORNERS; doc/montecarlo.md).
 
 ## What is here
 
@@ -183,7 +187,10 @@ Everything not met is in `signoff/pending`, which CI prints:
 - edge_glitch: each prf_clk edge puts 2.3 to 4.5 mV of carrier on rf_out
   against a 0.3 mV goal;
 - steer's crossfade is shorter than the plan's (the rows it serves are
-  met).
+  met);
+- CI takes about 57 minutes against its 30-minute aim (DR-35);
+- det_start: the whole circuit's operating point has two ways at trigen's
+  det at slow, which move the nominal match figures (doc/failures.md).
 `make montecarlo` has been run on this design only for seeds 1 to 16 at
 slow; doc/montecarlo.md holds that record and CI's seeds 1 to 10 at three
 corners. The

@@ -161,7 +161,7 @@ with pol = 1 at the LO phase in use.
 ## Results
 
 Every figure in this table is from one run, `.ci/run` on a clean clone of
-commit 8af3850 with an empty HOME (`signoff run` whole on
+commit c804af7 with an empty HOME (`signoff run` whole on
 signoff/abipulse.toml and signoff/mixer_core.toml: SIGNOFF OPEN for
 abipulse, with the project rows sign_common, oob_margin and mask_margin
 pending, and SIGNOFF PASS for mixer_core).
@@ -177,8 +177,8 @@ vddl 1.32 V), and slow_fast_rc (ss MOS, wcs HBT, bcs R and C, 1.425 V,
 | Row (limit) | View | slow | typical | fast | slow_fast_rc |
 |---|---|---|---|---|---|
 | function: symbols wrong in + + - - 0 + 0 - (0) | extracted core | 0 | 0 | 0 | 0 |
-| amp_mismatch: +/- peak mismatch, + against - of mirrored history, worst of 10 seeds and 4 LO phases (5 %, stretch 2.5 %) | extracted core | 0.75 % | 0.99 % | 1.41 % | |
-| centroid_skew: + against - of mirrored history, worst of 10 seeds and 4 LO phases (20 ps) | extracted core | 3.63 ps | 3.19 ps | 3.17 ps | |
+| amp_mismatch: +/- peak mismatch, + against - of mirrored history, worst of 10 seeds at LO phase 135 degrees (5 %, stretch 2.5 %) | extracted core | 0.75 % | 0.95 % | 1.41 % | |
+| centroid_skew: + against - of mirrored history, worst of 10 seeds at LO phase 135 degrees (20 ps) | extracted core | 2.98 ps | 2.65 ps | 2.40 ps | |
 | lo_leak_off: LO at rf_out in the off state, worst of 10 seeds (-45 dBm) | extracted core | -74.4 dBm | -72.7 dBm | -71.3 dBm | |
 | bw10: -10 dB bandwidth (500 MHz) | extracted core | 624 MHz | 770 MHz | 941 MHz | 682 MHz |
 | peak_out: peak into 50 ohm (80 mV, at slow) | extracted core | 99.2 mV | 112.5 mV | 118.8 mV | 84.7 mV |
@@ -192,9 +192,9 @@ vddl 1.32 V), and slow_fast_rc (ss MOS, wcs HBT, bcs R and C, 1.425 V,
 | model_peak_slow (project row, 80 mV) | model | 107.3 mV | 119.2 mV | 124.0 mV | 88.2 mV |
 | turn_ring_nominal (project row, 1 %) | extracted core | 0.42 % | 0.29 % | 0.49 % | 0.29 % |
 | sign_common (project row, 0.5 %, pending) | extracted core | 0.46 % | 0.59 % | 0.87 % | 0.65 % |
-| peak_min_seeds: least pulse over 10 seeds (project row, 80 mV) | extracted core | 90.7 mV | | | |
-| bw10_min_seeds: least bw10 over 10 seeds (project row, 500 MHz) | extracted core | 574 MHz | | | |
-| symbol_errors_seeds: symbols wrong over 10 seeds (project row, 0) | extracted core | 0 | 0 | 0 | |
+| peak_min_seeds: least pulse over 10 seeds at LO phase 135 degrees (project row, 80 mV) | extracted core | 90.7 mV | | | |
+| bw10_min_seeds: least bw10 over 10 seeds at LO phase 135 degrees (project row, 500 MHz) | extracted core | 575 MHz | | | |
+| symbol_errors_seeds: symbols wrong over 10 seeds at LO phase 135 degrees (project row, 0) | extracted core | 0 | 0 | 0 | |
 | turn_top: r at the triangle's top (project row, -0.15) | schematic (trigen) | -0.097 | -0.077 | -0.059 | -0.065 |
 | abase_loop: loop gain through the a bases (project row, -6 dB) | extracted core | -11.54 dB | -11.87 dB | -12.18 dB | -11.14 dB |
 | oob_margin: margin to FCC 15.517 outside 3.1 to 10.6 GHz (project row, 3 dB, pending) | extracted core | -3.3 dB | -12.7 dB | -16.2 dB | -12.9 dB |
@@ -353,9 +353,9 @@ whose three slots before them were on and off alike.
 ### Figures with self-heating
 
 Every row in Results runs with self-heating on and the thermal start.
-Self-heating costs little run time: one nominal match run (four LO phases,
-one thread) took 335 s at fast against 312 s with selft=0, run side by
-side. With the turn at the top of the bell the peak hardly moves with the
+Self-heating costs little run time: one nominal match run (four LO
+phases, as the bench then ran, one thread) took 335 s at fast against
+312 s with selft=0, run side by side. With the turn at the top of the bell the peak hardly moves with the
 b devices' rise: the b devices run about 5 K over the a devices, which
 shifts the pairs' effective r by about 0.16, and at the top the bell
 changes by about 1 % for that, against 8 % on its slope where the old
@@ -438,7 +438,7 @@ Self-heating).
 | Bench | Stimulus | Figures |
 |---|---|---|
 | pulse | two h slots, a warm-up +, then + + - - 0 + 0 - | symbol_errors, peak_mv, bw10_mhz, sigma_ns, gauss_corr, zero_slot_db, supply_mw, mirror_headroom_mv, tail_min_ma, carrier_mv, edge_glitch_mv |
-| match | two h slots, a warm-up +, then + - + - 0 + - 0 -, at LO phases of 0, 45, 90 and 135 degrees with one mismatch sample | amp_mismatch_pct, centroid_skew_ps and sign_common_pct, worst over pairs of + and - of mirrored predecessor (+ after + against - after -, + after - against - after +, + after 0 against - after 0) and like on/off history over the three slots before, and over the phases; peak_min_mv |
+| match | two h slots, a warm-up +, then + - + - 0 + - 0 -, at one LO phase and one mismatch sample a run: 135 degrees for the seeded rows, 0, 45, 90 and 135 for the nominal rows turn_ring_nominal and sign_common | amp_mismatch_pct, centroid_skew_ps and sign_common_pct, worst over pairs of + and - of mirrored predecessor (+ after + against - after -, + after - against - after +, + after 0 against - after 0) and like on/off history over the three slots before (signoff takes the worst over phases and seeds); peak_min_mv |
 | lo_off | en = 0, clock and triangle running | lo_leak_dbm, the DFT of rf_out at 3993.6 MHz over 64 LO cycles |
 | stress | two h slots, a warm-up +, then + - 0 at vdd = 1.575 V | vce_max_v over every npn13G2 (only when every symbol was right), icnx_max_ma |
 | startup | trigen and its loads on vdd ramps of 10 ns, 1 us and 100 us | failed_starts |

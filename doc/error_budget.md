@@ -72,8 +72,8 @@ draws are mostly in trigen, and they move the whole pulse train: the
 centroid of slot 5 sits from 43 ps earlier to 106 ps later than nominal
 over seeds 1 to 6, and the peaks of both signs move by up to 10 %. That
 changes the LO phase at the triangle's turn by up to 150 degrees, and the
-nominal +/- figures depend on that phase (the reason why the match bench
-runs four phases). We have not split the rest further. The groups do not
+nominal +/- figures depend on that phase (the reason why the nominal
+match rows run four phases). We have not split the rest further. The groups do not
 add up exactly seed by seed (0.078 % RMS left over in amplitude, 0.65 ps
 in skew), which we read as the rest's shift of timing and peak acting on
 the core groups' own shifts. With ten seeds, the sigmas themselves are

@@ -620,7 +620,9 @@ One section per block: what failed, its cause and its fix.
   degrees, where seeds 1 to 10 read their worst +/- mismatch at slow and
   fast (doc/montecarlo.md). The nominal rows turn_ring_nominal and
   sign_common run 0, 45, 90 and 135 through signoff's at, each phase its
-  own run. `make match-phases` runs the seeds at all four.
+  own run. `make match-phases` runs the seeds at all four. `.ci/run` on a
+  clean clone of c804af7, nothing else running, then took 57 minutes
+  (spec stage 47, faults 2).
 - **Options tried on one phase.** These runs used scratch copies of that
   CI run's tt match deck, phase 0 alone, one ngspice thread each, six
   side by side. As it was, the deck took 271 s: 25,032 time points at

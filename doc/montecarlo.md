@@ -1,7 +1,8 @@
 # Match over mismatch seeds
 
 The match bench (benches/match.sp: two h slots, a warm-up +, then
-+ - + - 0 + - 0 -, at LO phases of 0, 45, 90 and 135 degrees) run over
++ - + - 0 + - 0 -, at LO phases of 0, 45, 90 and 135 degrees, as it ran
+before commit d708508) run over
 mismatch seeds, extracted core with the pairs from 32 units, the core's
 npn13G2 self-heating. The tables below are written by tools/montecarlo.py
 from the seeded and nominal match runs of the CI run of commit 8af3850
@@ -82,6 +83,41 @@ slow and typical.
 | 8 | 0.83 | 2.4 | 0.89 | 111.3 | 918 | 0 |
 | 9 | 0.46 | 2.8 | 0.83 | 116.7 | 938 | 0 |
 | 10 | 0.55 | 3.2 | 0.79 | 111.4 | 883 | 0 |
+
+## Seeds 1 to 10 at each LO phase
+
+Since commit d708508 a match run is one LO phase. CI runs the seeds at the
+deck's 135 degrees and the nominal rows at 0, 45, 90 and 135;
+`make match-phases` runs seeds 1 to 10 at all four, and `make montecarlo`
+at 135 alone. The table splits the four-phase seeded runs of the CI run of
+commit 16c0608 (the circuits of 8af3850 above) by phase: the worst pair of
+each run's record at that phase, read from the per-phase figures that
+measure.match printed in each sample's post.log, worst over the seeds
+(sample in brackets).
+
+| Corner | figure | 0 | 45 | 90 | 135 | worst of the four (sample, phase) |
+|---|---|---|---|---|---|---|
+| slow | +/- mismatch, % | 0.61 (5) | 0.56 (10) | 0.67 (10) | 0.75 (5) | 0.75 (5, 135) |
+| slow | skew, ps | 3.63 (5) | 3.07 (4) | 3.28 (4) | 2.98 (8) | 3.63 (5, 0) |
+| tt | +/- mismatch, % | 0.59 (5) | 0.90 (5) | 0.99 (5) | 0.95 (5) | 0.99 (5, 90) |
+| tt | skew, ps | 3.19 (8) | 2.69 (3) | 2.65 (2) | 2.65 (8) | 3.19 (8, 0) |
+| fast | +/- mismatch, % | 1.13 (5) | 1.15 (5) | 1.17 (4) | 1.41 (4) | 1.41 (4, 135) |
+| fast | skew, ps | 2.38 (3) | 2.92 (10) | 3.17 (10) | 2.40 (8) | 3.17 (10, 90) |
+
+At 135 degrees the seeds read the four-phase worst +/- mismatch at slow
+and fast and 0.04 % under it at typical; the skew reads up to 0.77 ps
+under it (fast). Seed by seed, 135 degrees reads up to 0.77 % (fast) under
+that seed's worst phase on the +/- mismatch and up to 1.29 ps on the skew,
+against limits of 5 % and 20 ps.
+
+`make match-phases PH_CORNERS=fast MC_JOBS=3` ran on commit d708508 (the
+same circuits; that commit's configuration still had KLU, which at fast
+gave the earlier figures, doc/failures.md). Its seeds at fast printed
+the fast rows above: worst +/- mismatch 1.13, 1.15, 1.17 and 1.41 % and
+worst skew 2.38, 2.92, 3.17 and 2.40 ps at 0, 45, 90 and 135 degrees,
+every symbol right, least peak 111.3 mV. It exited 1, because
+sign_common (0.87 % at 135 degrees, nominal) is missed and pending. It
+has not been run at slow or typical.
 
 ## Seeds 1 to 16 at slow (make montecarlo, stopped)
 
