@@ -648,8 +648,10 @@ One section per block: what failed, its cause and its fix.
 
   With KLU the operating point warns of a singular matrix at trigen's
   det and goes through gmin stepping; without KLU it does neither. At
-  tt, fast, slow_fast_rc and in the seeded runs, KLU gave the earlier
-  figures. Cause: the detector's regeneration leaves its rest level to
+  tt, fast and slow_fast_rc the nominal runs gave the earlier figures at
+  every phase, and the seeded rows' worst figures (amp_mismatch,
+  centroid_skew, peak_min_seeds, bw10_min_seeds) were the earlier ones;
+  the seeds were not compared one by one. Cause: the detector's regeneration leaves its rest level to
   the operating point's path, as without self-heating (the self-heating
   section above), and the choice lasts through the judged slots. Fix: KLU
   is out, and CI keeps the solver that every recorded figure came from.
